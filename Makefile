@@ -1,0 +1,52 @@
+SPEC    ?= specs/default.toml
+CONFIG  := signoff/ppf_frontend.toml
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python
+TOOL    := PYTHONPATH=src python3 -m snipsize.cli
+GENERATED := design/sizes.toml cells benches/phase.sp
+
+.PHONY: all sizes cells layout venv fresh extract test signoff pending check clean
+
+all: sizes cells layout
+
+sizes:
+	$(TOOL) estimate --spec $(SPEC)
+
+cells:
+	$(TOOL) netlist
+
+layout:
+	$(TOOL) layout
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	touch $@
+
+# the committed generated files must be the ones the sources give
+fresh:
+	git diff --exit-code --stat -- $(GENERATED)
+
+extract:
+	signoff extract $(CONFIG) ppf_core
+
+test: venv
+	$(PYTHON) -m pytest -q
+
+signoff:
+	python3 tools/timed.py build/signoff-time.txt signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+check: venv
+	$(MAKE) SPEC=specs/default.toml all
+	$(MAKE) fresh extract test
+	$(MAKE) signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan was reviewed once before design work began (findings R1 to R10), and
+a second review of the plan, made by reading alone, added cases S1 to S4. Each
+row gives the failing case, its severity, the fix in the design, and the test
+or run that covers it. A row whose part does not exist yet says "not built
+yet" and has a row in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The kit's analog ESD pad netlist gives its diodes an area of 5e13 um2, so in
+       ngspice the pad draws 51 mA at 1.65 V and a mux channel cannot lift it.
+     - high
+     - Benches load the mux with a stand-in of the kit's own diodes at 50 um2 and
+       102 um, five to each rail, and its m5 resistor.
+     - Not built yet (step 4, ``snipsize:cell:test_mux4``).
+   * - R2
+     - A deselected mux channel's 9.3 fF stretches tau and shrinks the capacitive
+       step, moving the crossing by 0.27 C at tt and 0.65 C at ff.
+     - high
+     - The calibration curve carries the nominal mux load, and the figure is the
+       change of the post-trim error against fixed capacitors.
+     - Not built yet (derivation with C_p in step 2, ``mux_leak`` bench in step 4).
+   * - R3
+     - A pad at 3.3 V with VDD at 3.0 V turns the off PMOS on and leaks 13 nA at
+       125 C.
+     - high
+     - Series-shunt channels, and the mux figure takes the larger magnitude of the
+       pad at 0 V and at 3.3 V.
+     - Not built yet (step 4).
+   * - R4
+     - Sign-off did not fit its time on two cores.
+     - high
+     - Budget of 40 core-minutes for ``signoff run``. Each bench takes its step from
+       the resolution of its row and starts from the analytic steady state.
+     - ``.ci/run`` prints the core-minutes of ``signoff run``. The phase bench starts
+       from the analytic steady state (``test_steady_state_start_matches_the_node_formula``).
+   * - R5
+     - A change of maximum step alone moved a phase by 0.007 deg (0.14 C).
+     - medium
+     - Every phase bench pins its maximum step and tolerance. Differences of two
+       circuits share one deck, with a null case below 0.01 C.
+     - The phase bench pins a 50 ps step and reltol 1e-4. Our runs of the
+       schematic at tt and 25 C with 10, 20, 50 and 100 ps read 91.6118,
+       91.6117, 91.6115 and 91.6121 deg. The null case belongs to the
+       ``mux_leak`` bench, not built yet.
+   * - R6
+     - ``reset`` puts the temperature back, so a loop with ``alterparam`` ran every
+       case at one temperature.
+     - medium
+     - Set the temperature after every ``reset``. Each bench prints the temperature
+       read from the simulator and voids a run at another one.
+     - The phase bench prints ``temp_c`` from ``temper`` and its post-processing
+       refuses a run more than 0.01 C away from the intended one
+       (``test_post_voids_a_run_at_another_temperature``, ``test_temperature_check``).
+       The sizing loops with ``reset`` are not built yet (step 2).
+   * - R7
+     - Budgets were converted with the sensitivity at 25 C only.
+     - medium
+     - Convert each budget with alpha(T), the cold end of ff setting the trim budget.
+     - Not built yet (step 2).
+   * - R8
+     - The quarter-width switch fault is caught only for some switch sizes.
+     - medium
+     - Size the switch near 4/8 um for its own reasons, and add a second fault
+       entry on the project's own on-resistance prediction.
+     - Not built yet (step 4).
+   * - R9
+     - No bench saw the comparator's delay, offset, kickback or noise.
+     - medium
+     - The trim and noise figures include the comparator, checked by one
+       comparator-in-the-loop run at tt.
+     - Not built yet (step 3).
+   * - R10
+     - The filter noise estimate was four to eight times low.
+     - low
+     - Estimates come only from the coded derivation.
+     - Not built yet (step 2).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A comparator clock at a non-integer ratio spreads 30 400 decisions evenly over
+       the drive period, 17 ps apart. With 101 ps of jitter (1 mV at 9.9 mV/ns) the
+       count at a crossing varies by sqrt(0.56 x 101 ps x 17 ps) = 31 ps, which is
+       0.56 K at -40 C, while a bench that times every crossing exactly reads tens
+       of mK.
+     - high
+     - ``clk_cmp`` must place a decision within the jitter of every crossing (its
+       phase tracks the crossing), and the noise row must count the decisions
+       available in 1 ms, sampling included.
+     - The factor 0.56 is the integral of p(1 - p) across a Gaussian edge, which
+       is 1/sqrt(pi), so the case holds as stated. Not built yet
+       (``snipsize:review:comparator_sampling``).
+   * - S2
+     - Selecting a filter node hangs the pad on it. The selected node no longer
+       shows the filter's waveform.
+     - high
+     - A buffer, powered in test mode only, between each filter node and its
+       channel, and a bench that compares the crossing at the pad with the
+       unloaded node's, pad and probe capacitance attached.
+     - Study ``benches/studies/pad_load.sp`` (``snipsize study pad_load``, tt, 25 C,
+       schematic, 1.6 kOhm and 5 pF on ``ppf_outp``): the pad crosses VDD/2 at
+       153.4 deg and swings 1.564 to 1.734 V, where the unloaded filter crosses at
+       91.6 deg and swings 0.34 to 2.95 V. The case holds. Not built yet
+       (``snipsize:review:mux_node_buffer``).
+   * - S3
+     - The drive edge was not defined, so a bench could time the crossing from
+       ``drv_p`` and leave the drivers' delay drift out of the trim error.
+     - high
+     - Every phase is measured from the 50 % point of ``clk_drive`` at the port,
+       with the drivers in the netlist.
+     - Fixed. The phase bench times both crossings from ``clk_drive``
+       (``test_swapped_clock_sense_reads_another_phase``). Study
+       ``benches/studies/driver_delay.sp`` on the schematic: the delay from
+       ``clk_drive`` to the drives is 429, 476 and 544 ps at ff and -40, 25 and
+       125 C, so it moves 47 ps between the trim point and the cold end, about
+       1.5 C there. The trim bench of step 6 must carry it.
+   * - S4
+     - The supply bench leaves out the comparator's sampling instant, and its
+       formula gives C, not C/V.
+     - medium
+     - Add the sampling instant measured at each supply to the phase, and divide
+       the magnitude of the phase change by the sensitivity and by 0.6 V.
+     - Not built yet (``snipsize:review:supply_bench``).

@@ -1,0 +1,124 @@
+"""Zero-crossing phase of the differential PPF output, from a transient."""
+
+import math
+
+BAND_V = 0.010
+NO_CROSSING_DEG = 180.0
+
+
+class MeasureError(ValueError):
+    """A waveform that cannot be measured."""
+
+
+def read_wrdata(text, columns=3):
+    """Time and the listed vectors from ngspice `wrdata` output (time, value pairs)."""
+    time, values = [], [[] for _ in range(columns)]
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * columns:
+            raise MeasureError(f"line {number}: {len(fields)} fields, expected {2 * columns}")
+        try:
+            numbers = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasureError(f"line {number}: {error}") from error
+        if any(not math.isfinite(value) for value in numbers):
+            raise MeasureError(f"line {number}: value is not finite")
+        if time and numbers[0] <= time[-1]:
+            raise MeasureError(f"line {number}: time does not increase")
+        time.append(numbers[0])
+        for column in range(columns):
+            values[column].append(numbers[2 * column + 1])
+    if len(time) < 3:
+        raise MeasureError("fewer than three time points")
+    return time, values
+
+
+def _cross(time, wave, index, level):
+    t0, t1 = time[index - 1], time[index]
+    v0, v1 = wave[index - 1], wave[index]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def edges(time, clock, level, rising):
+    """Times at which the clock passes the level, in one direction."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = clock[index - 1] - level, clock[index] - level
+        if (rising and before < 0 <= after) or (not rising and before > 0 >= after):
+            found.append(_cross(time, clock, index, level))
+    return found
+
+
+def crossing(time, diff, start, stop, rising, band=BAND_V):
+    """First crossing of zero inside [start, stop] that passes through the whole ±band.
+
+    The difference must lie beyond -band (for a rising crossing) and then reach +band;
+    the crossing time is the last pass through zero before it reached +band. Returns
+    None when no such crossing lies in the window.
+    """
+    sign = 1.0 if rising else -1.0
+    armed = False
+    last_zero = None
+    for index in range(1, len(time)):
+        if time[index] < start:
+            continue
+        if time[index] > stop:
+            break
+        value, before = sign * diff[index], sign * diff[index - 1]
+        if value <= -band:
+            armed = True
+            last_zero = None
+        if armed and before < 0 <= value and time[index - 1] >= start:
+            last_zero = _cross(time, diff, index, 0.0)
+        if armed and value >= band:
+            return last_zero
+    return None
+
+
+def measure(time, clock, diff, vdd, period, band=BAND_V):
+    """Phase of the rising and falling crossings after the last full drive period's edges.
+
+    A half period without a crossing through the band gives 180 degrees, and so does
+    the average, because a readout would see no crossing there.
+    """
+    rise_edges = edges(time, clock, vdd / 2, True)
+    fall_edges = edges(time, clock, vdd / 2, False)
+    if not rise_edges or not fall_edges:
+        raise MeasureError("no drive edge in the transient")
+
+    # last rising edge whose whole period fits in the transient
+    complete = [edge for edge in rise_edges if edge + period <= time[-1] * (1 + 1e-9)]
+    if not complete:
+        raise MeasureError("the transient holds no whole drive period after an edge")
+    rise = complete[-1]
+    following = [edge for edge in fall_edges if rise < edge < rise + period]
+    if not following:
+        raise MeasureError("no falling drive edge in the last period")
+    fall = following[0]
+
+    result = {}
+    for name, edge, rising in (("rise", rise, True), ("fall", fall, False)):
+        found = crossing(time, diff, edge, edge + period / 2, rising, band)
+        result[name] = NO_CROSSING_DEG if found is None else 360.0 * (found - edge) / period
+    missing = NO_CROSSING_DEG in (result["rise"], result["fall"])
+    result["zc"] = NO_CROSSING_DEG if missing else (result["rise"] + result["fall"]) / 2
+    return result
+
+
+def check_temperature(measured, intended, tolerance=0.01):
+    if intended is None:
+        raise MeasureError("the intended temperature is not known, so the run cannot be judged")
+    if abs(measured - intended) > tolerance:
+        raise MeasureError(f"the run is void: it ran at {measured:g} C, not at {intended:g} C")
+
+
+def node_range(time, outp, outn, period):
+    """Lowest and highest filter node voltage over the last drive period."""
+    start = time[-1] - period
+    inside = [index for index, moment in enumerate(time) if moment >= start]
+    if len(inside) < 3:
+        raise MeasureError("the transient is shorter than one drive period")
+    values = [outp[index] for index in inside] + [outn[index] for index in inside]
+    return min(values), max(values)

@@ -1,0 +1,91 @@
+"""Circuit of ppf_core: the split-element PPF and its two drivers."""
+
+from dataclasses import dataclass, field
+
+from . import kit
+
+PORTS = ("vdd", "vss", "clk_drive", "ppf_outp", "ppf_outn", "drv_p", "drv_n")
+
+# Which clock phase feeds each driver's input. drv_p follows clk_drive and drv_n
+# is its complement.
+DRIVER_INPUTS = {"drv_p": "clk_b", "drv_n": "clk_d"}
+
+# Each half: R1 to the in-phase drive, R2 to the opposite one, C1 to the
+# opposite drive and C2 to the in-phase one.
+HALVES = {
+    "p": {"out": "ppf_outp", "inphase": "drv_p", "opposite": "drv_n"},
+    "n": {"out": "ppf_outn", "inphase": "drv_n", "opposite": "drv_p"},
+}
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    nodes: tuple
+    params: dict = field(default_factory=dict)
+    group: str = ""
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple
+    devices: tuple
+
+    def group(self, name):
+        return [device for device in self.devices if device.group == name]
+
+
+def _inverter(name, out, inp, wn, wp, length):
+    return [Device(f"m{name}n", kit.model("nfet_g5v0d10v5"), (out, inp, "vss", "vss"), {"w": wn, "l": length}, name),
+            Device(f"m{name}p", kit.model("pfet_g5v0d10v5"), (out, inp, "vdd", "vdd"), {"w": wp, "l": length}, name)]
+
+
+def _chain(group, start, end, count, length):
+    nodes = [start] + [f"{group}_{index}" for index in range(1, count)] + [end]
+    return [Device(f"{group}_{index}", kit.RES_HIGH_PO.model, (nodes[index], nodes[index + 1], "vss"),
+                   {"l": length}, group) for index in range(count)]
+
+
+def _bank(group, top, bottom, count, side):
+    return [Device(f"{group}_{index}", kit.CAP_MIM_M3_1.model, (top, bottom), {"w": side, "l": side}, group)
+            for index in range(count)]
+
+
+def ppf_core(sizes):
+    length = sizes.mos_length_um
+    devices = []
+
+    # clock phases, with a cross-coupled pair that aligns clk_b and clk_d
+    wn, wp = sizes.pre_n_um, sizes.pre_p_um
+    devices += _inverter("pre_b", "clk_b", "clk_drive", wn, wp, length)
+    devices += _inverter("pre_m", "clk_m", "clk_drive", wn, wp, length)
+    devices += _inverter("pre_d", "clk_d", "clk_m", wn, wp, length)
+    devices += _inverter("pre_xb", "clk_b", "clk_d", wn, wp, length)
+    devices += _inverter("pre_xd", "clk_d", "clk_b", wn, wp, length)
+
+    # drivers
+    for drive, inp in DRIVER_INPUTS.items():
+        devices += _driver(drive, inp, sizes)
+
+    # filter halves
+    for half, nets in HALVES.items():
+        devices += _chain(f"r1{half}", nets["inphase"], nets["out"], sizes.n_r1, sizes.res_length_um)
+        devices += _chain(f"r2{half}", nets["opposite"], nets["out"], sizes.n_r2, sizes.res_length_um)
+        devices += _bank(f"c1{half}", nets["out"], nets["opposite"], sizes.n_c1, sizes.cap_side_um)
+        devices += _bank(f"c2{half}", nets["out"], nets["inphase"], sizes.n_c2, sizes.cap_side_um)
+
+    return Cell("ppf_core", PORTS, tuple(devices))
+
+
+def _driver(drive, inp, sizes):
+    length = sizes.mos_length_um
+    devices = []
+    for finger in range(sizes.drv_n_fingers):
+        devices.append(Device(f"m{drive}n_{finger}", kit.model("nfet_g5v0d10v5"), (drive, inp, "vss", "vss"),
+                              {"w": sizes.drv_n_finger_um, "l": length}, drive))
+    for finger in range(sizes.drv_p_fingers):
+        devices.append(Device(f"m{drive}p_{finger}", kit.model("pfet_g5v0d10v5"), (drive, inp, "vdd", "vdd"),
+                              {"w": sizes.drv_p_finger_um, "l": length}, drive))
+    return devices

@@ -1,0 +1,189 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from snipsize import phase
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+# 263.2 ns half period, a whole number of 0.2 ns steps, so every edge falls midway between samples
+F_TEST = 1 / 526.4e-9
+
+
+def ppf_wave(tau=100e-9, f=F_TEST, amplitude=0.99, vdd=3.3, periods=2, step=0.2e-9, delay=1.1e-9):
+    """Ideal differential PPF output after a clock edge at `delay`, from the closed form."""
+    x = math.exp(-1 / (2 * f * tau))
+    half = 1 / (2 * f)
+    time, clock, diff = [], [], []
+    count = int((delay + periods * 2 * half) / step) + 1
+    for index in range(count):
+        moment = index * step
+        if moment < delay:
+            since, high = moment + half - delay, False
+        else:
+            since = (moment - delay) % half
+            high = int((moment - delay) // half) % 2 == 0
+        # single-ended node about VDD/2 in the half period that started `since` ago
+        node = amplitude / 2 - 2 * amplitude / (1 + x) * math.exp(-since / tau)
+        sign = 1 if high else -1
+        time.append(moment)
+        clock.append(vdd if high else 0.0)
+        diff.append(2 * sign * node)
+    return time, clock, diff, x
+
+
+def test_phase_of_the_closed_form():
+    tau, f = 100e-9, F_TEST
+    time, clock, diff, x = ppf_wave(tau, f)
+    result = phase.measure(time, clock, diff, 3.3, 1 / f)
+    expected = 360 * f * tau * math.log(4 / (1 + x))
+    assert result["rise"] == pytest.approx(expected, abs=0.01)
+    assert result["fall"] == pytest.approx(expected, abs=0.01)
+    assert result["zc"] == pytest.approx(expected, abs=0.01)
+
+
+def test_phase_scales_with_tau():
+    f = F_TEST
+    small = phase.measure(*ppf_wave(80e-9, f)[:3], 3.3, 1 / f)["zc"]
+    large = phase.measure(*ppf_wave(120e-9, f)[:3], 3.3, 1 / f)["zc"]
+    assert small < large
+
+
+def test_swapped_clock_sense_reads_another_phase():
+    tau, f = 100e-9, F_TEST
+    time, clock, diff, x = ppf_wave(tau, f)
+    inverted = [3.3 - value for value in clock]
+    right = phase.measure(time, clock, diff, 3.3, 1 / f)["zc"]
+    wrong = phase.measure(time, inverted, diff, 3.3, 1 / f)["zc"]
+    assert abs(wrong - right) > 10
+
+
+def band_wave(peak):
+    """A difference that rises from -peak to +peak after each rising clock edge."""
+    time = [index * 1e-9 for index in range(2100)]
+    clock = [3.3 if (moment // 500e-9) % 2 == 0 else 0.0 for moment in time]
+    diff = []
+    for moment in time:
+        since = moment % 500e-9
+        ramp = -peak + 2 * peak * min(since / 200e-9, 1.0)
+        diff.append(ramp if (moment // 500e-9) % 2 == 0 else -ramp)
+    return time, clock, diff
+
+
+def test_crossing_just_inside_the_band_counts():
+    time, clock, diff = band_wave(0.0101)
+    result = phase.measure(time, clock, diff, 3.3, 1e-6)
+    assert result["rise"] == pytest.approx(36.0, abs=0.5)
+    assert result["zc"] != phase.NO_CROSSING_DEG
+
+
+def test_crossing_that_misses_the_band_reads_180():
+    time, clock, diff = band_wave(0.0099)
+    result = phase.measure(time, clock, diff, 3.3, 1e-6)
+    assert result["rise"] == phase.NO_CROSSING_DEG
+    assert result["zc"] == phase.NO_CROSSING_DEG
+
+
+def test_one_missing_half_gives_180_even_when_the_other_crosses():
+    tau, f = 100e-9, F_TEST
+    time, clock, diff, _ = ppf_wave(tau, f)
+    # flatten every falling crossing
+    flat = [value if level > 1 else min(value, 0.0) for value, level in zip(diff, clock)]
+    result = phase.measure(time, clock, flat, 3.3, 1 / f)
+    assert result["fall"] == phase.NO_CROSSING_DEG
+    assert result["rise"] < 120
+    assert result["zc"] == phase.NO_CROSSING_DEG
+
+
+def test_in_phase_drive_reads_180():
+    time, clock, _, _ = ppf_wave()
+    result = phase.measure(time, clock, [0.0] * len(time), 3.3, 1 / F_TEST)
+    assert result["zc"] == phase.NO_CROSSING_DEG
+
+
+def test_short_transient_fails():
+    time, clock, diff, _ = ppf_wave(periods=0.4)
+    with pytest.raises(phase.MeasureError):
+        phase.measure(time, clock, diff, 3.3, 1 / F_TEST)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "fewer than three"),
+    ("0 1 0 2\n", "fields"),
+    ("0 0 0 1 0 25\n1e-9 0 1e-9 x 1e-9 25\n2e-9 0 2e-9 1 2e-9 25\n", "could not convert"),
+    ("0 0 0 1 0 25\n0 0 0 1 0 25\n1e-9 0 1e-9 1 1e-9 25\n", "does not increase"),
+    ("0 0 0 nan 0 25\n1e-9 0 1e-9 1 1e-9 25\n2e-9 0 2e-9 1 2e-9 25\n", "not finite"),
+])
+def test_garbled_output_fails(text, message):
+    with pytest.raises(phase.MeasureError, match=message):
+        phase.read_wrdata(text)
+
+
+def test_temperature_check():
+    phase.check_temperature(25.004, 25.0)
+    with pytest.raises(phase.MeasureError, match="void"):
+        phase.check_temperature(27.0, 25.0)
+    with pytest.raises(phase.MeasureError, match="void"):
+        phase.check_temperature(24.98, 25.0)
+    with pytest.raises(phase.MeasureError, match="not known"):
+        phase.check_temperature(25.0, None)
+
+
+def test_node_range_takes_both_nodes():
+    time = [index * 1e-9 for index in range(10)]
+    outp = [1.0, 1.0, 1.0, 1.0, 1.0, 0.4, 1.0, 1.0, 1.0, 1.0]
+    outn = [2.0, 2.0, 2.0, 2.0, 2.0, 2.0, 2.9, 2.0, 2.0, 2.0]
+    assert phase.node_range(time, outp, outn, 6e-9) == (0.4, 2.9)
+    assert phase.node_range(time, outn, outp, 6e-9) == (0.4, 2.9)
+
+
+def run_post(folder, **env):
+    command = [sys.executable, str(ROOT / "benches" / "phase.py")]
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), **env)
+    return subprocess.run(command, env=environment, capture_output=True, text=True)
+
+
+def write_dat(folder, temp=25.0):
+    period = 1 / 1.90986e6
+    time, clock, diff, _ = ppf_wave(tau=100e-9, f=1 / period)
+    rows = [f"{t:.6e} {c:.6e} {t:.6e} {d:.6e} {t:.6e} {temp} {t:.6e} {1.65 + d / 2:.6e} {t:.6e} {1.65 - d / 2:.6e}"
+            for t, c, d in zip(time, clock, diff)]
+    (folder / "phase.dat").write_text("\n".join(rows) + "\n")
+
+
+def test_post_prints_the_figures(tmp_path):
+    write_dat(tmp_path)
+    result = run_post(tmp_path, SIGNOFF_VDD="3.3", SIGNOFF_TEMP="25")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["temp_c"]) == 25.0
+    assert 80 < float(figures["zc_phase_deg"]) < 100
+
+
+def test_post_voids_a_run_at_another_temperature(tmp_path):
+    write_dat(tmp_path, temp=27.0)
+    result = run_post(tmp_path, SIGNOFF_VDD="3.3", SIGNOFF_TEMP="25")
+    assert result.returncode != 0
+    assert "zc_phase_deg" not in result.stdout
+    assert "void" in result.stderr
+
+
+def test_post_fails_without_output(tmp_path):
+    result = run_post(tmp_path, SIGNOFF_VDD="3.3", SIGNOFF_TEMP="25")
+    assert result.returncode != 0
+    assert "zc_phase_deg" not in result.stdout
+
+
+def test_post_fails_without_the_intended_temperature(tmp_path):
+    write_dat(tmp_path)
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_TEMP"}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "phase.py")],
+                            env=dict(environment, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="3.3"),
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "zc_phase_deg" not in result.stdout

@@ -1,0 +1,40 @@
+# snipsize
+
+snipsize sizes the front end of a poly-phase-filter (PPF) temperature sensor and its 4:1 analog test mux on SKY130, from the sensor's own equations. It writes every netlist, testbench and layout script itself, and proves the result in ngspice before and after layout.
+
+The front end so far is `ppf_core`: the split-element PPF and its two drivers. The comparator, the test mux and the top cell `ppf_frontend` follow in later steps, and `signoff/pending` lists everything that is not built or not met yet.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | the main job on the default specification (`specs/default.toml`): writes `design/sizes.toml`, the netlists in `cells/`, the bench decks in `benches/`, and the layout (`build/layout/*.tcl`, `build/gds/*.gds`) |
+| `make check` | builds every netlist and layout from source, checks that the committed generated files are current, runs pytest, runs `signoff run signoff/ppf_frontend.toml` whole and prints `signoff/pending` |
+
+Both create what they need on a fresh machine of this kind: a virtual environment in `.venv` with the Python packages named in `pyproject.toml`. `.ci/run` installs the system packages and calls `make check`.
+
+The steps can also be run one at a time with the `snipsize` command (`.venv/bin/snipsize estimate`, `netlist`, `layout`).
+
+## Tools the project needs
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows on the extracted netlists, and the planted faults |
+| ngspice | every simulation |
+| Magic | the layout, written by the tool's own Tcl, and the GDS |
+| Python 3.11 or newer | the tool (NumPy and pytest are installed into `.venv`) |
+
+The SKY130 kit must be installed under `$PDK_ROOT` (`sky130A`). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run that ends in `SIGNOFF OPEN` has every failing item on the pending list, and the design is not signed off.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `src/snipsize/` | the package |
+| `specs/` | input specifications |
+| `design/sizes.toml` | sizes written by the tool (generated, committed) |
+| `cells/` | schematic netlists written by the tool (generated, committed) |
+| `benches/` | testbench decks (generated) and their post-processing |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design document and review table |
+| `tests/` | pytest; `tests/cases/` own inputs, `tests/faults/` fault patches |
