@@ -91,3 +91,9 @@ def test_trim_point_outside_range():
     data["sensor"]["trim_c"] = 130.0
     with pytest.raises(spec.SpecError, match="'sensor.trim_c'"):
         spec.parse(data)
+
+
+def test_kit_needs_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(spec.SpecError, match="PDK_ROOT"):
+        spec.parse(default_data())

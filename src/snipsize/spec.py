@@ -37,7 +37,9 @@ class Spec:
 
 
 def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if not os.environ.get("PDK_ROOT"):
+        raise SpecError("PDK_ROOT is not set, so no kit can be found")
+    return Path(os.environ["PDK_ROOT"])
 
 
 def _table(data, name):

@@ -22,7 +22,7 @@ The steps can also be run one at a time with the `snipsize` command (`.venv/bin/
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows on the extracted netlists, and the planted faults |
 | ngspice | every simulation |
 | Magic | the layout, written by the tool's own Tcl, and the GDS |
-| Python 3.11 or newer | the tool (NumPy and pytest are installed into `.venv`) |
+| Python 3.11 or newer | the tool, with pytest installed into `.venv` for the tests |
 
 The SKY130 kit must be installed under `$PDK_ROOT` (`sky130A`). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run that ends in `SIGNOFF OPEN` has every failing item on the pending list, and the design is not signed off.
 

@@ -85,4 +85,47 @@ It also prints the lowest and highest node voltage over the last period.
 | ss, 3.0 V, high R and C | 111.57° | 114.13° | 119.80° |
 | ff, 3.6 V, low R and C | 68.20° | 69.98° | 73.96° |
 
-These are our own ngspice runs of `benches/phase.sp` on `cells/ppf_core.spice`. The phase stays between 68° and 120°, well inside the 20° to 160° of the `zc_phase` row. At tt and 25 °C the closed form gives 90.36°. The 1.25° more in simulation is the drivers' delay (0.59 ns, 0.40°) and the resistors' own distributed capacitance. The same deck read 91.6118°, 91.6117°, 91.6115° and 91.6121° with maximum steps of 10, 20, 50 and 100 ps.
+These come from `signoff sim signoff/ppf_frontend.toml phase --schematic`, which runs `benches/phase.sp` on `cells/ppf_core.spice`. The phase stays between 68° and 120°, well inside the 20° to 160° of the `zc_phase` row. At tt and 25 °C the closed form gives 90.36°. Of the 1.25° more in simulation, the drivers' delay (0.59 ns) accounts for 0.40°. We have not yet split up the rest, for which the resistor model's own capacitance and the drivers' resistance are the likely causes. The same deck, with its step and maximum step set to 10, 20, 50 and 100 ps in turn, read 91.6118°, 91.6117°, 91.6115° and 91.6121° at tt and 25 °C, so the pinned 50 ps step costs less than 0.001°.
+
+## Layout
+
+`snipsize layout` writes a Magic Tcl script (`build/layout/ppf_core.tcl`) that draws every device with Magic's SKY130 generators, places and wires them, and writes `build/gds/ppf_core.gds` from the same Magic session. The cell is 49.28 µm by 88.67 µm (4369 µm²).
+
+- The 40 resistor segments stand in one row inside a p-tap ring on `vss`. Mirrored positions hold the same chain of the two halves, so both halves see the same gradient, and the centroids of R1 and R2 lie within 0.18 µm of the array centre. The segments at the two ends of the row are the output ends of the chains, `ppf_outp` on the left and `ppf_outn` on the right. There are no dummy segments yet.
+- The 40 MIM units sit in 5 rows of 8 above the resistors. Each column's bottom plates belong to one drive, and every unit of the p half has a point image in the n half. The top plates are joined on metal 4 channels that alternate between the two outputs.
+- The inverters stand in one column on each side of the resistors, drivers at the bottom, each kind in its own n-well or p-tap ring. Gates and clock nets run on metal 2 tracks under the resistor array and are wired by net name, so a change of `DRIVER_INPUTS` moves the wiring with the schematic.
+- The ports are labelled on metal in the top cell.
+
+Magic's rule capm.11 treats the next unit of a column as unrelated metal 3 even on the same net, so the rows of the MIM array are 1.6 µm apart and joined by narrow metal 3 straps.
+
+### Extraction
+
+Sign-off's extraction (`signoff extract`) puts 52 fF of wiring on each output, counting the 7 fF between the two outputs twice because they move in opposite directions.
+
+| Capacitance of `ppf_outp` | fF |
+|---|---|
+| to the opposite drive (C1 side) | 19.2 |
+| to the in-phase drive (C2 side) | 12.5 |
+| to `ppf_outn` | 7.1 |
+| to `vss` | 5.7 |
+
+About 26 fF of this comes with the generator's MIM cell itself, which extracts 1.05 fF from top to bottom plate and 0.28 fF to the substrate per unit. The rest is routing. `ppf_outn` reads the same within 0.03 fF. The wiring raises τ from 99.9 ns to 112.8 ns and lowers the step a little, because the capacitance to `vss` and to the other output does not carry it.
+
+| Figure, tt, 25 °C | Closed form, drawn τ | Closed form, τ with wiring | Extracted netlist |
+|---|---|---|---|
+| Half range of the nodes (V) | 1.351 (-11.4 %) | 1.308 (-8.5 %) | 1.196 |
+| Crossing phase | 90.36° (+9.4 %) | 100.27° (-1.4 %) | 98.84° |
+
+The closed form with the drawn τ misses the extracted node range by more than the 10 % its test allows. That test stays in as a listed miss (`snipsize:miss:node_range_drawn_tau`). The sizing of the next step carries C_p, so that the drawn capacitance and the wiring together give the intended τ.
+
+### Sign-off results
+
+`make check` runs `signoff run signoff/ppf_frontend.toml`. DRC (the kit's KLayout deck and Magic's full rules), LVS with device sizes and extraction pass, and the `inphase_drive` fault is caught by the `zc_phase` row. On the extracted netlist the `phase` bench gives:
+
+| Corner | -40 °C | 25 °C | 125 °C | Nodes, lowest to highest |
+|---|---|---|---|---|
+| tt, 3.3 V | 96.57° | 98.84° | 103.84° | 0.42 to 2.85 V |
+| ss, 3.0 V, high R and C | 118.22° | 120.86° | 126.70° | 0.33 to 2.52 V |
+| ff, 3.6 V, low R and C | 75.64° | 77.54° | 81.75° | 0.39 to 3.19 V |
+
+The phase stays between 75.6° and 126.7°, inside the 20° to 160° of the row, and the nodes stay at least 0.33 V inside the rails. The whole sign-off run took 2.7 core-minutes of its 40.
