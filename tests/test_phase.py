@@ -125,11 +125,14 @@ def test_garbled_output_fails(text, message):
 
 
 def test_temperature_check():
-    phase.check_temperature(25.004, 25.0)
+    phase.check_temperature(25.009, 25.0)
+    phase.check_temperature(24.991, 25.0)
+    with pytest.raises(phase.MeasureError, match="void"):
+        phase.check_temperature(25.011, 25.0)
+    with pytest.raises(phase.MeasureError, match="void"):
+        phase.check_temperature(24.989, 25.0)
     with pytest.raises(phase.MeasureError, match="void"):
         phase.check_temperature(27.0, 25.0)
-    with pytest.raises(phase.MeasureError, match="void"):
-        phase.check_temperature(24.98, 25.0)
     with pytest.raises(phase.MeasureError, match="not known"):
         phase.check_temperature(25.0, None)
 
