@@ -1,4 +1,6 @@
 * driver_delay: delay from the clk_drive port to the drives, their skew, and the node extremes around the edges
+* The drive frequency and the start point (0.390648 VDD) are those of the step 1 sizes, as in
+* benches/phase.sp; rewrite them when design/sizes.toml changes.
 .param fdrv=1.90986e+06 tper={1/fdrv} tdel=1n tedge=200p
 
 xdut vdd vss clk_drive ppf_outp ppf_outn drv_p drv_n ppf_core

@@ -1,4 +1,6 @@
 * pad_load: ppf_outp driving 5 pF of pad through a 1.6 kohm switch, as a selected mux channel would
+* The drive frequency, the 1.65 V crossing level and the 13.88 us start of the measurements hold for
+* the step 1 sizes at 3.3 V only; rewrite them when design/sizes.toml changes.
 .param fdrv=1.90986e+06 tper={1/fdrv} tdel=1n tedge=200p
 
 xdut vdd vss clk_drive ppf_outp ppf_outn drv_p drv_n ppf_core
