@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed once before design work began (findings R1 to R10), and
-a second review of the plan, made by reading alone, added cases S1 to S4. Each
+The plan was reviewed once before design work began (findings R1 to R10), a
+second review of the plan, made by reading alone, added cases S1 to S4, and a
+review of the revised plan added V1 to V5. Each
 row gives the failing case, its severity, the fix in the design, and the test
 or run that covers it. A row whose part does not exist yet says "not built
 yet" and has a row in ``signoff/pending``.
@@ -25,21 +26,24 @@ First review
      - high
      - Benches load the mux with a stand-in of the kit's own diodes at 50 um2 and
        102 um, five to each rail, and its m5 resistor.
-     - Not built yet (step 4, ``snipsize:cell:test_mux4``).
+     - Not built yet (step 5, the load of every ``test_buf`` bench,
+       ``snipsize:cell:test_buf``).
    * - R2
      - A deselected mux channel's 9.3 fF stretches tau and shrinks the capacitive
        step, moving the crossing by 0.27 C at tt and 0.65 C at ff.
      - high
      - The calibration curve carries the nominal mux load, and the figure is the
        change of the post-trim error against fixed capacitors.
-     - Not built yet (derivation with C_p in step 2, ``mux_leak`` bench in step 4).
+     - Not built yet (derivation with C_p in step 2, ``mux_leak`` bench in step 6).
    * - R3
      - A pad at 3.3 V with VDD at 3.0 V turns the off PMOS on and leaks 13 nA at
        125 C.
      - high
-     - Series-shunt channels, and the mux figure takes the larger magnitude of the
-       pad at 0 V and at 3.3 V.
-     - Not built yet (step 4).
+     - The test buffer keeps the pad off the mux, so a single transmission gate
+       per channel suffices (the series-shunt channel of the first fix was
+       dropped, see V1). The mux figure takes the larger magnitude of the pad
+       at 0 V and at 3.3 V.
+     - Not built yet (step 6).
    * - R4
      - Sign-off did not fit its time on two cores.
      - high
@@ -76,13 +80,13 @@ First review
      - medium
      - Size the switch near 4/8 um for its own reasons, and add a second fault
        entry on the project's own on-resistance prediction.
-     - Not built yet (step 4).
+     - Not built yet (step 6).
    * - R9
      - No bench saw the comparator's delay, offset, kickback or noise.
      - medium
      - The trim and noise figures include the comparator, checked by one
        comparator-in-the-loop run at tt.
-     - Not built yet (step 3).
+     - Not built yet (comparator in step 3, trim bench in step 7).
    * - R10
      - The filter noise estimate was four to eight times low.
      - low
@@ -118,9 +122,10 @@ Second review
      - Selecting a filter node hangs the pad on it. The selected node no longer
        shows the filter's waveform.
      - high
-     - A buffer, powered in test mode only, between each filter node and its
-       channel, and a bench that compares the crossing at the pad with the
-       unloaded node's, pad and probe capacitance attached.
+     - One unity-gain buffer, powered in test mode only, between the mux's common
+       node and the pad, and the project's own ``pad_phase`` row (at most 10 deg,
+       see V2), which compares the crossing at the pad with the unloaded
+       node's, pad stand-in and 10 pF of probe attached.
      - Study ``benches/studies/pad_load.sp`` (``snipsize study pad_load``, tt, 25 C,
        schematic, 1.6 kOhm and 5 pF on ``ppf_outp``): the pad crosses VDD/2 at
        153.4 deg and swings 1.564 to 1.734 V, where the unloaded filter crosses at
@@ -132,12 +137,14 @@ Second review
      - high
      - Every phase is measured from the 50 % point of ``clk_drive`` at the port,
        with the drivers in the netlist.
-     - Fixed. The phase bench times both crossings from ``clk_drive``
-       (``test_swapped_clock_sense_reads_another_phase``). Study
+     - Fixed. The phase bench times both crossings from ``clk_drive`` at the
+       port of ``ppf_core``, which holds the clock phases and drivers
+       (``test_phase_deck_times_from_the_clk_drive_port``,
+       ``test_swapped_clock_sense_reads_another_phase``). Study
        ``benches/studies/driver_delay.sp`` on the schematic: the delay from
        ``clk_drive`` to the drives is 429, 476 and 544 ps at ff and -40, 25 and
        125 C, so it moves 47 ps between the trim point and the cold end, about
-       1.5 C there. The trim bench of step 6 must carry it.
+       1.5 C there. The trim bench of step 7 must carry it.
    * - S4
      - The supply bench leaves out the comparator's sampling instant, and its
        formula gives C, not C/V.
@@ -145,3 +152,56 @@ Second review
      - Add the sampling instant measured at each supply to the phase, and divide
        the magnitude of the phase change by the sensitivity and by 0.6 V.
      - Not built yet (``snipsize:review:supply_bench``).
+
+Review of the revision
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Two 4/8 um gates in series, as in a series-shunt channel, peak at
+       4.28 kOhm at ss, 125 C and 3.3 V, over the 3 kOhm row.
+     - high
+     - One transmission gate per channel and a shunt that holds ``mux_out`` at
+       ``vss`` while ``en`` is low.
+     - Not built yet (step 6, ``ppf_frontend:spec:mux_on_resistance``).
+   * - V2
+     - The selected channel, the buffer's input and its delay move the pad's
+       crossing 4.5 to 6.0 deg from the unloaded node's, so a 5 deg row fails
+       at every corner.
+     - high
+     - The ``pad_phase`` row is at most 10 deg, and the tool predicts the figure
+       for the datasheet.
+     - Not built yet (steps 5 and 6, ``snipsize:spec:pad_phase``).
+   * - V3
+     - The revised benches cost 48 to 59 core-minutes against 40.
+     - medium
+     - Each bench has its own share of the budget (trim 15, noise 8, pad phase 5,
+       the rest 12) and sets its step from its row's resolution.
+     - Only the phase bench exists. ``signoff run`` took 1.5 core-minutes in
+       ``.ci/run`` on a fresh clone on 2026-12-20.
+   * - V4
+     - A tracking clock that starts 35 ns from the crossing needs more decisions
+       than one conversion holds, and a free inverter delay line drifts too far.
+     - medium
+     - The readout acquires by a binary search, discards its first conversion
+       and places its edges from a reference-locked delay.
+     - Next release (``snipsize:next:pdsdm_readout``); the datasheet states
+       the duties (``snipsize:view:datasheet``).
+   * - V5
+     - At ss ``drv_p`` falls about 0.2 ns before ``drv_n`` rises, and
+       ``ppf_outp`` dips 11 to 45 mV below VDD/2 just after the edge, which a
+       single-ended crossing with a 10 mV band would take.
+     - low
+     - Single-ended crossings are timed after the first 10 deg of the half
+       period, and the skew is brought within 100 ps or the reason recorded.
+     - The phase bench times the differential crossing only. The skew is
+       -213 ps at ss and -40 C on the schematic (``snipsize study
+       driver_delay``), still open (``snipsize:review:driver_skew``, step 3).

@@ -69,3 +69,15 @@ def test_steady_state_start_matches_the_node_formula(design):
     assert ustart == pytest.approx(k * (1 - 3 * x) / (2 * (1 + x)))
     # one step of A later the node sits at its extreme, A/2 + A(1-x)/(1+x) from VDD/2
     assert ustart + k == pytest.approx(k / 2 + k * (1 - x) / (1 + x))
+
+
+def test_phase_deck_times_from_the_clk_drive_port():
+    # the reference edge is the port, so the clock phases and drivers inside ppf_core are part of the phase
+    deck = (ROOT / "benches" / "phase.sp").read_text().splitlines()
+    instance = next(line.split() for line in deck if line.startswith("xdut "))
+    assert instance[-1] == "ppf_core" and instance[3] == "clk_drive"
+    source = next(line.split() for line in deck if line.startswith("vclk "))
+    assert source[1] == "clk_drive"
+    written = next(line.split() for line in deck if line.startswith("wrdata "))
+    assert written[2] == "v(clk_drive)"
+    assert not any("drv_p" in field or "drv_n" in field for field in written)

@@ -2,7 +2,7 @@
 
 snipsize sizes the front end of a poly-phase-filter (PPF) temperature sensor and its 4:1 analog test mux on SKY130, from the sensor's own equations. It writes every netlist, testbench and layout script itself, and proves the result in ngspice before and after layout.
 
-The front end so far is `ppf_core`: the split-element PPF and its two drivers. The comparator, the test mux and the top cell `ppf_frontend` follow in later steps, and `signoff/pending` lists everything that is not built or not met yet.
+The front end so far is `ppf_core`: the split-element PPF and its two drivers. The comparator, the test buffer, the test mux and the top cell `ppf_frontend` follow in later steps, and `signoff/pending` lists everything that is not built or not met yet.
 
 ## Commands
 

@@ -128,4 +128,4 @@ The closed form with the drawn τ misses the extracted node range by more than t
 | ss, 3.0 V, high R and C | 118.22° | 120.86° | 126.70° | 0.33 to 2.52 V |
 | ff, 3.6 V, low R and C | 75.64° | 77.54° | 81.75° | 0.39 to 3.19 V |
 
-The phase stays between 75.6° and 126.7°, inside the 20° to 160° of the row, and the nodes stay at least 0.33 V inside the rails. The whole sign-off run took 2.7 core-minutes of its 40.
+The phase stays between 75.6° and 126.7°, inside the 20° to 160° of the row, and the nodes stay at least 0.33 V inside the rails. The whole sign-off run took 1.5 core-minutes of its 40 in `.ci/run` on a fresh clone on 2026-12-20.
