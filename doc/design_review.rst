@@ -3,10 +3,10 @@ Design review
 
 The plan was reviewed once before design work began (findings R1 to R10), a
 second review of the plan, made by reading alone, added cases S1 to S4, and a
-review of the revised plan added V1 to V5. Each
-row gives the failing case, its severity, the fix in the design, and the test
-or run that covers it. A row whose part does not exist yet says "not built
-yet" and has a row in ``signoff/pending``.
+review of the revised plan added V1 to V5. Each row gives the failing case,
+its severity, the fix in the design, and the test or run that covers it. A row
+whose part does not exist yet says "not built yet" and has a row in
+``signoff/pending``.
 
 First review
 ------------
