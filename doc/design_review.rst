@@ -130,7 +130,7 @@ Second review
        schematic, 1.6 kOhm and 5 pF on ``ppf_outp``): the pad crosses VDD/2 at
        153.4 deg and swings 1.564 to 1.734 V, where the unloaded filter crosses at
        91.6 deg and swings 0.34 to 2.95 V. The case holds. Not built yet
-       (``snipsize:review:mux_node_buffer``).
+       (``snipsize:spec:pad_phase``).
    * - S3
      - The drive edge was not defined, so a bench could time the crossing from
        ``drv_p`` and leave the drivers' delay drift out of the trim error.
