@@ -2,21 +2,30 @@ SPEC    ?= specs/default.toml
 CONFIG  := signoff/ppf_frontend.toml
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
-TOOL    := PYTHONPATH=src python3 -m snipsize.cli
-GENERATED := design/sizes.toml cells benches/phase.sp
+TOOL    := PYTHONPATH=src $(PYTHON) -m snipsize.cli
+# netlist and layout use the standard library only, so a fault's copy of the
+# project rebuilds them without a venv
+WRITER  := PYTHONPATH=src python3 -m snipsize.cli
+GENERATED := design/kit.toml design/sizes.toml cells benches/phase.sp
 
-.PHONY: all sizes cells layout venv fresh extract test signoff pending check clean
+.PHONY: all kit sizes theory cells layout venv fresh extract test signoff pending check clean
 
-all: sizes cells layout
+all: kit sizes cells layout
 
-sizes:
-	$(TOOL) estimate --spec $(SPEC)
+kit: venv
+	$(TOOL) kit --spec $(SPEC)
+
+sizes: venv
+	$(TOOL) solve --spec $(SPEC)
+
+theory: venv
+	$(TOOL) theory --spec $(SPEC)
 
 cells:
-	$(TOOL) netlist
+	$(WRITER) netlist
 
 layout:
-	$(TOOL) layout
+	$(WRITER) layout
 
 venv: $(VENV)/.installed
 

@@ -26,20 +26,23 @@ def main():
     try:
         if vdd is None:
             raise phase.MeasureError("SIGNOFF_VDD is not set")
-        time, (clock, diff, temp, outp, outn) = phase.read_wrdata((folder / "phase.dat").read_text(), 5)
-        ran_at = sum(temp) / len(temp)
+        time, waves = phase.read_bench((folder / "phase.dat").read_text())
+        ran_at = sum(waves["temp"]) / len(waves["temp"])
         print(f"temp_c = {ran_at:.3f}")
         phase.check_temperature(ran_at, intended)
-        result = phase.measure(time, clock, diff, vdd, period)
+        result = phase.measure(time, waves["clock"], waves["diff"], vdd, period)
+        start = phase.last_period_start(time, waves["clock"], vdd, period)
+        supply = phase.average(time, waves["supply"], start, period)
+        low, high = phase.node_range(time, waves["outp"], waves["outn"], period)
     except (OSError, phase.MeasureError) as error:
         print(f"phase: {error}", file=sys.stderr)
         return 1
     print(f"zc_rise_deg = {result['rise']:.4f}")
     print(f"zc_fall_deg = {result['fall']:.4f}")
     print(f"zc_phase_deg = {result['zc']:.4f}")
-    low, high = phase.node_range(time, outp, outn, period)
     print(f"node_min_v = {low:.4f}")
     print(f"node_max_v = {high:.4f}")
+    print(f"idd_core_ua = {supply * 1e6:.4f}")
     return 0
 
 

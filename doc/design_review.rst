@@ -34,7 +34,15 @@ First review
      - high
      - The calibration curve carries the nominal mux load, and the figure is the
        change of the post-trim error against fixed capacitors.
-     - Not built yet (derivation with C_p in step 2, ``mux_leak`` bench in step 6).
+     - The derivation carries C_p and a separate k_c for capacitance to the drives
+       (``test_node_capacitance_stretches_tau_and_scales_the_step``), the solver
+       sizes with the wiring and the planned mux load, and the wiring estimate is
+       held within 10 % of the extraction
+       (``test_wiring_the_sizes_carry_against_the_extraction``). The extracted
+       phase and node range at tt and 25 C agree with it within 1.4 % and 4.1 %
+       (``test_phase_of_the_extracted_core_at_25c``,
+       ``test_node_range_of_the_extracted_core_with_its_wiring``). The ``mux_leak``
+       bench is not built yet (step 6).
    * - R3
      - A pad at 3.3 V with VDD at 3.0 V turns the off PMOS on and leaks 13 nA at
        125 C.
@@ -57,7 +65,7 @@ First review
      - Every phase bench pins its maximum step and tolerance. Differences of two
        circuits share one deck, with a null case below 0.01 C.
      - The phase bench pins a 50 ps step and reltol 1e-4. Our runs of the
-       schematic at tt and 25 C with 10, 20, 50 and 100 ps read 91.6118,
+       schematic at the step 1 sizes, tt and 25 C, with 10, 20, 50 and 100 ps read 91.6118,
        91.6117, 91.6115 and 91.6121 deg. The null case belongs to the
        ``mux_leak`` bench, not built yet.
    * - R6
@@ -69,12 +77,20 @@ First review
      - The phase bench prints ``temp_c`` from ``temper`` and its post-processing
        refuses a run more than 0.01 C away from the intended one
        (``test_post_voids_a_run_at_another_temperature``, ``test_temperature_check``).
-       The sizing loops with ``reset`` are not built yet (step 2).
+       ``snipsize kit`` sweeps the resistor with ``reset`` and then ``option temp``
+       at every point in one session, reads the temperature back and voids a
+       point more than 0.01 C off (``test_parser_readback_limit``); the curve it
+       measures moves by 9 % over the range, which a reset left at one temperature
+       would not give (``test_tc1_by_hand``).
    * - R7
      - Budgets were converted with the sensitivity at 25 C only.
      - medium
      - Convert each budget with alpha(T), the cold end of ff setting the trim budget.
-     - Not built yet (step 2).
+     - ``snipsize theory`` prints each budget in degrees and picoseconds at every
+       corner and temperature from the measured alpha(T) and names the tightest
+       point, ff at -40 C with 64.5 ps for +-2 C
+       (``test_budget_table_names_the_least_sensitivity``, with the corners swapped
+       as well).
    * - R8
      - The quarter-width switch fault is caught only for some switch sizes.
      - medium
@@ -91,7 +107,10 @@ First review
      - The filter noise estimate was four to eight times low.
      - low
      - Estimates come only from the coded derivation.
-     - Not built yet (step 2).
+     - The derivation gives 143 uV, 14.5 ps and 4.2 mK at the plan's operating
+       point and twice that at the single-ended slope
+       (``test_filter_noise_of_review_finding_r10``). The noise bench that decides
+       between the two readings is not built yet (step 4).
 
 Second review
 -------------
@@ -127,9 +146,11 @@ Second review
        see V2), which compares the crossing at the pad with the unloaded
        node's, pad stand-in and 10 pF of probe attached.
      - Study ``benches/studies/pad_load.sp`` (``snipsize study pad_load``, tt, 25 C,
-       schematic, 1.6 kOhm and 5 pF on ``ppf_outp``): the pad crosses VDD/2 at
-       153.4 deg and swings 1.564 to 1.734 V, where the unloaded filter crosses at
-       91.6 deg and swings 0.34 to 2.95 V. The case holds. Not built yet
+       schematic, 1.6 kOhm and 5 pF on ``ppf_outp``): at the step 1 sizes the pad
+       crossed VDD/2 at 153.4 deg and swung 1.564 to 1.734 V, where the unloaded
+       filter crosses at 91.6 deg and swings 0.34 to 2.95 V. At the step 2 sizes
+       the pad crosses at 143.1 deg and swings 1.558 to 1.740 V, against 79.9 deg
+       for the unloaded filter. The case holds. Not built yet
        (``snipsize:spec:pad_phase``).
    * - S3
      - The drive edge was not defined, so a bench could time the crossing from
@@ -142,9 +163,9 @@ Second review
        (``test_phase_deck_times_from_the_clk_drive_port``,
        ``test_swapped_clock_sense_reads_another_phase``). Study
        ``benches/studies/driver_delay.sp`` on the schematic: the delay from
-       ``clk_drive`` to the drives is 429, 476 and 544 ps at ff and -40, 25 and
-       125 C, so it moves 47 ps between the trim point and the cold end, about
-       1.5 C there. The trim bench of step 7 must carry it.
+       ``clk_drive`` to the drives is 424, 470 and 537 ps at ff and -40, 25 and
+       125 C at the step 2 sizes, so it moves 46 ps between the trim point and
+       the cold end, about 2.2 C there. The trim bench of step 7 must carry it.
    * - S4
      - The supply bench leaves out the comparator's sampling instant, and its
        formula gives C, not C/V.
@@ -185,8 +206,8 @@ Review of the revision
      - medium
      - Each bench has its own share of the budget (trim 15, noise 8, pad phase 5,
        the rest 12) and sets its step from its row's resolution.
-     - Only the phase bench exists. ``signoff run`` took 1.5 core-minutes in
-       ``.ci/run`` on a fresh clone on 2026-12-20.
+     - Only the phase bench exists. ``signoff run`` took 1.7 core-minutes at
+       the step 2 sizes on 2026-12-20.
    * - V4
      - A tracking clock that starts 35 ns from the crossing needs more decisions
        than one conversion holds, and a free inverter delay line drifts too far.
@@ -203,5 +224,6 @@ Review of the revision
      - Single-ended crossings are timed after the first 10 deg of the half
        period, and the skew is brought within 100 ps or the reason recorded.
      - The phase bench times the differential crossing only. The skew is
-       -213 ps at ss and -40 C on the schematic (``snipsize study
-       driver_delay``), still open (``snipsize:review:driver_skew``, step 3).
+       -206 ps at ss and -40 C on the schematic at the step 2 sizes
+       (``snipsize study driver_delay``), still open
+       (``snipsize:review:driver_skew``, step 3).

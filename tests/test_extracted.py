@@ -40,3 +40,12 @@ def test_values_with_suffixes():
     assert extracted.value("1.5f") == pytest.approx(1.5e-15)
     assert extracted.value("2p") == pytest.approx(2e-12)
     assert extracted.value("3e-15") == pytest.approx(3e-15)
+
+
+def test_loads_split_by_what_they_carry():
+    loads = extracted.node_loads(NETLIST, "ppf_outp", mirror="ppf_outn", opposite="drv_n", inphase="drv_p")
+    assert loads["opposite"] == pytest.approx(19.2115e-15)
+    assert loads["inphase"] == pytest.approx(12.4631e-15)
+    assert loads["ground"] == pytest.approx(2 * 7.05066e-15 + 5.68873e-15)
+    swapped = extracted.node_loads(NETLIST, "ppf_outp", mirror="ppf_outn", opposite="drv_p", inphase="drv_n")
+    assert (swapped["opposite"], swapped["inphase"]) == (loads["inphase"], loads["opposite"])

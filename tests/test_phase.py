@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -151,11 +152,19 @@ def run_post(folder, **env):
     return subprocess.run(command, env=environment, capture_output=True, text=True)
 
 
-def write_dat(folder, temp=25.0):
-    period = 1 / 1.90986e6
-    time, clock, diff, _ = ppf_wave(tau=100e-9, f=1 / period)
-    rows = [f"{t:.6e} {c:.6e} {t:.6e} {d:.6e} {t:.6e} {temp} {t:.6e} {1.65 + d / 2:.6e} {t:.6e} {1.65 - d / 2:.6e}"
-            for t, c, d in zip(time, clock, diff)]
+def deck_frequency():
+    deck = (ROOT / "benches" / "phase.sp").read_text()
+    return float(re.search(r"\bfdrv=([0-9.eE+-]+)", deck).group(1))
+
+
+def write_dat(folder, temp=25.0, supply=12e-6, drop_column=False):
+    time, clock, diff, _ = ppf_wave(tau=100e-9, f=deck_frequency())
+    rows = []
+    for t, c, d in zip(time, clock, diff):
+        columns = [c, d, temp, 1.65 + d / 2, 1.65 - d / 2, supply]
+        if drop_column:
+            columns = columns[:-1]
+        rows.append(" ".join(f"{t:.6e} {value:.6e}" for value in columns))
     (folder / "phase.dat").write_text("\n".join(rows) + "\n")
 
 
@@ -166,6 +175,31 @@ def test_post_prints_the_figures(tmp_path):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["temp_c"]) == 25.0
     assert 80 < float(figures["zc_phase_deg"]) < 100
+    assert float(figures["idd_core_ua"]) == pytest.approx(12.0, rel=1e-4)
+
+
+def test_post_fails_on_a_missing_column(tmp_path):
+    write_dat(tmp_path, drop_column=True)
+    result = run_post(tmp_path, SIGNOFF_VDD="3.3", SIGNOFF_TEMP="25")
+    assert result.returncode != 0
+    assert "fields" in result.stderr and "zc_phase_deg" not in result.stdout
+
+
+def test_average_of_a_square_wave_by_hand():
+    # 0 for the first 3 ns, 6 for the next 3 ns: the mean over 6 ns is 3, and over the
+    # 4 ns from 1 ns it is (2 x 0 + 2 x 6)/4 = 3 with the edge taken as a 1 ns ramp
+    time = [0.0, 3e-9, 4e-9, 7e-9, 8e-9]
+    wave = [0.0, 0.0, 6.0, 6.0, 6.0]
+    assert phase.average(time, [2.0] * 5, 1e-9, 5e-9) == pytest.approx(2.0)
+    assert phase.average(time, wave, 0.0, 8e-9) == pytest.approx((3 * 0 + 1 * 3 + 4 * 6) / 8)
+    assert phase.average(time, wave, 4e-9, 3e-9) == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("start, period", [(-1e-9, 2e-9), (5e-9, 4e-9), (1e-9, 0.0)])
+def test_average_outside_the_transient_fails(start, period):
+    time = [0.0, 1e-9, 2e-9, 8e-9]
+    with pytest.raises(phase.MeasureError, match="window"):
+        phase.average(time, [1.0] * 4, start, period)
 
 
 def test_post_voids_a_run_at_another_temperature(tmp_path):

@@ -1,21 +1,24 @@
-"""Predictions of the closed forms held against ngspice, on the extracted ppf_core."""
+"""Predictions of the derivation held against ngspice on ppf_core, schematic and extracted."""
 
-import os
-import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from snipsize import analytic, extracted, kit, phase, ppf, sim, sizes
+from snipsize import analytic, extracted, kitfigures, netlist, phase, ppf, sim, sizes, solve
 
 ROOT = Path(__file__).resolve().parents[1]
+SCHEMATIC = ROOT / "cells" / "ppf_core.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "ppf_core.spice"
+WORKERS = 3
 
-# The closed forms leave out the extracted node capacitance (a few percent of
-# C_tot, which shrinks the step by C_tot/(C_tot + C_p)), the driver delay and
-# the resistor's own parasitic capacitance, so 10 % holds them while a factor
-# of two, or a crossing taken from the wrong edge, fails.
-TOLERANCE = 0.10
+# The derivation leaves out the resistors' own capacitance and the delay from clk_drive
+# to the drives (about 1.5 % of the phase together) and the drivers' own current, which
+# the current test takes from a second run of the drivers alone. A factor of two and a
+# crossing taken from the wrong edge (180 deg away) fail every one of these.
+TOLERANCE = {"phase": 0.025, "sensitivity": 0.05, "current": 0.03, "node_range": 0.05}
+TEMPERATURES = (-40.0, 25.0, 125.0)
+SENSITIVITY_STEP = 10.0
 
 
 @pytest.fixture(scope="module")
@@ -24,63 +27,176 @@ def design():
 
 
 @pytest.fixture(scope="module")
-def extracted_run(design, tmp_path_factory):
-    if not EXTRACTED.is_file():
-        pytest.fail(f"{EXTRACTED} is missing: run `make extract` first")
-    folder = tmp_path_factory.mktemp("phase_extracted")
-    sim.run((ROOT / "benches" / "phase.sp").read_text(), [EXTRACTED], folder, "tt", design.vdd, 25.0)
-    time, (clock, diff, temp, outp, outn) = phase.read_wrdata((folder / "phase.dat").read_text(), 5)
-    phase.check_temperature(sum(temp) / len(temp), 25.0)
-    return time, clock, diff, outp, outn
+def figures():
+    return kitfigures.load(ROOT / "design" / "kit.toml")
 
 
-def test_agreement_limits():
-    assert analytic.agrees(1.099, 1.0, 0.10)
-    assert analytic.agrees(0.901, 1.0, 0.10)
-    assert not analytic.agrees(1.101, 1.0, 0.10)
-    assert not analytic.agrees(0.899, 1.0, 0.10)
-    assert not analytic.agrees(2.0, 1.0, 0.10)
-    assert not analytic.agrees(float("nan"), 1.0, 0.10)
+def bench_figures(folder, design, temp):
+    """Phase, supply current and node range of one phase bench run."""
+    time, waves = phase.read_bench((Path(folder) / "phase.dat").read_text())
+    phase.check_temperature(sum(waves["temp"]) / len(waves["temp"]), temp)
+    period = 1 / design.f_drive_hz
+    start = phase.last_period_start(time, waves["clock"], design.vdd, period)
+    low, high = phase.node_range(time, waves["outp"], waves["outn"], period)
+    return {"phase": phase.measure(time, waves["clock"], waves["diff"], design.vdd, period)["zc"],
+            "current": phase.average(time, waves["supply"], start, period),
+            "low": low, "high": high}
+
+
+def drivers_alone(design):
+    """ppf_core with the filter taken out and its outputs tied down through 1 Gohm."""
+    core = ppf.ppf_core(design)
+    kept = tuple(device for device in core.devices if device.group.startswith(("pre", "drv")))
+    text = netlist.subckt(ppf.Cell(core.name, core.ports, kept))
+    return text.replace(".ends", "rtiep ppf_outp vss 1e9\nrtien ppf_outn vss 1e9\n.ends")
 
 
 @pytest.fixture(scope="module")
-def wired_tau(design):
-    """Tau with the extracted wiring capacitance of ppf_outp added to the drawn C_tot."""
-    wiring = extracted.node_capacitance(EXTRACTED.read_text(), "ppf_outp", mirror="ppf_outn")
-    r1, r2 = design.n_r1 * design.r_unit_ohm, design.n_r2 * design.r_unit_ohm
-    drawn = (design.n_c1 + design.n_c2) * design.c_unit_f
-    return r1 * r2 / (r1 + r2) * (drawn + wiring)
+def schematic(design, tmp_path_factory):
+    deck = (ROOT / "benches" / "phase.sp").read_text()
+    root = tmp_path_factory.mktemp("predictions")
+    (root / "drivers.spice").write_text(drivers_alone(design))
+    runs = [(temp, SCHEMATIC) for temp in
+            sorted({*TEMPERATURES, 25.0 - SENSITIVITY_STEP, 25.0 + SENSITIVITY_STEP})]
+    runs.append(("drivers", root / "drivers.spice"))
+
+    def run(case):
+        name, cell = case
+        temp = 25.0 if name == "drivers" else name
+        folder = root / f"run_{name}"
+        sim.run(deck, [cell], folder, "tt", design.vdd, temp)
+        if name == "drivers":
+            time, waves = phase.read_bench((folder / "phase.dat").read_text())
+            phase.check_temperature(sum(waves["temp"]) / len(waves["temp"]), temp)
+            period = 1 / design.f_drive_hz
+            start = phase.last_period_start(time, waves["clock"], design.vdd, period)
+            return name, {"current": phase.average(time, waves["supply"], start, period)}
+        return name, bench_figures(folder, design, temp)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return dict(pool.map(run, runs))
 
 
-def node_range_error(design, run, tau):
-    time, _, _, outp, outn = run
-    low, high = phase.node_range(time, outp, outn, 1 / design.f_drive_hz)
-    excursion = analytic.node_excursion(design.k_drawn, design.vdd, analytic.decay(design.f_drive_hz, tau))
-    assert abs((high + low) / 2 - design.vdd / 2) < TOLERANCE * excursion
-    return (high - low) / 2, excursion
+@pytest.mark.parametrize("figure", sorted(TOLERANCE))
+def test_each_tolerance_stops_just_past_its_limit(figure):
+    tolerance = TOLERANCE[figure]
+    for sign in (1, -1):
+        assert analytic.agrees(100 * (1 + sign * 0.99 * tolerance), 100, tolerance)
+        assert not analytic.agrees(100 * (1 + sign * 1.01 * tolerance), 100, tolerance)
+    assert not analytic.agrees(200, 100, tolerance)
+    assert not analytic.agrees(50, 100, tolerance)
 
 
-# Listed miss: the layout adds about 45 fF to each node, which the drawn tau leaves out.
-@pytest.mark.xfail(strict=True, reason="listed miss: extracted node range 11 % below the closed form with the drawn tau")
-def test_node_range_of_the_extracted_core_with_the_drawn_tau(design, extracted_run):
-    measured, predicted = node_range_error(design, extracted_run, design.tau_s)
-    assert analytic.agrees(measured, predicted, TOLERANCE), (measured, predicted)
+@pytest.mark.parametrize("temp", TEMPERATURES)
+def test_crossing_phase_on_the_schematic(design, figures, schematic, temp):
+    measured = schematic[temp]["phase"]
+    predicted = solve.predict(design, figures, "none", "tt", temp)["phase"]
+    assert analytic.agrees(measured, predicted, TOLERANCE["phase"]), (measured, predicted)
+    assert not analytic.agrees(measured + 180.0, predicted, TOLERANCE["phase"])
 
 
-def test_node_range_of_the_extracted_core_with_its_wiring(design, extracted_run, wired_tau):
-    measured, predicted = node_range_error(design, extracted_run, wired_tau)
-    assert analytic.agrees(measured, predicted, TOLERANCE), (measured, predicted)
+def test_phase_sensitivity_against_two_transients(design, figures, schematic):
+    low, high = 25.0 - SENSITIVITY_STEP, 25.0 + SENSITIVITY_STEP
+    measured = (schematic[high]["phase"] - schematic[low]["phase"]) / (high - low)
+    predicted = solve.predict(design, figures, "none", "tt", 25.0)["sensitivity"]
+    assert analytic.agrees(measured, predicted, TOLERANCE["sensitivity"]), (measured, predicted)
+    assert not analytic.agrees(-measured, predicted, TOLERANCE["sensitivity"])
 
 
-@pytest.mark.parametrize("which", ["drawn", "wired"])
-def test_phase_of_the_extracted_core_at_25c(design, extracted_run, wired_tau, which):
-    time, clock, diff, _, _ = extracted_run
-    result = phase.measure(time, clock, diff, design.vdd, 1 / design.f_drive_hz)
-    tau = design.tau_s if which == "drawn" else wired_tau
-    predicted = analytic.crossing_phase_deg(design.f_drive_hz, tau)
-    assert analytic.agrees(result["zc"], predicted, TOLERANCE), (result, predicted)
-    # the crossing taken from the other edge would read half a period away
-    assert not analytic.agrees(result["zc"] + 180.0, predicted, TOLERANCE)
+def test_supply_current_against_a_transient_average(design, figures, schematic):
+    measured = schematic[25.0]["current"]
+    filter_current = solve.predict(design, figures, "none", "tt", 25.0)["current"]
+    predicted = filter_current + schematic["drivers"]["current"]
+    assert analytic.agrees(measured, predicted, TOLERANCE["current"]), (measured, predicted)
+    # the drivers' own share is small against the filter's
+    assert schematic["drivers"]["current"] < 0.2 * filter_current
+
+
+@pytest.mark.parametrize("temp", TEMPERATURES)
+def test_node_range_against_transient_extremes(design, figures, schematic, temp):
+    result = schematic[temp]
+    excursion = solve.predict(design, figures, "none", "tt", temp)["excursion"]
+    measured = (result["high"] - result["low"]) / 2
+    assert analytic.agrees(measured, excursion, TOLERANCE["node_range"]), (measured, excursion)
+    centre = (result["high"] + result["low"]) / 2
+    assert abs(centre - design.vdd / 2) < TOLERANCE["node_range"] * excursion
+
+
+def test_missing_bench_output_fails(design, tmp_path):
+    with pytest.raises(OSError):
+        bench_figures(tmp_path, design, 25.0)
+
+
+def test_garbled_bench_output_fails(design, tmp_path):
+    (tmp_path / "phase.dat").write_text("0 0 0 0 0 25 0 1 0 1 0 1e-5\n1e-9 garbled\n")
+    with pytest.raises(phase.MeasureError):
+        bench_figures(tmp_path, design, 25.0)
+
+
+# extracted core
+
+@pytest.fixture(scope="module")
+def extracted_text():
+    if not EXTRACTED.is_file():
+        pytest.fail(f"{EXTRACTED} is missing: run `make extract` first")
+    return EXTRACTED.read_text()
+
+
+@pytest.fixture(scope="module")
+def extracted_run(design, extracted_text, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("phase_extracted")
+    sim.run((ROOT / "benches" / "phase.sp").read_text(), [EXTRACTED], folder, "tt", design.vdd, 25.0)
+    return bench_figures(folder, design, 25.0)
+
+
+@pytest.fixture(scope="module")
+def extracted_loads(extracted_text):
+    return extracted.node_loads(extracted_text, "ppf_outp", mirror="ppf_outn", opposite="drv_n", inphase="drv_p")
+
+
+def predicted_with(design, figures, loads):
+    point = solve.drawn_point(design)
+    ratio = figures.segment_ratio(design.res_length_um, 25.0)
+    return solve.figures_at(point, design.vdd, ratio, 1.0, loads,
+                            tc=figures.segment_alpha(design.res_length_um, 25.0))
+
+
+@pytest.mark.parametrize("part", ["ground", "opposite", "inphase"])
+def test_wiring_the_sizes_carry_against_the_extraction(design, extracted_loads, part):
+    # the solver sized with these, so they must stay near what the layout gives
+    estimate = solve.loads_of(design, "built")[part]
+    assert analytic.agrees(estimate, extracted_loads[part], 0.10), (estimate, extracted_loads[part])
+
+
+def node_range_error(design, run, predicted):
+    measured = (run["high"] - run["low"]) / 2
+    assert abs((run["high"] + run["low"]) / 2 - design.vdd / 2) < TOLERANCE["node_range"] * predicted["excursion"]
+    return measured, predicted["excursion"]
+
+
+# Listed miss: the drawn tau leaves out about 50 fF of wiring on each node.
+@pytest.mark.xfail(strict=True, reason="listed miss: extracted node range about 11 % below the closed form "
+                                       "with the drawn tau")
+def test_node_range_of_the_extracted_core_with_the_drawn_tau(design, figures, extracted_run):
+    predicted = solve.predict(design, figures, "none", "tt", 25.0)
+    measured, excursion = node_range_error(design, extracted_run, predicted)
+    assert analytic.agrees(measured, excursion, 0.10), (measured, excursion)
+
+
+@pytest.mark.parametrize("source", ["sizes", "extraction"])
+def test_node_range_of_the_extracted_core_with_its_wiring(design, figures, extracted_run, extracted_loads, source):
+    loads = solve.loads_of(design, "built") if source == "sizes" else extracted_loads
+    measured, excursion = node_range_error(design, extracted_run, predicted_with(design, figures, loads))
+    assert analytic.agrees(measured, excursion, TOLERANCE["node_range"]), (measured, excursion)
+
+
+@pytest.mark.parametrize("source", ["sizes", "extraction"])
+def test_phase_of_the_extracted_core_at_25c(design, figures, extracted_run, extracted_loads, source):
+    loads = solve.loads_of(design, "built") if source == "sizes" else extracted_loads
+    predicted = predicted_with(design, figures, loads)["phase"]
+    measured = extracted_run["phase"]
+    assert analytic.agrees(measured, predicted, TOLERANCE["phase"]), (measured, predicted)
+    assert not analytic.agrees(measured + 180.0, predicted, TOLERANCE["phase"])
 
 
 RON_DECK = """\
@@ -128,7 +244,7 @@ print 1/(-i(v1))
 
 
 def test_resistor_unit_against_the_kit_figure(design, tmp_path):
-    deck = RES_DECK.format(model=kit.RES_HIGH_PO.model, length=design.res_length_um)
+    deck = RES_DECK.format(model=ppf.kit.RES_HIGH_PO.model, length=design.res_length_um)
     log = sim.run(deck, [], tmp_path, "tt", 3.3, 25.0)
     values = [float(line.split("=")[1]) for line in log.splitlines() if line.startswith("1/(-i(v1))")]
     assert len(values) == 1, log[-1000:]
@@ -138,3 +254,15 @@ def test_resistor_unit_against_the_kit_figure(design, tmp_path):
 def test_failed_ngspice_run_raises(tmp_path):
     with pytest.raises(sim.SimError):
         sim.run("* broken\nx1 a b nomodel\n.op\n.end\n", [], tmp_path)
+
+
+def test_res_corner_with_cap_at_nominal_is_refused(tmp_path):
+    with pytest.raises(sim.SimError, match="no model set"):
+        sim.header("tt", res="high", cap="nom")
+
+
+def test_floating_node_is_a_failed_run(tmp_path):
+    # a node with no DC path leaves the operating point singular, which must not pass as a result
+    deck = "* floating\nv1 a 0 1\nc1 a b 1p\nc2 b 0 1p\nr1 a 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    with pytest.raises(sim.SimError):
+        sim.run(deck, [], tmp_path)

@@ -22,7 +22,9 @@ def test_default_loads():
 
 @pytest.mark.parametrize("section, key", [
     ("sensor", "temp_min_c"), ("sensor", "temp_max_c"), ("sensor", "vdd"),
-    ("sensor", "conversion_ms"), ("sensor", "trim_c"), ("kit", "name"),
+    ("sensor", "conversion_ms"), ("sensor", "trim_c"), ("sizing", "supply_min_v"),
+    ("sizing", "supply_max_v"), ("sizing", "node_margin_v"), ("sizing", "filter_current_max_ua"),
+    ("sizing", "parasitic_ratio_max"), ("kit", "name"),
     ("kit", "resistor"), ("kit", "capacitor"), ("kit", "nfet"), ("kit", "pfet"),
 ])
 def test_missing_key_is_named(section, key):
@@ -97,3 +99,23 @@ def test_kit_needs_pdk_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(spec.SpecError, match="PDK_ROOT"):
         spec.parse(default_data())
+
+
+@pytest.mark.parametrize("key, value", [
+    ("supply_min_v", 3.31), ("supply_max_v", 3.29), ("node_margin_v", 1.5),
+    ("node_margin_v", -0.01), ("filter_current_max_ua", 0.0), ("parasitic_ratio_max", 1.0),
+])
+def test_sizing_targets_just_past_their_bounds(key, value):
+    data = default_data()
+    data["sizing"][key] = value
+    with pytest.raises(spec.SpecError, match=f"'sizing.{key}'"):
+        spec.parse(data)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("supply_min_v", 3.3), ("supply_max_v", 3.3), ("node_margin_v", 1.49), ("parasitic_ratio_max", 0.99),
+])
+def test_sizing_targets_at_their_bounds(key, value):
+    data = default_data()
+    data["sizing"][key] = value
+    assert getattr(spec.parse(data), key) == value

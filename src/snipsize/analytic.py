@@ -1,26 +1,6 @@
-"""Closed forms of the split-element PPF that the benches are held against."""
+"""Agreement of a simulated figure with its prediction."""
 
 import math
-
-
-def decay(f_drive_hz, tau_s):
-    """x, what is left of a step after one half period."""
-    return math.exp(-1 / (2 * f_drive_hz * tau_s))
-
-
-def node_excursion(k, vdd, x):
-    """Largest distance of a filter node from VDD/2: A/2 + A(1-x)/(1+x), with A = k VDD."""
-    amplitude = k * vdd
-    return amplitude / 2 + amplitude * (1 - x) / (1 + x)
-
-
-def crossing_delay(tau_s, x):
-    """Time from the drive toggle to the differential zero crossing."""
-    return tau_s * math.log(4 / (1 + x))
-
-
-def crossing_phase_deg(f_drive_hz, tau_s):
-    return 360.0 * f_drive_hz * crossing_delay(tau_s, decay(f_drive_hz, tau_s))
 
 
 def agrees(measured, predicted, tolerance):

@@ -8,12 +8,30 @@ from pathlib import Path
 from . import netlist, sizes, spec
 
 SIZES = Path("design/sizes.toml")
+KIT = Path("design/kit.toml")
 
 
-def cmd_estimate(args):
+def cmd_theory(args):
+    from . import kitfigures, report
+    figures = kitfigures.load(args.kit) if Path(args.kit).is_file() else None
+    design = sizes.load(args.sizes) if Path(args.sizes).is_file() else None
+    print(report.theory_report(spec.load(args.spec), figures, design))
+
+
+def cmd_kit(args):
+    from . import kitfigures
+    kitfigures.main(args.spec, args.out)
+    print(f"wrote {args.out}")
+
+
+def cmd_solve(args):
+    from . import kitfigures, report, solve
     specification = spec.load(args.spec)
+    figures = kitfigures.load(args.kit)
+    design = solve.build(specification, figures)
     SIZES.parent.mkdir(parents=True, exist_ok=True)
-    SIZES.write_text(sizes.dumps(sizes.estimate(specification), args.spec))
+    SIZES.write_text(sizes.dumps(design, args.spec))
+    print(report.solution_report(specification, figures, design))
     print(f"wrote {SIZES}")
 
 
@@ -28,11 +46,26 @@ def cmd_layout(args):
         print(f"wrote {path}")
 
 
+def study_deck(text, design, vdd):
+    """A study deck with its @NAME@ fields filled in from the sizes."""
+    period = 1 / design.f_drive_hz
+    fields = {"FDRV": f"{design.f_drive_hz:.6g}", "USTART": f"{netlist.steady_state_start(design)[0]:.6g}",
+              "SECOND_PERIOD": f"{1e-9 + period:.6g}", "LAST_PERIODS": f"{1e-9 + 27 * period:.6g}",
+              "HALF_VDD": f"{vdd / 2:.6g}"}
+    for name, value in fields.items():
+        text = text.replace(f"@{name}@", value)
+    left = re.findall(r"@\w+@", text)
+    if left:
+        raise ValueError(f"the study deck has fields the tool does not fill: {', '.join(sorted(set(left)))}")
+    return text
+
+
 def cmd_study(args):
     from . import sim
     deck = Path("benches/studies") / f"{args.name}.sp"
     folder = Path("build/studies") / f"{args.name}_{args.corner}_{args.temp:g}"
-    log = sim.run(deck.read_text(), [Path("cells/ppf_core.spice")], folder, args.corner, args.vdd, args.temp,
+    text = study_deck(deck.read_text(), sizes.load(args.sizes), args.vdd)
+    log = sim.run(text, [Path("cells/ppf_core.spice")], folder, args.corner, args.vdd, args.temp,
                   args.res, args.cap)
     for line in log.splitlines():
         if re.match(r"^\w+\s*=\s", line):
@@ -43,9 +76,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="snipsize")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    estimate = commands.add_parser("estimate", help="write the estimated operating point to design/sizes.toml")
-    estimate.add_argument("--spec", default="specs/default.toml")
-    estimate.set_defaults(run=cmd_estimate)
+    theory = commands.add_parser("theory", help="print the derivation's FoM, sensitivity and noise tables")
+    theory.add_argument("--spec", default="specs/default.toml")
+    theory.add_argument("--kit", default=str(KIT))
+    theory.add_argument("--sizes", default=str(SIZES))
+    theory.set_defaults(run=cmd_theory)
+
+    measure = commands.add_parser("kit", help="measure the kit figures from the models into design/kit.toml")
+    measure.add_argument("--spec", default="specs/default.toml")
+    measure.add_argument("--out", default=str(KIT))
+    measure.set_defaults(run=cmd_kit)
+
+    solver = commands.add_parser("solve", help="solve the starting point and write design/sizes.toml")
+    solver.add_argument("--spec", default="specs/default.toml")
+    solver.add_argument("--kit", default=str(KIT))
+    solver.set_defaults(run=cmd_solve)
 
     write = commands.add_parser("netlist", help="write cells/*.spice and the bench decks")
     write.add_argument("--sizes", default=str(SIZES))
@@ -63,6 +108,7 @@ def main(argv=None):
     study.add_argument("--temp", type=float, default=25.0)
     study.add_argument("--res", choices=("nom", "low", "high"), default="nom")
     study.add_argument("--cap", choices=("nom", "low", "high"), default="nom")
+    study.add_argument("--sizes", default=str(SIZES))
     study.set_defaults(run=cmd_study)
 
     args = parser.parse_args(argv)

@@ -27,7 +27,17 @@ def node_capacitance(text, node, mirror=None):
     A capacitor to `mirror`, a node that moves opposite to `node`, is counted twice,
     because the voltage across it changes twice as much.
     """
-    total, found = 0.0, False
+    return sum(node_loads(text, node, mirror).values())
+
+
+def node_loads(text, node, mirror=None, opposite=None, inphase=None):
+    """Wiring on a filter node split as the derivation carries it.
+
+    The capacitance to the opposite and in-phase drives carries the drive step, and the
+    rest is a load to ground, with the capacitance to the mirror node counted twice.
+    """
+    loads = {"ground": 0.0, "opposite": 0.0, "inphase": 0.0}
+    found = False
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if not fields or not fields[0][:1].lower() == "c":
@@ -40,7 +50,12 @@ def node_capacitance(text, node, mirror=None):
         found = True
         other = ends[1] if ends[0] == node else ends[0]
         farads = value(fields[3])
-        total += 2 * farads if other == mirror else farads
+        if opposite is not None and other == opposite:
+            loads["opposite"] += farads
+        elif inphase is not None and other == inphase:
+            loads["inphase"] += farads
+        else:
+            loads["ground"] += 2 * farads if other == mirror else farads
     if not found:
         raise ExtractedError(f"no wiring capacitance on {node}")
-    return total
+    return loads

@@ -68,7 +68,8 @@ btemp temp_c 0 v=temper
 .control
 run
 let diff = v(ppf_outp) - v(ppf_outn)
-wrdata phase.dat v(clk_drive) diff v(temp_c) v(ppf_outp) v(ppf_outn)
+let supply = -i(vvdd)
+wrdata phase.dat v(clk_drive) diff v(temp_c) v(ppf_outp) v(ppf_outn) supply
 .endc
 .end
 """

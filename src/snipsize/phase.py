@@ -5,6 +5,9 @@ import math
 BAND_V = 0.010
 NO_CROSSING_DEG = 180.0
 
+# columns of the phase bench's wrdata file, after time
+COLUMNS = ("clock", "diff", "temp", "outp", "outn", "supply")
+
 
 class MeasureError(ValueError):
     """A waveform that cannot be measured."""
@@ -33,6 +36,12 @@ def read_wrdata(text, columns=3):
     if len(time) < 3:
         raise MeasureError("fewer than three time points")
     return time, values
+
+
+def read_bench(text):
+    """The phase bench's waveforms by name."""
+    time, values = read_wrdata(text, len(COLUMNS))
+    return time, dict(zip(COLUMNS, values))
 
 
 def _cross(time, wave, index, level):
@@ -88,11 +97,7 @@ def measure(time, clock, diff, vdd, period, band=BAND_V):
     if not rise_edges or not fall_edges:
         raise MeasureError("no drive edge in the transient")
 
-    # last rising edge whose whole period fits in the transient
-    complete = [edge for edge in rise_edges if edge + period <= time[-1] * (1 + 1e-9)]
-    if not complete:
-        raise MeasureError("the transient holds no whole drive period after an edge")
-    rise = complete[-1]
+    rise = last_period_start(time, clock, vdd, period)
     following = [edge for edge in fall_edges if rise < edge < rise + period]
     if not following:
         raise MeasureError("no falling drive edge in the last period")
@@ -122,3 +127,28 @@ def node_range(time, outp, outn, period):
         raise MeasureError("the transient is shorter than one drive period")
     values = [outp[index] for index in inside] + [outn[index] for index in inside]
     return min(values), max(values)
+
+
+def average(time, wave, start, period):
+    """Mean of a waveform over [start, start + period], by the trapezoid rule."""
+    stop = start + period
+    if period <= 0 or start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError("the averaging window does not lie inside the transient")
+    area = 0.0
+    for index in range(1, len(time)):
+        left, right = max(time[index - 1], start), min(time[index], stop)
+        if right <= left:
+            continue
+        span = time[index] - time[index - 1]
+        at_left = wave[index - 1] + (wave[index] - wave[index - 1]) * (left - time[index - 1]) / span
+        at_right = wave[index - 1] + (wave[index] - wave[index - 1]) * (right - time[index - 1]) / span
+        area += (at_left + at_right) / 2 * (right - left)
+    return area / period
+
+
+def last_period_start(time, clock, vdd, period):
+    """Rising drive edge that begins the last whole period of the transient."""
+    complete = [edge for edge in edges(time, clock, vdd / 2, True) if edge + period <= time[-1] * (1 + 1e-9)]
+    if not complete:
+        raise MeasureError("the transient holds no whole drive period after an edge")
+    return complete[-1]

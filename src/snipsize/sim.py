@@ -10,7 +10,8 @@ from . import kit
 ROOT = Path(__file__).resolve().parents[2]
 
 
-FAILURE = re.compile(r"^\s*error\b|simulation interrupted|no simulations run|timestep too small",
+FAILURE = re.compile(r"^\s*error\b|simulation interrupted|no simulations run|timestep too small|singular matrix"
+                     r"|gmin stepping failed|source stepping failed",
                      re.IGNORECASE | re.MULTILINE)
 
 
@@ -24,6 +25,9 @@ RESCAP = {"nom": "typical", "high": "high", "low": "low"}
 def header(process="tt", vdd=3.3, temp=25.0, res="nom", cap="nom", kit_name="sky130A"):
     """Model and condition lines, with the resistor and capacitor corners set apart from the process."""
     lib = kit.combined_lib(kit_name)
+    if (res == "nom") != (cap == "nom"):
+        # the kit's rescap files pair typical with typical only
+        raise SimError(f"the kit has no model set for res {res} with cap {cap}; set both to nom or neither")
     if res == "nom" and cap == "nom":
         models = [f".lib {lib} {process}"]
     else:

@@ -14,6 +14,8 @@ DEVICES = {
 
 NUMBERS = {
     "sensor": ("temp_min_c", "temp_max_c", "vdd", "conversion_ms", "trim_c"),
+    "sizing": ("supply_min_v", "supply_max_v", "node_margin_v", "filter_current_max_ua",
+               "parasitic_ratio_max"),
 }
 
 
@@ -28,6 +30,11 @@ class Spec:
     vdd: float
     conversion_ms: float
     trim_c: float
+    supply_min_v: float
+    supply_max_v: float
+    node_margin_v: float
+    filter_current_max_ua: float
+    parasitic_ratio_max: float
     kit: str
     resistor: str
     capacitor: str
@@ -60,9 +67,11 @@ def _number(table, section, key):
 
 
 def parse(data, path=Path("<spec>")):
-    sensor = _table(data, "sensor")
     kit = _table(data, "kit")
-    numbers = {key: _number(sensor, "sensor", key) for key in NUMBERS["sensor"]}
+    numbers = {}
+    for section, keys in NUMBERS.items():
+        table = _table(data, section)
+        numbers.update({key: _number(table, section, key) for key in keys})
 
     if numbers["temp_min_c"] >= numbers["temp_max_c"]:
         raise SpecError(
@@ -73,6 +82,14 @@ def parse(data, path=Path("<spec>")):
     for key in ("vdd", "conversion_ms"):
         if numbers[key] <= 0:
             raise SpecError(f"key 'sensor.{key}' must be positive")
+    if not 0 < numbers["supply_min_v"] <= numbers["vdd"] <= numbers["supply_max_v"]:
+        raise SpecError("keys 'sizing.supply_min_v' and 'sizing.supply_max_v' must bracket 'sensor.vdd'")
+    if not 0 <= numbers["node_margin_v"] < numbers["supply_min_v"] / 2:
+        raise SpecError("key 'sizing.node_margin_v' must lie between 0 and half the lowest supply")
+    if numbers["filter_current_max_ua"] <= 0:
+        raise SpecError("key 'sizing.filter_current_max_ua' must be positive")
+    if not 0 < numbers["parasitic_ratio_max"] < 1:
+        raise SpecError("key 'sizing.parasitic_ratio_max' must lie between 0 and 1")
 
     if "name" not in kit:
         raise SpecError("missing key 'kit.name'")

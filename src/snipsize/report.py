@@ -1,0 +1,109 @@
+"""Text tables of the derivation and of the solved starting point."""
+
+from . import limits, solve, theory
+
+FOM_RATIOS = (0.25, 0.5, 0.75, 1.0, 1.2, 1.5, 2.0, 2.5)
+CONVERSION_S = 1e-3
+
+
+def _table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def reproduction():
+    single = theory.fom_lower_bound(theory.SINGLE_ENDED) * 1e15
+    differential = theory.fom_lower_bound(theory.DIFFERENTIAL) * 1e15
+    return "\n".join([
+        "Ideal FoM of the PPF at 300 K and 0.3 %/K, as f/f_c goes to zero:",
+        f"  {single:.3g} fJK^2 with 2kT/C referred at the single-ended slope A/(2 tau), "
+        "which reproduces the published 7.7 fJK^2",
+        f"  {differential:.3g} fJK^2 with 2kT/C referred at the differential slope A/tau"])
+
+
+def fom_table(figures):
+    header = ["f/f_c", "0.3 %/K, single-ended", "0.3 %/K, differential"]
+    alpha = figures.alpha(25.0) if figures else None
+    if alpha:
+        header += [f"{alpha * 100:.3f} %/K, single-ended", f"{alpha * 100:.3f} %/K, differential"]
+    rows = []
+    for ratio in FOM_RATIOS:
+        row = [f"{ratio:g}"]
+        for tc in (0.003, alpha) if alpha else (0.003,):
+            row += [f"{theory.fom(reading, ratio, 300.0, tc) * 1e15:.3g}" for reading in theory.READINGS]
+        rows.append(row)
+    return "FoM in fJK^2 at 300 K over the drive frequency:\n" + _table(header, rows)
+
+
+def operating_table(spec, figures, design, which):
+    header = ["corner", "T (C)", "tau (ns)", "phase (deg)", "alpha (%/K)", "dphi/dT (deg/K)",
+              "diff. slope (mV/ns)", "jitter (ps)", "noise, 1 ms (mK)", "filter current (uA)",
+              "nodes (V)"]
+    rows = []
+    for corner in solve.CORNERS:
+        for temp in (spec.temp_min_c, spec.trim_c, spec.temp_max_c):
+            result = solve.predict(design, figures, which, corner, temp)
+            noise = [theory.conversion_noise_k(result, design.f_drive_hz, CONVERSION_S, reading,
+                                               theory.TRACKING_FACTOR) * 1e3 for reading in theory.READINGS]
+            jitter = [theory.jitter(result, reading) * 1e12 for reading in theory.READINGS]
+            rows.append([corner, f"{temp:g}", f"{result['tau'] * 1e9:.2f}", f"{result['phase']:.2f}",
+                         f"{figures.alpha(temp) * 100:.4f}", f"{result['sensitivity']:.4f}",
+                         f"{result['slope_differential'] * 1e-6:.2f}",
+                         f"{jitter[1]:.1f} / {jitter[0]:.1f}", f"{noise[1]:.1f} / {noise[0]:.1f}",
+                         f"{result['current'] * 1e6:.2f}",
+                         f"{design.vdd / 2 - result['excursion']:.3f} to {design.vdd / 2 + result['excursion']:.3f}"])
+    note = ("Jitter and noise are given as differential / single-ended reading, with one decision "
+            "at each crossing (sqrt(pi/2) over exact timing).")
+    return _table(header, rows) + "\n" + note
+
+
+def budget_table(spec, figures, design):
+    """The budgets in degrees and picoseconds at each corner and temperature (review finding R7)."""
+    header = ["corner", "T (C)", "dphi/dT (deg/K)", "trim, +-2 C (deg)", "trim (ps)",
+              "mux, 0.1 C (deg)", "mux (ps)"]
+    trim = limits.row("trim_error")[1]
+    mux = limits.row("mux_off_error")[1]
+    rows, tightest = [], None
+    for corner in solve.CORNERS:
+        for temp in (spec.temp_min_c, spec.trim_c, spec.temp_max_c):
+            sensitivity = solve.predict(design, figures, "planned", corner, temp)["sensitivity"]
+            to_ps = 1e12 / (360 * design.f_drive_hz)
+            rows.append([corner, f"{temp:g}", f"{sensitivity:.4f}", f"{trim * sensitivity:.4f}",
+                         f"{trim * sensitivity * to_ps:.1f}", f"{mux * sensitivity:.5f}",
+                         f"{mux * sensitivity * to_ps:.2f}"])
+            if tightest is None or sensitivity < tightest[0]:
+                tightest = (sensitivity, corner, temp)
+    return (_table(header, rows) + f"\nThe tightest budget is at {tightest[1]} and {tightest[2]:g} C, "
+            f"{tightest[0]:.4f} deg/K.")
+
+
+def theory_report(spec, figures, design):
+    parts = [reproduction(), "", fom_table(figures)]
+    if figures and design:
+        parts += ["", "The sized filter at 3.3 V with the loads still to come (comparator and mux), "
+                  "from design/sizes.toml and design/kit.toml:", operating_table(spec, figures, design, "planned"),
+                  "", "Budgets converted with the sensitivity at each point:", budget_table(spec, figures, design)]
+    return "\n".join(parts)
+
+
+def solution_report(spec, figures, design):
+    low, high = solve.phase_span(solve.drawn_point(design), spec, figures)
+    current = solve.worst_current(solve.drawn_point(design), spec, figures)
+    headroom = solve.node_headroom(solve.drawn_point(design), spec, figures)
+    ground = design.wiring_ground_f + design.planned_ground_f
+    window = limits.row("zc_phase")
+    rows = [
+        ["f_drive", f"{design.f_drive_hz / 1e6:.4g} MHz", f"f/f_c = {design.f_ratio:.3f}"],
+        ["k", f"{design.k:g}", f"{design.n_r1} and {design.n_r2} of {design.n_r1 + design.n_r2} units"],
+        ["R_th", f"{design.r_th_ohm / 1e3:.1f} kOhm",
+         f"segments of {design.r_unit_ohm / 1e3:.2f} kOhm, l = {design.res_length_um:g} um"],
+        ["C_tot", f"{design.c_tot_f * 1e15:.1f} fF",
+         f"units of {design.c_unit_f * 1e15:.2f} fF, {design.cap_side_um:g} um square"],
+        ["phase span", f"{low:.1f} to {high:.1f} deg", f"window {window[0]:g} to {window[1]:g} deg"],
+        ["worst filter current", f"{current * 1e6:.2f} uA", f"target {spec.filter_current_max_ua:g} uA"],
+        ["least node headroom", f"{headroom:.3f} V",
+         f"target {spec.node_margin_v:g} V at {spec.supply_min_v:g} and {spec.supply_max_v:g} V"],
+        ["parasitic ratio", f"{ground / design.c_tot_f:.3f}", f"target {spec.parasitic_ratio_max:g}"],
+    ]
+    return "Starting point from the derivation:\n" + _table(["quantity", "value", "note"], rows)

@@ -8,12 +8,12 @@ The front end so far is `ppf_core`: the split-element PPF and its two drivers. T
 
 | Command | What it does |
 |---|---|
-| `make` | the main job on the default specification (`specs/default.toml`): writes `design/sizes.toml`, the netlists in `cells/`, the bench decks in `benches/`, and the layout (`build/layout/*.tcl`, `build/gds/*.gds`) |
+| `make` | the main job on the default specification (`specs/default.toml`): measures the kit figures into `design/kit.toml`, solves the sizes into `design/sizes.toml`, and writes the netlists in `cells/`, the bench decks in `benches/` and the layout (`build/layout/*.tcl`, `build/gds/*.gds`) |
 | `make check` | builds every netlist and layout from source, checks that the committed generated files are current, runs pytest, runs `signoff run signoff/ppf_frontend.toml` whole and prints `signoff/pending` |
 
 Both create what they need on a fresh machine of this kind: a virtual environment in `.venv` with the Python packages named in `pyproject.toml`. `.ci/run` installs the system packages and calls `make check`.
 
-The steps can also be run one at a time with the `snipsize` command (`.venv/bin/snipsize estimate`, `netlist`, `layout`). `snipsize study NAME` runs a study deck from `benches/studies/` on the schematic at a chosen corner, and `doc/design.md` names the studies behind its figures.
+The steps can also be run one at a time with the `snipsize` command (`.venv/bin/snipsize kit`, `solve`, `netlist`, `layout`). `snipsize theory` (or `make theory`) prints the derivation's FoM reproduction and the sensitivity, noise and budget tables of the sized filter. `snipsize study NAME` runs a study deck from `benches/studies/` on the schematic at a chosen corner, and `doc/design.md` names the studies behind its figures.
 
 ## Tools the project needs
 
@@ -22,7 +22,7 @@ The steps can also be run one at a time with the `snipsize` command (`.venv/bin/
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows on the extracted netlists, and the planted faults |
 | ngspice | every simulation |
 | Magic | the layout, written by the tool's own Tcl, and the GDS |
-| Python 3.11 or newer | the tool, with pytest installed into `.venv` for the tests |
+| Python 3.11 or newer | the tool, with SymPy, SciPy, NumPy and pytest installed into `.venv` from PyPI |
 
 The SKY130 kit must be installed under `$PDK_ROOT` (`sky130A`). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run that ends in `SIGNOFF OPEN` has every failing item on the pending list, and the design is not signed off.
 

@@ -24,27 +24,152 @@ In steady state each node jumps by A at the toggle and then relaxes towards the 
 
     VDD/2 ± (A/2 + A(1-x)/(1+x))
 
-With k = 0.3, VDD = 3.3 V and x = 0.073 this is 0.30 V to 3.00 V. The same steady state gives the start point of every phase bench: the node at the end of the low half period sits A(1-3x)/(2(1+x)) below VDD/2 on `ppf_outp` and as far above it on `ppf_outn`. A node capacitance C_p that is not part of C_tot stretches τ to τ′ = R_th (C_tot + C_p) and scales the step by β = C_tot/(C_tot + C_p), so the extracted cell swings a little less than the formula.
+The same steady state gives the start point of every phase bench: the node at the end of the low half period sits A(1-3x)/(2(1+x)) below VDD/2 on `ppf_outp` and as far above it on `ppf_outn`.
 
 ### Crossing phase
 
-After the toggle the difference of the two nodes passes through zero at t_zc = τ ln(4/(1 + x)), which is 131 ns, or 90.4°, at the estimated operating point. The phase is always measured from the 50 % point of `clk_drive` at the port, so the delay of the clock phases and the drivers is part of it, as it is for a readout that only sees the port.
+After the toggle the difference of the two nodes passes through zero at t_zc = τ ln(4/(1 + x)). The phase is always measured from the 50 % point of `clk_drive` at the port, so the delay of the clock phases and the drivers is part of it, as it is for a readout that only sees the port.
+
+## The derivation
+
+`snipsize theory` codes Section 2.2.2.3 of the dissertation in sympy (`src/snipsize/theory.py`) and prints the tables below. Our copy of the dissertation lost the equation bodies, so the equations were derived again from its text. For a plain half of drive amplitude A, time constant τ and drive frequency f, with x = exp(-1/(2 f τ)):
+
+| Quantity | Expression | Dissertation |
+|---|---|---|
+| charge left when the drive toggles | ΔV = 2 A x/(1 + x) | (2.16), (2.17) |
+| crossing delay after the toggle | t_zc = τ ln(4/(1 + x)) | (2.18), (2.19) |
+| crossing phase | φ = 360° f t_zc | (2.14) |
+| slope at the crossing | A/(2τ) single-ended, A/τ differential | (2.12) |
+| phase sensitivity | dφ/dT = α τ ∂φ/∂τ | (2.20) |
+| node noise | 2kT/C differential | (2.13) |
+| charge per half period, one half | Q = 2 C (A - ΔV) | (2.21) |
+| average current, both halves | I = 4 Q f | (2.22) |
+| crossings in one conversion | N = 2 f t_conv | (2.15) |
+| temperature noise | 360° f (σ_v/slope)/√N over dφ/dT | (2.15) |
+| FoM | VDD I t_conv σ_T² | (2.23) |
+
+The FoM depends only on T, α and f/f_c, and it falls towards its lower bound as f/f_c goes to zero. Which slope the node noise is divided by decides a factor of four.
+
+| Noise referred as | Lower bound of the FoM at 300 K and 0.3 %/K |
+|---|---|
+| 2kT/C at the single-ended slope A/(2τ) | 7.66 fJK², the published 7.7 fJK² |
+| 2kT/C at the differential slope A/τ | 1.92 fJK² |
+
+In closed form the bound is 32 kT/(α ln 4)² for the first reading and a quarter of that for the second (`test_fom_lower_bound_by_hand`). The second reading is what the comparator sees. Both are carried through the noise tables, and the noise bench of step 4 decides between them. With the measured α of 0.050 %/K at 25 °C the same filter has a bound of 280 fJK² (single-ended) or 70 fJK² (differential).
+
+### The split filter with a node load
+
+The tool then derives the same figures for the split filter. The resistive target is k_r VDD/2 about VDD/2 with k_r = (R2 - R1)/(R2 + R1), and the capacitive step is β k_c VDD with k_c = (C1 - C2)/(C1 + C2). A fixed node capacitance C_p to ground (wiring, the comparator's input, the deselected mux) stretches τ to τ′ = R_th (C_tot + C_p) and scales the step by β = C_tot/(C_tot + C_p). Capacitance from a node to the drives adds to C1 and C2 instead, which is why k_c is kept apart from k_r. With x′ = exp(-1/(2 f τ′)) and u the node's distance from VDD/2 at the end of a half period,
+
+    u      = (k_r VDD/2 (1 - x′) - β k_c VDD x′)/(1 + x′)
+    t_zc   = τ′ ln(2 (1 + β k_c/k_r)/(1 + x′))
+    excursion from VDD/2 = u + β k_c VDD
+    I      = 2 VDD/(R1 + R2) + 2 f [k_r (C_tot + C_p)(2u + β k_c VDD) + C_tot (VDD + 2 k_c u)]
+
+The current has three parts. The static current flows through R1 and R2 from one drive to the other. The dynamic part through the resistors is that of a plain PPF of amplitude k VDD. The last term is the charge the rising drive puts on C1 and C2 at each edge, which a plain PPF does not have. At the plan's operating point the whole comes to 12.16 µA, the same as a hand sum (`test_supply_current_by_hand`), and the plan's noise figures of review finding R10 come out again (`test_filter_noise_of_review_finding_r10`). The slope at the crossing is k_r VDD/τ′ differential, whatever β is.
+
+## Kit figures
+
+`snipsize kit` measures every figure the sizing uses from the models that sign-off simulates (`libs.tech/combined`) and writes them to `design/kit.toml`. The resistor is swept from -40 to 125 °C in 5 °C steps in one ngspice session, with `option temp` set again after every `reset` (review finding R6) and the temperature read back from the simulator at each point. Two lengths (20 and 100 µm) split each temperature's resistance into a fixed part and a part per micron.
+
+| `res_high_po`, w = 0.35 µm, 50 µm | -40 °C | 25 °C | 125 °C |
+|---|---|---|---|
+| R(T)/R(25 °C) | 0.97286 | 1 | 1.06165 |
+| α = (dR/dT)/R | 0.0349 %/K | 0.0496 %/K | 0.0694 %/K |
+
+TC1 is 4.960e-4/K and TC2 is 1.206e-6/K² at 25 °C. They match a hand calculation from the model's body tc1 = 0.514e-3 and tc2 = 1.22e-6 about 30 °C and its heads of 717.6 Ω, which carry no coefficient, to six digits (`test_tc1_by_hand`). The heads, found as the part of the fixed resistance that does not move with temperature, are 1.4 % of a 51.6 kΩ segment. At 25 °C the res corners give 1.138 (high) and 0.853 (low) times nominal.
+
+`cap_mim_m3_1` is 2.0 fF/µm² over (w + 0.15 µm)(l + 0.15 µm) at tt, 1.183 times that at the high cap corner and 0.837 times at the low one for a 3 µm square, with no change at -40 or 125 °C. The cap spread is wider than the ±11.5 % the plan assumed. A 4/8 µm transmission gate peaks at 2.14 kΩ near 2.15 V (ss, 125 °C, 3.3 V) and at 2.66 kΩ near 1.88 V at 3.0 V, and leaks 0.46 nA from 1.65 V at 125 °C. These are for the mux of step 6.
+
+Asked for `res_xhigh_po`, the tool measures R(T)/R(25 °C) within 0.00011 of 1 over the whole range and stops with a message that the sensor would have no temperature sensitivity under the sign-off models (`test_xhigh_po_has_no_sensitivity`).
+
+## Starting point
+
+`snipsize solve` takes the lambdified expressions and SciPy's root finder and writes `design/sizes.toml`. It works over tt, ss (high R and C) and ff (low R and C) at -40, 25 and 125 °C, with the measured resistor curve, and settles these together:
+
+- R_th so that the filter's current is at most 13 µA at 3.3 V at every corner (`sizing.filter_current_max_ua`). That leaves room in the 35 µA budget for the drivers, the comparator and the wiring.
+- C_tot so that the node load that does not carry the step is 10 % of it (`sizing.parasitic_ratio_max`).
+- f so that the middle of the phase span over corners and temperature sits at 90°, the centre of the 20° to 160° row.
+- k as the largest split of 20 units that keeps the nodes 0.2 V inside the rails at 3.0 and 3.6 V at every corner.
+
+The node load is an estimate until the blocks exist. The wiring is taken from the extraction of the step 1 layout: 19.9 fF to ground (5.7 fF to `vss` and twice the 7.1 fF to the other output), 19.2 fF to the opposite drive and 12.5 fF to the in-phase drive. The mux (3.7 fF) and the comparator's input (15 fF) are planned figures that steps 3 and 6 replace. The node range is checked without the planned loads, because a lighter node swings wider. A test holds the wiring estimate within 10 % of the present extraction (`test_wiring_the_sizes_carry_against_the_extraction`), which reads 19.94, 18.77 and 12.21 fF.
+
+| Quantity | Solved | Note |
+|---|---|---|
+| f_drive | 1.794 MHz | f/f_c = 1.024 on the drawn τ |
+| k | 0.3 | 7 and 13 of 20 units; 0.4 would leave less than 0.2 V |
+| R_th | 234.8 kΩ | segments of 51.61 kΩ (`res_high_po_0p35`, l = 50.96 µm) |
+| C_tot | 386.9 fF | units of 19.34 fF (`cap_mim_m3_1`, 2.96 µm square) |
+| phase span with all loads | 64.3° to 115.7° | |
+| filter current, worst | 13.00 µA | ff, -40 °C |
+| least node headroom | 0.258 V | ff, -40 °C, 3.0 V |
+
+A filter current of 15 µA was tried first. It gave 44 µm segments and drivers of three and five fingers, and the inverter columns no longer fitted beside the shorter resistor array, so the target was lowered to 13 µA.
+
+### Tables of the sized filter
+
+From `snipsize theory` on these sizes, at 3.3 V with the loads still to come. Jitter and noise are given as differential / single-ended reading, with one decision at each crossing.
+
+| Corner | T (°C) | τ′ (ns) | φ (°) | α (%/K) | dφ/dT (°/K) | Slope (mV/ns) | Jitter (ps) | Noise, 1 ms (mK) | Filter current (µA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 104.5 | 85.36 | 0.0349 | 0.0257 | 9.48 | 12.5 / 25.0 | 6.6 / 13.2 | 12.66 |
+| tt | 25 | 107.4 | 87.40 | 0.0496 | 0.0372 | 9.22 | 14.6 / 29.1 | 5.3 / 10.6 | 12.47 |
+| tt | 125 | 114.0 | 91.97 | 0.0694 | 0.0539 | 8.69 | 17.9 / 35.7 | 4.5 / 9.0 | 12.06 |
+| ss | -40 | 137.3 | 107.88 | 0.0349 | 0.0303 | 7.21 | 15.3 / 30.6 | 6.8 / 13.6 | 12.68 |
+| ss | 25 | 141.2 | 110.30 | 0.0496 | 0.0438 | 7.01 | 17.8 / 35.6 | 5.5 / 11.0 | 12.50 |
+| ss | 125 | 149.9 | 115.68 | 0.0694 | 0.0635 | 6.61 | 21.8 / 43.7 | 4.6 / 9.3 | 12.12 |
+| ff | -40 | 76.8 | 64.34 | 0.0349 | 0.0208 | 12.89 | 9.9 / 19.8 | 6.4 / 12.9 | 13.00 |
+| ff | 25 | 78.9 | 65.99 | 0.0496 | 0.0302 | 12.54 | 11.5 / 23.0 | 5.2 / 10.3 | 12.78 |
+| ff | 125 | 83.8 | 69.72 | 0.0694 | 0.0441 | 11.81 | 14.1 / 28.3 | 4.3 / 8.7 | 12.33 |
+
+The filter alone stays far below the 100 mK noise row in either reading. The comparator's noise, the larger part, is added in step 4.
+
+### Budgets at each temperature
+
+Every budget in °C is converted with the sensitivity where it applies (review finding R7). The trim row allows ±2 °C and the mux row 0.1 °C.
+
+| Corner | T (°C) | dφ/dT (°/K) | Trim ±2 °C (°) | Trim (ps) | Mux 0.1 °C (°) | Mux (ps) |
+|---|---|---|---|---|---|---|
+| tt | -40 | 0.0257 | 0.0514 | 79.6 | 0.00257 | 3.98 |
+| tt | 25 | 0.0372 | 0.0743 | 115.1 | 0.00372 | 5.75 |
+| tt | 125 | 0.0539 | 0.1078 | 166.9 | 0.00539 | 8.35 |
+| ss | -40 | 0.0303 | 0.0607 | 93.9 | 0.00303 | 4.70 |
+| ss | 25 | 0.0438 | 0.0877 | 135.7 | 0.00438 | 6.79 |
+| ss | 125 | 0.0635 | 0.1270 | 196.6 | 0.00635 | 9.83 |
+| ff | -40 | 0.0208 | 0.0416 | 64.5 | 0.00208 | 3.22 |
+| ff | 25 | 0.0302 | 0.0604 | 93.5 | 0.00302 | 4.68 |
+| ff | 125 | 0.0441 | 0.0882 | 136.5 | 0.00441 | 6.83 |
+
+The cold end of ff sets the trim budget at 64.5 ps. The mux row is judged at 125 °C, where it allows 6.8 ps at ff and 8.4 ps at tt.
+
+### Predictions held against ngspice
+
+`tests/test_predictions.py` runs the phase bench on the schematic of `ppf_core` at tt and compares each figure with the derivation at the drawn sizes. The tolerances catch a factor of two and a crossing taken from the wrong edge, and each has a case just past it.
+
+| Figure | Simulated | Predicted | Error | Tolerance |
+|---|---|---|---|---|
+| phase at -40 °C | 77.91° | 76.75° | +1.5 % | 2.5 % |
+| phase at 25 °C | 79.89° | 78.68° | +1.5 % | 2.5 % |
+| phase at 125 °C | 84.27° | 82.99° | +1.5 % | 2.5 % |
+| dφ/dT at 25 °C (15 and 35 °C transients) | 0.0358 °/K | 0.0351 °/K | +2.0 % | 5 % |
+| supply current at 25 °C | 13.55 µA | 12.07 + 1.49 µA | 0.0 % | 3 % |
+| half range of the nodes at -40, 25, 125 °C | 1.362, 1.351, 1.329 V | 1.404, 1.397, 1.381 V | -3.0 to -3.8 % | 5 % |
+
+The phase runs 1.5 % late because the derivation leaves out the delay from `clk_drive` to the drives (0.58 ns, 0.37°) and the resistors' own capacitance to the substrate, which the model puts at both ends of every segment. The supply current is predicted as the derivation's filter current plus the current of the drivers and clock phases alone, from a second run of `ppf_core` with the filter taken out. On the extracted core at tt and 25 °C the phase is 86.81° against 85.64° predicted with the wiring the sizes carry, and the half range is 1.246 V against 1.299 V. With the drawn τ alone the node range misses by 10.8 %, more than the 10 % its test allows, so that test stays a listed miss (`snipsize:miss:node_range_drawn_tau`).
 
 ## Operating point and units
 
-The operating point is still the plan's estimate (`snipsize estimate`): k = 0.3, R_th = 250 kΩ, C_tot = 0.4 pF, τ = 100 ns and f_drive = 1.2 f_c = 1.91 MHz. The sizing steps replace it.
-
 | Quantity | Target | Drawn |
 |---|---|---|
-| R1, R2 per half | 384.6 kΩ, 714.3 kΩ | 7 and 13 segments of 54.94 kΩ (`res_high_po_0p35`, l = 54.31 µm) |
-| C1, C2 per half | 0.26 pF, 0.14 pF | 13 and 7 units of 19.97 fF (`cap_mim_m3_1`, 3.01 × 3.01 µm) |
-| τ at tt, 25 °C | 100 ns | 99.85 ns, before wiring |
+| R1, R2 per half | 361.3 kΩ, 671.0 kΩ | 7 and 13 segments of 51.61 kΩ (`res_high_po_0p35`, l = 50.96 µm) |
+| C1, C2 per half | 0.251 pF, 0.135 pF | 13 and 7 units of 19.34 fF (`cap_mim_m3_1`, 2.96 × 2.96 µm) |
+| τ at tt, 25 °C | 90.9 ns drawn, 103.0 ns with the wiring, 107.4 ns with all loads | |
 
-Every segment of a resistor and every unit of a capacitor is the same device, so k is set by counts alone (7 and 13 of 20 units). A segment's resistance is 963.1 Ω plus 993.94 Ω/µm at tt and 25 °C (ngspice on the combined models at l = 20, 50 and 100 µm). Of the fixed part, the head term of the model is 716 Ω and carries no temperature coefficient, which is 1.3 % of a segment, inside the 2 % we allow. The MIM model is area only, 2 fF/µm² over (w + 0.15 µm)(l + 0.15 µm), with the top plate on the filter node and the bottom plate (metal 3) on the drive.
+Every segment of a resistor and every unit of a capacitor is the same device, so k is set by counts alone (7 and 13 of 20 units). The MIM model is area only, with the top plate on the filter node and the bottom plate (metal 3) on the drive.
 
 ## Drivers and clock phases
 
-Each drive is a CMOS inverter of g5v0d10v5 devices: the nfet in 2 fingers of 3.5/0.5 µm and the pfet in 3 fingers of 5/0.5 µm. Their on-resistance must stay below 0.2 % of R1 (769 Ω) at the slow corner, 3.0 V and 125 °C, where the nfet reads 465 Ω and the pfet 647 Ω (`test_driver_on_resistance_at_the_slow_hot_corner`).
+Each drive is a CMOS inverter of g5v0d10v5 devices: the nfet in 2 fingers of 3.5/0.5 µm and the pfet in 3 fingers of 5/0.5 µm. Their on-resistance must stay below 0.2 % of R1 (723 Ω) at the slow corner, 3.0 V and 125 °C, where the nfet reads 465 Ω and the pfet 647 Ω (`test_driver_on_resistance_at_the_slow_hot_corner`).
 
 The two drives must switch at the same instant. Each node is tied to both drives through C1 and C2, so while one drive has moved and the other has not, the node sees the larger of the two steps alone and overshoots. Our first driver, with `drv_n` one small inverter behind `drv_p`, lagged by 0.3 ns at tt and drove `ppf_outn` to 3.76 V and `ppf_outp` to -0.10 V for a fraction of a nanosecond. Three changes removed the overshoot:
 
@@ -54,78 +179,72 @@ The two drives must switch at the same instant. Each node is tied to both drives
 
 | Corner | Temperature | Delay from `clk_drive` (ps) | Skew `drv_n` - `drv_p` (ps) | Lowest node (V) | Highest node (V) |
 |---|---|---|---|---|---|
-| tt, 3.3 V | -40 °C | 531 | -74 | 0.328 | 2.964 |
-| tt, 3.3 V | 25 °C | 587 | -76 | 0.340 | 2.951 |
-| tt, 3.3 V | 125 °C | 677 | -5 | 0.366 | 2.925 |
-| ss, 3.0 V, high R and C | -40 °C | 644 | -213 | 0.265 | 2.607 |
-| ss, 3.0 V, high R and C | 25 °C | 717 | -210 | 0.367 | 2.594 |
-| ss, 3.0 V, high R and C | 125 °C | 852 | -106 | 0.425 | 2.567 |
-| ff, 3.6 V, low R and C | -40 °C | 429 | 20 | 0.273 | 3.317 |
-| ff, 3.6 V, low R and C | 25 °C | 476 | 9 | 0.282 | 3.306 |
-| ff, 3.6 V, low R and C | 125 °C | 544 | 53 | 0.302 | 3.287 |
+| tt, 3.3 V | -40 °C | 523 | -71 | 0.283 | 3.007 |
+| tt, 3.3 V | 25 °C | 578 | -74 | 0.294 | 2.996 |
+| tt, 3.3 V | 125 °C | 667 | -4 | 0.316 | 2.974 |
+| ss, 3.0 V, high R and C | -40 °C | 635 | -206 | 0.214 | 2.660 |
+| ss, 3.0 V, high R and C | 25 °C | 707 | -203 | 0.313 | 2.646 |
+| ss, 3.0 V, high R and C | 125 °C | 838 | -102 | 0.370 | 2.621 |
+| ff, 3.6 V, low R and C | -40 °C | 424 | 19 | 0.247 | 3.342 |
+| ff, 3.6 V, low R and C | 25 °C | 470 | 9 | 0.255 | 3.333 |
+| ff, 3.6 V, low R and C | 125 °C | 537 | 51 | 0.271 | 3.318 |
 
-These come from `snipsize study driver_delay` on the schematic (5 ps step, second period). Every node stays at least 0.26 V inside the rails. The delay moves by 47 ps between 25 °C and -40 °C at ff, which is about 1.5 °C at the 0.022 °/K sensitivity of that corner. The trim bench must carry this delay, because a one-point trim cannot remove it.
+These come from `snipsize study driver_delay` on the schematic of the present sizes (5 ps step, second period). Every node stays at least 0.21 V inside the rails. The lowest node at ss and -40 °C is the dip of review finding V5, where `drv_p` falls 206 ps before `drv_n` rises. The delay moves by 46 ps between 25 °C and -40 °C at ff, which is about 2.2 °C at the 0.0208 °/K sensitivity of that corner. The trim bench must carry this delay, because a one-point trim cannot remove it.
 
 ## Phase bench
 
-The `phase` bench (`benches/phase.sp`, written by `snipsize netlist`) starts both nodes at the analytic steady state, runs two drive periods with the maximum step pinned at 50 ps and reltol at 1e-4, and writes the clock, the difference of the nodes, the simulator's temperature and both nodes. Its post-processing (`benches/phase.py`) then:
+The `phase` bench (`benches/phase.sp`, written by `snipsize netlist`) starts both nodes at the analytic steady state, runs two drive periods with the maximum step pinned at 50 ps and reltol at 1e-4, and writes the clock, the difference of the nodes, the simulator's temperature, both nodes and the supply current. Its post-processing (`benches/phase.py`) then:
 
 1. takes the rising `clk_drive` edge of the last whole period and the falling edge that follows it, each at VDD/2,
 2. finds, within half a period of each edge, the zero crossing of the difference that passes from beyond -10 mV to beyond +10 mV (the other way for the falling edge),
 3. prints each crossing's phase and their average as `zc_phase_deg`, or 180° when either half period has no such crossing, because a readout would see none there,
 4. prints `temp_c`, the temperature read from the simulator, and refuses the run (no figure, non-zero exit) when it lies more than 0.01 °C from the intended one.
 
-It also prints the lowest and highest node voltage over the last period.
+It also prints the lowest and highest node voltage and the average supply current of the core (`idd_core_ua`) over the last period. The current is not the `supply_current` row, which needs the comparator clocked.
 
 ### Results on the schematic
 
-| Corner | -40 °C | 25 °C | 125 °C |
-|---|---|---|---|
-| tt, 3.3 V | 89.43° | 91.61° | 96.45° |
-| ss, 3.0 V, high R and C | 111.57° | 114.13° | 119.80° |
-| ff, 3.6 V, low R and C | 68.20° | 69.98° | 73.96° |
+| Corner | -40 °C | 25 °C | 125 °C | Nodes, lowest to highest | Core current (µA) |
+|---|---|---|---|---|---|
+| tt, 3.3 V | 77.91° | 79.89° | 84.27° | 0.28 to 3.01 V | 13.2 to 13.7 |
+| ss, 3.0 V, high R and C | 98.12° | 100.45° | 105.62° | 0.21 to 2.66 V | 12.2 to 12.7 |
+| ff, 3.6 V, low R and C | 58.80° | 60.38° | 63.93° | 0.25 to 3.34 V | 14.4 to 15.1 |
 
-These come from `signoff sim signoff/ppf_frontend.toml phase --schematic`, which runs `benches/phase.sp` on `cells/ppf_core.spice`. The phase stays between 68° and 120°, well inside the 20° to 160° of the `zc_phase` row. At tt and 25 °C the closed form gives 90.36°. Of the 1.25° more in simulation, the drivers' delay (0.59 ns) accounts for 0.40°. We have not yet split up the rest, for which the resistor model's own capacitance and the drivers' resistance are the likely causes. The same deck, with its step and maximum step set to 10, 20, 50 and 100 ps in turn, read 91.6118°, 91.6117°, 91.6115° and 91.6121° at tt and 25 °C, so the pinned 50 ps step costs less than 0.001°.
+These come from `signoff sim signoff/ppf_frontend.toml phase --schematic`, which runs `benches/phase.sp` on `cells/ppf_core.spice`. The phase stays between 58.8° and 105.6°, inside the 20° to 160° of the `zc_phase` row. The span is centred lower than the solver's 90° because the solver counts the wiring, the comparator and the mux, which the schematic does not have. At the step 1 sizes the same deck, with its step and maximum step set to 10, 20, 50 and 100 ps in turn, read 91.6118°, 91.6117°, 91.6115° and 91.6121° at tt and 25 °C, so the pinned 50 ps step costs less than 0.001°.
 
 ## Layout
 
-`snipsize layout` writes a Magic Tcl script (`build/layout/ppf_core.tcl`) that draws every device with Magic's SKY130 generators, places and wires them, and writes `build/gds/ppf_core.gds` from the same Magic session. The cell is 49.28 µm by 88.67 µm (4369 µm²).
+`snipsize layout` writes a Magic Tcl script (`build/layout/ppf_core.tcl`) that draws every device with Magic's SKY130 generators, places and wires them, and writes `build/gds/ppf_core.gds` from the same Magic session. The cell is 48.88 µm by 85.07 µm (4158 µm²).
 
 - The 40 resistor segments stand in one row inside a p-tap ring on `vss`. Mirrored positions hold the same chain of the two halves, so both halves see the same gradient, and the centroids of R1 and R2 lie within 0.18 µm of the array centre. The segments at the two ends of the row are the output ends of the chains, `ppf_outp` on the left and `ppf_outn` on the right. There are no dummy segments yet.
 - The 40 MIM units sit in 5 rows of 8 above the resistors. Each column's bottom plates belong to one drive, and every unit of the p half has a point image in the n half. The top plates are joined on metal 4 channels that alternate between the two outputs.
-- The inverters stand in one column on each side of the resistors, drivers at the bottom, each kind in its own n-well or p-tap ring. Gates and clock nets run on metal 2 tracks under the resistor array and are wired by net name, so a change of `DRIVER_INPUTS` moves the wiring with the schematic.
+- The inverters stand in one column on each side of the resistors, drivers at the bottom, each kind in its own n-well or p-tap ring. The columns must not be taller than the resistor array, which limits the drivers to two and three fingers at these segment lengths. Gates and clock nets run on metal 2 tracks under the resistor array and are wired by net name, so a change of `DRIVER_INPUTS` moves the wiring with the schematic.
 - The ports are labelled on metal in the top cell.
 
 Magic's rule capm.11 treats the next unit of a column as unrelated metal 3 even on the same net, so the rows of the MIM array are 1.6 µm apart and joined by narrow metal 3 straps.
 
 ### Extraction
 
-Sign-off's extraction (`signoff extract`) puts 52 fF of wiring on each output, counting the 7 fF between the two outputs twice because they move in opposite directions.
+Sign-off's extraction (`signoff extract`) puts 51 fF of wiring on each output, counting the 7 fF between the two outputs twice because they move in opposite directions.
 
 | Capacitance of `ppf_outp` | fF |
 |---|---|
-| to the opposite drive (C1 side) | 19.2 |
-| to the in-phase drive (C2 side) | 12.5 |
-| to `ppf_outn` | 7.1 |
-| to `vss` | 5.7 |
+| to the opposite drive (C1 side) | 18.8 |
+| to the in-phase drive (C2 side) | 12.2 |
+| to `ppf_outn` | 7.0 |
+| to `vss` | 5.6 |
+| to the resistor chains' inner nodes | 0.4 |
 
-About 26 fF of this comes with the generator's MIM cell itself, which extracts 1.05 fF from top to bottom plate and 0.28 fF to the substrate per unit. The rest is routing. `ppf_outn` reads the same within 0.03 fF. The wiring raises τ from 99.9 ns to 112.8 ns and lowers the step a little, because the capacitance to `vss` and to the other output does not carry it.
-
-| Figure, tt, 25 °C | Closed form, drawn τ | Closed form, τ with wiring | Extracted netlist |
-|---|---|---|---|
-| Half range of the nodes (V) | 1.351 (-11.4 %) | 1.308 (-8.5 %) | 1.196 |
-| Crossing phase | 90.36° (+9.4 %) | 100.27° (-1.4 %) | 98.84° |
-
-The closed form with the drawn τ misses the extracted node range by more than the 10 % its test allows. That test stays in as a listed miss (`snipsize:miss:node_range_drawn_tau`). The sizing of the next step carries C_p, so that the drawn capacitance and the wiring together give the intended τ.
+At the step 1 sizes about 26 fF of this came with the generator's MIM cell itself, which extracted 1.05 fF from top to bottom plate and 0.28 fF to the substrate per unit, and the rest was routing. `ppf_outn` reads the same within 0.01 fF. The capacitance to the drives carries the step like C1 and C2, while the capacitance to `vss` and to the other output loads the node. The solver sized with the wiring of step 1, which lies within 3 % of these.
 
 ### Sign-off results
 
 `make check` runs `signoff run signoff/ppf_frontend.toml`. DRC (the kit's KLayout deck and Magic's full rules), LVS with device sizes and extraction pass, and the `inphase_drive` fault is caught by the `zc_phase` row. On the extracted netlist the `phase` bench gives:
 
-| Corner | -40 °C | 25 °C | 125 °C | Nodes, lowest to highest |
-|---|---|---|---|---|
-| tt, 3.3 V | 96.57° | 98.84° | 103.84° | 0.42 to 2.85 V |
-| ss, 3.0 V, high R and C | 118.22° | 120.86° | 126.70° | 0.33 to 2.52 V |
-| ff, 3.6 V, low R and C | 75.64° | 77.54° | 81.75° | 0.39 to 3.19 V |
+| Corner | -40 °C | 25 °C | 125 °C | Nodes, lowest to highest | Core current (µA) |
+|---|---|---|---|---|---|
+| tt, 3.3 V | 84.74° | 86.81° | 91.38° | 0.37 to 2.90 V | 15.8 to 16.3 |
+| ss, 3.0 V, high R and C | 104.54° | 106.95° | 112.27° | 0.28 to 2.57 V | 14.5 to 15.0 |
+| ff, 3.6 V, low R and C | 65.71° | 67.43° | 71.23° | 0.36 to 3.23 V | 17.4 to 18.0 |
 
-The phase stays between 75.6° and 126.7°, inside the 20° to 160° of the row, and the nodes stay at least 0.33 V inside the rails. The whole sign-off run took 1.5 core-minutes of its 40 in `.ci/run` on a fresh clone on 2026-12-20.
+The phase stays between 65.7° and 112.3°, inside the 20° to 160° of the row, and the nodes stay at least 0.28 V inside the rails. The extracted core draws about 2.6 µA more than the schematic, because the drivers also charge the MIM bottom plates and the wiring to the substrate. These come from our `signoff run` on 2026-12-20 at these sizes, which took 1.7 core-minutes of its 40.
