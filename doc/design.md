@@ -70,7 +70,7 @@ The current has three parts. The static current flows through R1 and R2 from one
 
 ## Kit figures
 
-`snipsize kit` measures every figure the sizing uses from the models that sign-off simulates (`libs.tech/combined`) and writes them to `design/kit.toml`. The resistor is swept from -40 to 125 °C in 5 °C steps in one ngspice session, with `option temp` set again after every `reset` (review finding R6) and the temperature read back from the simulator at each point. Two lengths (20 and 100 µm) split each temperature's resistance into a fixed part and a part per micron.
+`snipsize kit` measures every figure the sizing uses from the models that sign-off simulates (`libs.tech/combined`) and writes them to `design/kit.toml`. The figures below are from `make kit` on 2026-12-20. The resistor is swept from -40 to 125 °C in 5 °C steps in one ngspice session, with `option temp` set again after every `reset` (review finding R6) and the temperature read back from the simulator at each point. Two lengths (20 and 100 µm) split each temperature's resistance into a fixed part and a part per micron.
 
 | `res_high_po`, w = 0.35 µm, 50 µm | -40 °C | 25 °C | 125 °C |
 |---|---|---|---|
@@ -144,7 +144,7 @@ The cold end of ff sets the trim budget at 64.5 ps. The mux row is judged at 125
 
 ### Predictions held against ngspice
 
-`tests/test_predictions.py` runs the phase bench on the schematic of `ppf_core` at tt and compares each figure with the derivation at the drawn sizes. The tolerances catch a factor of two and a crossing taken from the wrong edge, and each has a case just past it.
+`tests/test_predictions.py` runs the phase bench on the schematic of `ppf_core` at tt and compares each figure with the derivation at the drawn sizes. The table gives the figures of its runs on 2026-12-20. The tolerances catch a factor of two and a crossing taken from the wrong edge, and each has a case just past it.
 
 | Figure | Simulated | Predicted | Error | Tolerance |
 |---|---|---|---|---|
