@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from snipsize import netlist, ppf, sizes
+from snipsize import cli, netlist, ppf, sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -81,3 +81,15 @@ def test_phase_deck_times_from_the_clk_drive_port():
     written = next(line.split() for line in deck if line.startswith("wrdata "))
     assert written[2] == "v(clk_drive)"
     assert not any("drv_p" in field or "drv_n" in field for field in written)
+
+
+@pytest.mark.parametrize("name", ["driver_delay", "pad_load"])
+def test_study_decks_are_filled_from_the_sizes(design, name):
+    text = cli.study_deck((ROOT / "benches" / "studies" / f"{name}.sp").read_text(), design, 3.3)
+    assert "@" not in text
+    assert f"fdrv={design.f_drive_hz:.6g}" in text
+
+
+def test_study_deck_with_an_unknown_field_fails(design):
+    with pytest.raises(ValueError, match="@PERIOD@"):
+        cli.study_deck("* study\n.param tper=@PERIOD@\n.end\n", design, 3.3)

@@ -65,12 +65,6 @@ def schematic(design, tmp_path_factory):
         temp = 25.0 if name == "drivers" else name
         folder = root / f"run_{name}"
         sim.run(deck, [cell], folder, "tt", design.vdd, temp)
-        if name == "drivers":
-            time, waves = phase.read_bench((folder / "phase.dat").read_text())
-            phase.check_temperature(sum(waves["temp"]) / len(waves["temp"]), temp)
-            period = 1 / design.f_drive_hz
-            start = phase.last_period_start(time, waves["clock"], design.vdd, period)
-            return name, {"current": phase.average(time, waves["supply"], start, period)}
         return name, bench_figures(folder, design, temp)
 
     with ThreadPoolExecutor(WORKERS) as pool:

@@ -157,3 +157,9 @@ def test_segments_too_short_for_their_heads_are_refused(default_spec):
     # a filter current of 50 uA cuts the segments to about 13 kOhm, where the heads are 5 %
     with pytest.raises(solve.SolveError, match="heads"):
         solve.build(dataclasses.replace(default_spec, filter_current_max_ua=50.0), Figures())
+
+
+def test_a_phase_span_wider_than_the_window_is_refused(default_spec):
+    # resistor corners at 0.3 and 2.5 times nominal span more than the 140 deg window
+    with pytest.raises(solve.SolveError, match="window"):
+        solve.build(default_spec, Figures(r_high=2.5, r_low=0.3))

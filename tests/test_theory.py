@@ -7,8 +7,8 @@ from snipsize import report, theory
 BOLTZMANN = 1.380649e-23
 
 # the plan's operating point
-VDD, K, R1, R2, C_TOT, F_DRIVE = 3.3, 0.3, 384615.0, 714286.0, 0.4e-12, 1909860.0
-R_TH = R1 * R2 / (R1 + R2)
+VDD, K, R_TH, C_TOT, F_DRIVE = 3.3, 0.3, 250e3, 0.4e-12, 1909860.0
+R1, R2 = 2 * R_TH / (1 + K), 2 * R_TH / (1 - K)
 TAU = R_TH * C_TOT
 
 
@@ -37,7 +37,7 @@ def test_the_reproduction_is_printed_with_its_reading():
 
 
 def plan_point(**changes):
-    values = dict(vdd=VDD, k_r=K, r1=R1, r2=R2, c_tot=C_TOT, f_drive=F_DRIVE, tc=0.0005)
+    values = dict(vdd=VDD, r1=R1, r2=R2, c_tot=C_TOT, f_drive=F_DRIVE, tc=0.0005)
     values.update(changes)
     return theory.split_figures(**values)
 

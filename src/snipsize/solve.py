@@ -18,6 +18,7 @@ PLANNED_F = {"mux": 3.7e-15, "comparator": 15e-15}
 
 CORNERS = ("tt", "ss", "ff")
 SOLVE_ROUNDS = 40
+K_LARGEST = 0.95
 
 
 class SolveError(ValueError):
@@ -73,7 +74,7 @@ def figures_at(point, vdd, r_scale, c_scale, loads, tc=0.0, temp_c=25.0):
     r1 = 2 * point.r_th_ohm / (1 + point.k) * r_scale
     r2 = 2 * point.r_th_ohm / (1 - point.k) * r_scale
     k_c, c_total, c_ground = effective(point.k, point.c_tot_f * c_scale, loads)
-    return theory.split_figures(vdd, point.k, r1, r2, c_total, point.f_drive_hz, c_p=c_ground, k_c=k_c,
+    return theory.split_figures(vdd, r1, r2, c_total, point.f_drive_hz, c_p=c_ground, k_c=k_c,
                                 tc=tc, temp_c=temp_c)
 
 
@@ -131,11 +132,13 @@ def solve_point(spec, figures):
                       - current_max, 10e3, 100e6, rtol=1e-10)
         point = Point(point.k, r_th, c_tot, point.f_drive_hz)
         point = Point(point.k, r_th, c_tot, centred_frequency(point, spec, figures, centre))
+
         def spare(k):
             return node_headroom(Point(k, r_th, c_tot, point.f_drive_hz), spec, figures) - spec.node_margin_v
+
         if spare(1e-3) < 0:
             raise SolveError(f"the nodes cannot stay {spec.node_margin_v} V inside the rails at any k")
-        k_max = brentq(spare, 1e-3, 0.95, rtol=1e-10)
+        k_max = K_LARGEST if spare(K_LARGEST) >= 0 else brentq(spare, 1e-3, K_LARGEST, rtol=1e-10)
         point = Point(quantised_k(k_max), r_th, c_tot, point.f_drive_hz)
         if point.k == previous.k and abs(point.f_drive_hz / previous.f_drive_hz - 1) < 1e-7 \
                 and abs(point.r_th_ohm / previous.r_th_ohm - 1) < 1e-7:
@@ -178,6 +181,10 @@ def build(spec, figures):
     low, high = limits.row("zc_phase")
     drawn = Point(point.k, r_th, c_tot, point.f_drive_hz)
     f_drive = float(f"{centred_frequency(drawn, spec, figures, (low + high) / 2):.4g}")
+    first, last = phase_span(Point(point.k, r_th, c_tot, f_drive), spec, figures)
+    if first < low or last > high:
+        raise SolveError(f"the phase spans {first:.1f} to {last:.1f} deg over corners and temperature, "
+                         f"wider than the {low:g} to {high:g} deg window")
     drv_n, drv_p = sizes.driver_fingers(spec.nfet, r1)
 
     return sizes.Sizes(

@@ -116,8 +116,12 @@ def _split_functions():
     return {name: sp.lambdify(SPLIT_ARGUMENTS, expression, "math") for name, expression in split().items()}
 
 
-def split_figures(vdd, k_r, r1, r2, c_tot, f_drive, c_p=0.0, k_c=None, tc=0.0, temp_c=25.0):
-    """Every figure of the split filter at one operating point, in SI units and degrees."""
+def split_figures(vdd, r1, r2, c_tot, f_drive, c_p=0.0, k_c=None, tc=0.0, temp_c=25.0):
+    """Every figure of the split filter at one operating point, in SI units and degrees.
+
+    k_r follows from R1 and R2, and k_c is k_r unless wiring to the drives sets it apart.
+    """
+    k_r = (r2 - r1) / (r2 + r1)
     k_c = k_r if k_c is None else k_c
     values = (vdd, k_r, k_c, r1, r2, c_tot, c_p, f_drive, tc, temp_c + 273.15)
     return {name: function(*values) for name, function in _split_functions().items()}
