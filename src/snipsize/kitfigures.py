@@ -120,24 +120,18 @@ class KitFigures:
 
     def ratio(self, temp_c):
         """R(T)/R(25 C) of the reference segment from the quadratic fit."""
-        offset = self._offset(temp_c)
-        return 1 + self.resistor.tc1_per_k * offset + self.resistor.tc2_per_k2 * offset ** 2
+        return curve(self.resistor.tc1_per_k, self.resistor.tc2_per_k2, self._offset(temp_c))[0]
 
     def alpha(self, temp_c):
         """(dR/dT)/R of the reference segment, per kelvin."""
-        offset = self._offset(temp_c)
-        return (self.resistor.tc1_per_k + 2 * self.resistor.tc2_per_k2 * offset) / self.ratio(temp_c)
+        return curve(self.resistor.tc1_per_k, self.resistor.tc2_per_k2, self._offset(temp_c))[1]
 
     def segment_ratio(self, length_um, temp_c):
         """R(T)/R(25 C) of a segment of any length, from the fixed and per-micron parts."""
-        offset = self._offset(temp_c)
-        tc1, tc2 = _segment_fit(self.resistor, length_um)
-        return 1 + tc1 * offset + tc2 * offset ** 2
+        return curve(*_segment_fit(self.resistor, length_um), self._offset(temp_c))[0]
 
     def segment_alpha(self, length_um, temp_c):
-        offset = self._offset(temp_c)
-        tc1, tc2 = _segment_fit(self.resistor, length_um)
-        return (tc1 + 2 * tc2 * offset) / self.segment_ratio(length_um, temp_c)
+        return curve(*_segment_fit(self.resistor, length_um), self._offset(temp_c))[1]
 
     @property
     def head_ohm(self):
@@ -146,12 +140,8 @@ class KitFigures:
         The fixed part is the heads plus a body extension, so over temperature it moves
         along the per-micron part, and the intercept of that line is the heads alone.
         """
-        fixed, per_um = self.resistor.fixed_ohm, self.resistor.per_um_ohm
-        count = len(fixed)
-        mean_x, mean_y = sum(per_um) / count, sum(fixed) / count
-        slope = (sum((x - mean_x) * (y - mean_y) for x, y in zip(per_um, fixed))
-                 / sum((x - mean_x) ** 2 for x in per_um))
-        return mean_y - slope * mean_x
+        _, intercept = line_fit(self.resistor.per_um_ohm, self.resistor.fixed_ohm)
+        return intercept
 
     # figures at 25 C and tt, for the sizing
     @property
@@ -274,6 +264,21 @@ def read_sweep(path, start, stop, step):
 
 # arithmetic on the curves
 
+def curve(tc1, tc2, offset):
+    """R(T)/R(25 C) and (dR/dT)/R at offset = T - 25 C."""
+    ratio = 1 + tc1 * offset + tc2 * offset ** 2
+    return ratio, (tc1 + 2 * tc2 * offset) / ratio
+
+
+def line_fit(xs, ys):
+    """Least-squares slope and intercept of a straight line."""
+    count = len(xs)
+    mean_x, mean_y = sum(xs) / count, sum(ys) / count
+    slope = (sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys))
+             / sum((x - mean_x) ** 2 for x in xs))
+    return slope, mean_y - slope * mean_x
+
+
 def peak(inputs, values):
     """The greatest value and the input where it occurs (the first one on a tie)."""
     if not values or len(inputs) != len(values):
@@ -327,12 +332,7 @@ def require_sensitivity(device, temperatures, ratios):
 
 def square_fit(sides, farads):
     """Per-area capacitance and edge of C = c (s + e)^2, from a straight line through sqrt(C)."""
-    roots = [math.sqrt(value) for value in farads]
-    count = len(sides)
-    mean_side, mean_root = sum(sides) / count, sum(roots) / count
-    slope = (sum((s - mean_side) * (r - mean_root) for s, r in zip(sides, roots))
-             / sum((s - mean_side) ** 2 for s in sides))
-    intercept = mean_root - slope * mean_side
+    slope, intercept = line_fit(sides, [math.sqrt(value) for value in farads])
     per_area, edge = slope ** 2, intercept / slope
     residual = max(abs(per_area * (s + edge) ** 2 / value - 1) for s, value in zip(sides, farads))
     if residual > CAP_FIT_RESIDUAL_MAX:
@@ -461,10 +461,7 @@ def measure_resistor(spec, folder):
 
     require_sensitivity(model, TEMPERATURES_C, ratios)
     tc1, tc2 = fit_ratio(TEMPERATURES_C, ratios)
-    alphas = []
-    for celsius in TEMPERATURES_C:
-        offset = celsius - REFERENCE_C
-        alphas.append((tc1 + 2 * tc2 * offset) / (1 + tc1 * offset + tc2 * offset ** 2))
+    alphas = [curve(tc1, tc2, celsius - REFERENCE_C)[1] for celsius in TEMPERATURES_C]
 
     # res corners at 25 C
     nominal = reference[TEMPERATURES_C.index(REFERENCE_C)]

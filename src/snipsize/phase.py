@@ -92,9 +92,8 @@ def measure(time, clock, diff, vdd, period, band=BAND_V):
     A half period without a crossing through the band gives 180 degrees, and so does
     the average, because a readout would see no crossing there.
     """
-    rise_edges = edges(time, clock, vdd / 2, True)
     fall_edges = edges(time, clock, vdd / 2, False)
-    if not rise_edges or not fall_edges:
+    if not fall_edges:
         raise MeasureError("no drive edge in the transient")
 
     rise = last_period_start(time, clock, vdd, period)
