@@ -1,19 +1,16 @@
-"""Layout of ppf_core, drawn by a Magic script that the tool writes and runs."""
+"""Split-element PPF of ppf_core with its drivers and clock-phase inverters."""
 
 import itertools
 import re
-import subprocess
-from pathlib import Path
+from dataclasses import dataclass
+from typing import NamedTuple
 
-from . import kit, ppf
-from .spec import pdk_root
-
-CELL = "ppf_core"
-GRID = 5  # nm
-DONE = "snipsize: layout written"
+from .. import ppf
+from .canvas import (GRID, HV_MARGIN, MOS_DIFF, MOS_GATE_PAD, PTAP_TO_NTAP, RING_SPACE, RING_WIDTH, VIA_PAD,
+                     WELL_OVER_TAP, mos_kind, nm, pack_tracks, stack)
 
 # Generator geometry in nm, read from sky130A.tcl and from cells the generators drew
-# here: res_high_po_0p35 (w 0.35), cap_mim_m3_1, and the g5v0d10v5 pair with nf 1.
+# here: res_high_po_0p35 (w 0.35) and cap_mim_m3_1.
 RES_PITCH = 830  # 0.35 um body plus the generator's res_spacing
 RES_DELTA = 80  # l_delta, taken off each end of the drawn body
 RES_HEAD = 2160  # xpc head at each end
@@ -22,23 +19,12 @@ RES_TO_RING = 480  # generator's spacing from resistor to a psub guard ring
 MIM_SHIFT = 730  # the plate sits this far left of the cell origin, beside its bottom contact
 MIM_METAL3 = (930, 200)  # bottom plate metal3 beyond the plate, across and along
 MIM_TOP_INSET = 195  # top-plate metal4 inside the plate edge
-MOS_DIFF = 540  # half width of the diffusion
-MOS_GATE_PAD = {"nfet": 390, "pfet": 435}  # outer edge of the gate contact metal1, beyond w/2
 
 # our own spacings (nm)
 TRACK = 420  # metal2 tracks over the resistor heads, room for a via2 landing
 TRACK_START = 1925  # first track, from the end of the resistor body
 CLOCK_TRACK = 440
-VIA_PAD = 180  # via1 landing, half length along its wire
-PAD_SPACE = 500  # two landings on one track
-RING_WIDTH = {"psd": 170, "mvpsd": 290, "mvnsd": 290}
-RING_CONTACT = {"psd": "psc", "mvpsd": "mvpsc", "mvnsd": "mvnsc"}
 HV_GAP = 1500  # resistor ring to the thick-oxide region
-HV_MARGIN = 700  # transistor diffusion to its ring, along the gate
-RING_SPACE = 400  # transistor diffusion to its ring, across the gate
-WELL_OVER_TAP = 330
-PTAP_TO_NTAP = 1000
-MOS_GAP = {"nfet": 1100, "pfet": 1200}  # stacked transistors, poly heads included
 LANE = 1500  # two lanes on one source rail
 RAIL = (460, 800)  # source and drain rails, from the lane centre
 SLOT_FIRST = -1000  # metal3 slots over a column, from the driver lane
@@ -52,87 +38,7 @@ OUT_BUS_GAP = 600
 RISER_CLEAR = 1260  # output bus to drive riser, to keep their coupling small
 COLUMN_CLEAR = 700  # inverter column to drive riser
 BUS = 600
-
-PAINT_ORDER = ("nwell", "psd", "mvpsd", "mvnsd", "li", "m1", "m2", "m3", "m4",
-               "psc", "mvpsc", "mvnsc", "mcon", "via1", "via2", "via3")
-
-
-class MagicError(RuntimeError):
-    """Magic did not finish the layout script."""
-
-
-def nm(value_um):
-    value = round(value_um * 1000)
-    if value % (2 * GRID):
-        raise ValueError(f"{value_um} um is off the 10 nm grid that the layout needs")
-    return value
-
-
-def um(value):
-    return f"{value / 1000:.3f}um"
-
-
-class Canvas:
-    def __init__(self):
-        self.shapes = []
-        self.instances = []
-        self.ports = []
-
-    def rect(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((x0, x1))
-        y0, y1 = sorted((y0, y1))
-        if any(value % GRID for value in (x0, y0, x1, y1)):
-            raise ValueError(f"{layer} box {(x0, y0, x1, y1)} is off the {GRID} nm grid")
-        self.shapes.append((layer, x0, y0, x1, y1))
-
-    def hline(self, layer, x0, x1, y, width):
-        self.rect(layer, x0, y - width // 2, x1, y + width // 2)
-
-    def vline(self, layer, x, y0, y1, width):
-        self.rect(layer, x - width // 2, y0, x + width // 2, y1)
-
-    def pad(self, layer, x, y, width, height):
-        self.rect(layer, x - width // 2, y - height // 2, x + width // 2, y + height // 2)
-
-    # vias, sized as the kit's own drawing procedures size them
-    def mcon(self, x, y):
-        self.pad("li", x, y, 170, 170)
-        self.pad("m1", x, y, 230, 290)
-        self.pad("mcon", x, y, 170, 170)
-
-    def via1(self, x, y):
-        self.pad("m1", x, y, 260, 360)
-        self.pad("m2", x, y, 360, 260)
-        self.pad("via1", x, y, 260, 260)
-
-    def via2(self, x, y, along="y"):
-        self.pad("m2", x, y, *((280, 380) if along == "y" else (380, 280)))
-        self.pad("m3", x, y, 380, 330)
-        self.pad("via2", x, y, 280, 280)
-
-    def via3(self, x, y):
-        self.pad("m3", x, y, 420, 320)
-        self.pad("m4", x, y, 330, 330)
-        self.pad("via3", x, y, 320, 320)
-
-    def ring(self, diffusion, x0, y0, x1, y1, inset=300):
-        """Tap ring along the box (x0, y0, x1, y1), contacts stopping short of the corners."""
-        half = RING_WIDTH[diffusion] // 2
-        contact = RING_CONTACT[diffusion]
-        for y in (y0, y1):
-            self.rect(diffusion, x0 - half, y - half, x1 + half, y + half)
-            self.rect("li", x0 - 85, y - 85, x1 + 85, y + 85)
-            self.rect(contact, x0 + inset, y - 85, x1 - inset, y + 85)
-        for x in (x0, x1):
-            self.rect(diffusion, x - half, y0 - half, x + half, y1 + half)
-            self.rect("li", x - 85, y0 - 85, x + 85, y1 + 85)
-            self.rect(contact, x - 85, y0 + inset, x + 85, y1 - inset)
-
-    def device(self, device, x, y, orient=0):
-        self.instances.append((device, x, y, orient))
-
-    def port(self, net, layer, x, y, width, height):
-        self.ports.append((net, layer, (x - width // 2, y - height // 2, x + width // 2, y + height // 2)))
+OUT_RISER = 400  # metal4 riser of each output
 
 
 # placement and routing helpers
@@ -149,33 +55,6 @@ def mirror_net(net):
     if match:
         return match[1] + {"p": "n", "n": "p"}[match[2]] + match[3]
     return None
-
-
-def pack_tracks(spans):
-    """Track of each net's span (lo, hi), packed from the left. A net and its mirror share one when they can."""
-    tracks = []
-    assigned = {}
-
-    def fits(track, lo, hi):
-        return all(hi + PAD_SPACE <= a or b + PAD_SPACE <= lo for a, b in track)
-
-    for net in sorted(spans, key=lambda name: (spans[name][0], name)):
-        if net in assigned:
-            continue
-        group = [net]
-        twin = mirror_net(net)
-        if twin in spans and twin not in assigned and fits([spans[net]], *spans[twin]):
-            group.append(twin)
-        for index, track in enumerate(tracks):
-            if all(fits(track, *spans[name]) for name in group):
-                break
-        else:
-            index = len(tracks)
-            tracks.append([])
-        for name in group:
-            tracks[index].append(spans[name])
-            assigned[name] = index
-    return assigned, len(tracks)
 
 
 def resistor_order(n_r1, n_r2):
@@ -273,21 +152,6 @@ def choose_sites(sites, count, tiebreak):
     return set(best[1])
 
 
-def mos_kind(device):
-    return "nfet" if "nfet" in device.model else "pfet"
-
-
-def stack(devices, bottom, kind):
-    """Centres of transistors stacked upward from the diffusion edge at bottom."""
-    centres = []
-    y = bottom
-    for device in devices:
-        width = nm(device.params["w"])
-        centres.append(y + width // 2)
-        y += width + MOS_GAP[kind]
-    return centres
-
-
 def inverter_sides(cell):
     """Inverter groups of each column: the driver first, then its share of the clock phases."""
     groups = list(dict.fromkeys(device.group for device in cell.devices))
@@ -308,7 +172,7 @@ def tiers_of(inverters):
 
 
 class Floorplan:
-    """Coordinates of ppf_core in nm, centred on x = 0 and on the resistor array."""
+    """Coordinates of the filter in nm, centred on x = 0 and on the resistor array."""
 
     def __init__(self, cell, sizes):
         self.cell = cell
@@ -353,9 +217,26 @@ class Floorplan:
         self.top_bus_y = self.cap_y[-1] + side // 2 + MIM_UNRELATED + BUS // 2
 
 
-def draw(cell, sizes):
+class Riser(NamedTuple):
+    x: int
+    top: int
+
+
+@dataclass(frozen=True)
+class FilterDrawing:
+    """The filter as the other blocks of ppf_core see it, in nm.
+
+    bbox holds every shape and device of the filter. Each output's metal4 riser (OUT_RISER
+    wide) can be extended upward from its top, because nothing else on metal4 lies above it.
+    """
+    plan: Floorplan
+    bbox: tuple
+    risers: dict
+
+
+def draw_filter(canvas, cell, sizes):
     plan = Floorplan(cell, sizes)
-    canvas = Canvas()
+    first = len(canvas.shapes)
     clock_pins = []
     drives = {}
 
@@ -364,10 +245,10 @@ def draw(cell, sizes):
             raise ValueError(f"the fingers of {groups[0]} should all drive {groups[0]}")
         drives[groups[0]] = draw_column(canvas, plan, sign, [cell.group(group) for group in groups], clock_pins)
     ends = draw_resistors(canvas, plan, drives)
-    draw_capacitors(canvas, plan, ends)
+    risers = draw_capacitors(canvas, plan, ends)
     draw_drives(canvas, plan, drives)
     draw_clock_channel(canvas, plan, clock_pins)
-    return canvas
+    return FilterDrawing(plan, canvas.bbox(first), risers)
 
 
 def draw_resistors(canvas, plan, drives):
@@ -407,7 +288,7 @@ def draw_resistors(canvas, plan, drives):
         for net, xs in pins[sign].items():
             xs = xs + ([exits[net]] if net in exits else [])
             spans[net] = (min(xs), max(xs))
-        tracks, count = pack_tracks(spans)
+        tracks, count = pack_tracks(spans, mirror_net)
         if count > 8:
             raise ValueError(f"the resistor array needs {count} tracks on one side")
         head = sign * (plan.half_body + RES_HEAD_METAL + 100)
@@ -434,7 +315,7 @@ def draw_capacitors(canvas, plan, ends):
     Columns alternate between the two drive nets as bottom plates, and every unit of the
     P half has its point image in the N half. The channels between rows alternate between
     ppf_outp and ppf_outn, and each unit's top plate steps up or down to the channel of
-    its own net.
+    its own net. Returns the metal4 riser of each output.
     """
     cell = plan.cell
     side = plan.cap_side
@@ -524,13 +405,16 @@ def draw_capacitors(canvas, plan, ends):
             canvas.hline("m4", -plan.out_bus_x - 200, max(xs) + 200, channel_y[channel], 300)
         else:
             canvas.hline("m4", min(xs) - 200, plan.out_bus_x + 200, channel_y[channel], 300)
+    risers = {}
     for net in (p_top, n_top):
         x, y = ends[net]
+        risers[net] = Riser(x, channel_y[-1] + 150)
         canvas.pad("m3", x, y, 500, 500)
         canvas.via2(x, y)
         canvas.via3(x, y)
-        canvas.vline("m4", x, y - 200, channel_y[-1] + 150, 400)
-        canvas.port(net, "m4", x, channel_y[0], 400, 300)
+        canvas.vline("m4", x, y - 200, risers[net].top, OUT_RISER)
+        canvas.port(net, "m4", x, channel_y[0], OUT_RISER, 300)
+    return risers
 
 
 def draw_column(canvas, plan, sign, inverters, clock_pins):
@@ -680,7 +564,7 @@ def draw_clock_channel(canvas, plan, clock_pins):
     spans = {net: (min(xs), max(xs)) for net, xs in nets.items() if len(xs) > 1}
     for net in ("vdd", "vss"):
         spans[net] = (-plan.edge, plan.edge)
-    tracks, _ = pack_tracks(spans)
+    tracks, _ = pack_tracks(spans, mirror_net)
     track_y = {net: top - CLOCK_TRACK * index for net, index in tracks.items()}
     for net, (lo, hi) in spans.items():
         canvas.hline("m2", max(lo - VIA_PAD, -plan.edge), min(hi + VIA_PAD, plan.edge), track_y[net], 280)
@@ -700,83 +584,3 @@ def draw_clock_channel(canvas, plan, clock_pins):
             canvas.via2(xp, y, "x")
     for net, offset in (("clk_drive", 200), ("vdd", 700), ("vss", 700)):
         canvas.port(net, "m2", -plan.edge + offset, track_y[net], 400, 280)
-
-
-def generator_params(device):
-    if device.model == kit.RES_HIGH_PO.model:
-        return f"w {kit.RES_HIGH_PO.width_um} l {device.params['l']} nx 1 ny 1 guard 0"
-    if device.model == kit.CAP_MIM_M3_1.model:
-        return f"w {device.params['w']} l {device.params['l']} nx 1 ny 1"
-    return f"w {device.params['w']} l {device.params['l']} nf 1 m 1 guard 0"
-
-
-def script(cell, sizes, gds_path):
-    canvas = draw(cell, sizes)
-
-    # Each generator places its cell by the corner of the box, so we move the instance
-    # until the generator's own origin lands on the point we planned.
-    lines = [
-        "drc off",
-        f"load {CELL} -silent",
-        "proc put_device {name x y orient} {",
-        "    set master [instance list celldef $name]",
-        "    select cell $name",
-        "    delete",
-        "    getcell $master $orient child 0 0 parent $x $y",
-        "    identify $name",
-        "}",
-        "",
-    ]
-    for device, x, y, orient in canvas.instances:
-        lines += ["box values 0 0 0 0",
-                  f"magic::gencell sky130::{device.model} {device.name} {generator_params(device)}",
-                  f"put_device {device.name} {um(x)} {um(y)} {orient}"]
-    lines.append("")
-
-    # contacts last, so that no metal is painted over them
-    rank = {layer: index for index, layer in enumerate(PAINT_ORDER)}
-    for layer, x0, y0, x1, y1 in sorted(canvas.shapes, key=lambda shape: rank[shape[0]]):
-        lines += [f"box values {um(x0)} {um(y0)} {um(x1)} {um(y1)}", f"paint {layer}"]
-    lines.append("")
-
-    order = {net: index + 1 for index, net in enumerate(cell.ports)}
-    for net, layer, (x0, y0, x1, y1) in sorted(canvas.ports, key=lambda port: order[port[0]]):
-        lines += [f"box values {um(x0)} {um(y0)} {um(x1)} {um(y1)}",
-                  f"label {net} c {layer}",
-                  f"port make {order[net]}"]
-    lines += ["", "select top cell", f"gds write {gds_path}", f'puts "{DONE}"', "quit -noprompt", ""]
-    return "\n".join(lines)
-
-
-def magic_command(script_path, rcfile=None):
-    if rcfile is None:
-        rcfile = pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    return ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script_path)]
-
-
-def build(sizes, out_dir, rcfile=None, timeout=600):
-    """Write the Magic script of ppf_core, run it, and return the script and GDS paths."""
-    out_dir = Path(out_dir)
-    cell = ppf.ppf_core(sizes)
-    layout_dir = out_dir / "layout"
-    gds_dir = out_dir / "gds"
-    layout_dir.mkdir(parents=True, exist_ok=True)
-    gds_dir.mkdir(parents=True, exist_ok=True)
-    script_path = layout_dir / f"{CELL}.tcl"
-    gds_path = gds_dir / f"{CELL}.gds"
-    script_path.write_text(script(cell, sizes, gds_path.resolve()))
-    gds_path.unlink(missing_ok=True)
-
-    # Magic stops at the first Tcl error and then waits for input, so stdin is closed and
-    # the script's last line is what tells us it got to the end.
-    command = magic_command(script_path.resolve(), rcfile)
-    try:
-        run = subprocess.run(command, cwd=layout_dir, stdin=subprocess.DEVNULL,
-                             capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise MagicError(f"magic did not finish {script_path} in {timeout} s") from error
-    output = run.stdout + run.stderr
-    (layout_dir / f"{CELL}.log").write_text(output)
-    if run.returncode != 0 or DONE not in output or not gds_path.exists():
-        raise MagicError(f"magic failed on {script_path} (exit {run.returncode}):\n{output[-4000:]}")
-    return [script_path, gds_path]

@@ -1,0 +1,92 @@
+"""Magic session of one layout cell: the Tcl that draws a canvas, and the run that writes its GDS."""
+
+import subprocess
+from pathlib import Path
+
+from .. import kit
+from ..spec import pdk_root
+from .canvas import PAINT_ORDER, um
+
+DONE = "snipsize: layout written"
+
+
+class MagicError(RuntimeError):
+    """Magic did not finish the layout script."""
+
+
+def generator_params(device):
+    if device.model == kit.RES_HIGH_PO.model:
+        return f"w {kit.RES_HIGH_PO.width_um} l {device.params['l']} nx 1 ny 1 guard 0"
+    if device.model == kit.CAP_MIM_M3_1.model:
+        return f"w {device.params['w']} l {device.params['l']} nx 1 ny 1"
+    return f"w {device.params['w']} l {device.params['l']} nf 1 m 1 guard 0"
+
+
+def script(canvas, name, ports, gds_path):
+    """Tcl that draws the canvas as cell name, labels its ports in the order given and writes the GDS."""
+    # Each generator places its cell by the corner of the box, so we move the instance
+    # until the generator's own origin lands on the point we planned.
+    lines = [
+        "drc off",
+        f"load {name} -silent",
+        "proc put_device {name x y orient} {",
+        "    set master [instance list celldef $name]",
+        "    select cell $name",
+        "    delete",
+        "    getcell $master $orient child 0 0 parent $x $y",
+        "    identify $name",
+        "}",
+        "",
+    ]
+    for device, x, y, orient in canvas.instances:
+        lines += ["box values 0 0 0 0",
+                  f"magic::gencell sky130::{device.model} {device.name} {generator_params(device)}",
+                  f"put_device {device.name} {um(x)} {um(y)} {orient}"]
+    lines.append("")
+
+    # contacts last, so that no metal is painted over them
+    rank = {layer: index for index, layer in enumerate(PAINT_ORDER)}
+    for layer, x0, y0, x1, y1 in sorted(canvas.shapes, key=lambda shape: rank[shape[0]]):
+        lines += [f"box values {um(x0)} {um(y0)} {um(x1)} {um(y1)}", f"paint {layer}"]
+    lines.append("")
+
+    order = {net: index + 1 for index, net in enumerate(ports)}
+    for net, layer, (x0, y0, x1, y1) in sorted(canvas.ports, key=lambda port: order[port[0]]):
+        lines += [f"box values {um(x0)} {um(y0)} {um(x1)} {um(y1)}",
+                  f"label {net} c {layer}",
+                  f"port make {order[net]}"]
+    lines += ["", "select top cell", f"gds write {gds_path}", f'puts "{DONE}"', "quit -noprompt", ""]
+    return "\n".join(lines)
+
+
+def magic_command(script_path, rcfile=None):
+    if rcfile is None:
+        rcfile = pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    return ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script_path)]
+
+
+def build(name, canvas, ports, out_dir, rcfile=None, timeout=600):
+    """Write the Magic script of the cell, run it, and return the script and GDS paths."""
+    out_dir = Path(out_dir)
+    layout_dir = out_dir / "layout"
+    gds_dir = out_dir / "gds"
+    layout_dir.mkdir(parents=True, exist_ok=True)
+    gds_dir.mkdir(parents=True, exist_ok=True)
+    script_path = layout_dir / f"{name}.tcl"
+    gds_path = gds_dir / f"{name}.gds"
+    script_path.write_text(script(canvas, name, ports, gds_path.resolve()))
+    gds_path.unlink(missing_ok=True)
+
+    # Magic stops at the first Tcl error and then waits for input, so stdin is closed and
+    # the script's last line is what tells us it got to the end.
+    command = magic_command(script_path.resolve(), rcfile)
+    try:
+        run = subprocess.run(command, cwd=layout_dir, stdin=subprocess.DEVNULL,
+                             capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise MagicError(f"magic did not finish {script_path} in {timeout} s") from error
+    output = run.stdout + run.stderr
+    (layout_dir / f"{name}.log").write_text(output)
+    if run.returncode != 0 or DONE not in output or not gds_path.exists():
+        raise MagicError(f"magic failed on {script_path} (exit {run.returncode}):\n{output[-4000:]}")
+    return [script_path, gds_path]

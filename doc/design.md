@@ -221,6 +221,8 @@ These come from `signoff sim signoff/ppf_frontend.toml phase --schematic`, which
 - The inverters stand in one column on each side of the resistors, drivers at the bottom, each kind in its own n-well or p-tap ring. The columns must not be taller than the resistor array, which limits the drivers to two and three fingers at these segment lengths. Gates and clock nets run on metal 2 tracks under the resistor array and are wired by net name, so a change of `DRIVER_INPUTS` moves the wiring with the schematic.
 - The ports are labelled on metal in the top cell.
 
+The layout code keeps one module per block on a shared canvas and Magic session (`snipsize.layout`). The filter is drawn at the origin and reports its box and the tops of its metal4 output risers, so the comparator can be drawn on the same canvas above the MIM array.
+
 Magic's rule capm.11 treats the next unit of a column as unrelated metal 3 even on the same net, so the rows of the MIM array are 1.6 µm apart and joined by narrow metal 3 straps.
 
 ### Extraction
