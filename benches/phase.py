@@ -17,23 +17,36 @@ def deck_param(deck, name):
     return float(match.group(1))
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def conditions():
+    """Drive period, supply and intended temperature of this run."""
     bench = Path(__file__).with_suffix(".sp")
     period = 1 / deck_param(bench.read_text(), "fdrv")
-    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
+    if "SIGNOFF_VDD" not in os.environ:
+        raise phase.MeasureError("SIGNOFF_VDD is not set")
     intended = float(os.environ["SIGNOFF_TEMP"]) if "SIGNOFF_TEMP" in os.environ else None
+    return period, float(os.environ["SIGNOFF_VDD"]), intended
+
+
+def load(folder):
+    """Waveforms of the clocked pass, after checking the temperature the run had."""
+    period, vdd, intended = conditions()
+    time, waves = phase.read_bench((folder / "phase.dat").read_text())
+    ran_at = sum(waves["temp"]) / len(waves["temp"])
+    print(f"temp_c = {ran_at:.3f}")
+    phase.check_temperature(ran_at, intended)
+    return time, waves, period, vdd
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        if vdd is None:
-            raise phase.MeasureError("SIGNOFF_VDD is not set")
-        time, waves = phase.read_bench((folder / "phase.dat").read_text())
-        ran_at = sum(waves["temp"]) / len(waves["temp"])
-        print(f"temp_c = {ran_at:.3f}")
-        phase.check_temperature(ran_at, intended)
+        time, waves, period, vdd = load(folder)
         result = phase.measure(time, waves["clock"], waves["diff"], vdd, period)
         start = phase.last_period_start(time, waves["clock"], vdd, period)
         supply = phase.average(time, waves["supply"], start, period)
         low, high = phase.node_range(time, waves["outp"], waves["outn"], period)
+        offsets = phase.edge_offsets(time, waves["clock"], waves["cmp_clock"], waves["diff"], vdd, period)
+        decisions = phase.decisions(time, waves["cmp_clock"], waves["cmp_outp"], waves["cmp_outn"], vdd)
     except (OSError, phase.MeasureError) as error:
         print(f"phase: {error}", file=sys.stderr)
         return 1
@@ -43,6 +56,10 @@ def main():
     print(f"node_min_v = {low:.4f}")
     print(f"node_max_v = {high:.4f}")
     print(f"idd_core_ua = {supply * 1e6:.4f}")
+    print(f"cmp_edge_rise_ps = {offsets['rise'] * 1e12:.1f}")
+    print(f"cmp_edge_fall_ps = {offsets['fall'] * 1e12:.1f}")
+    print(f"cmp_decisions = {len(decisions)}")
+    print(f"cmp_late = {sum(sign is None for _, sign in decisions)}")
     return 0
 
 

@@ -49,7 +49,7 @@ def test_drivers_take_opposite_phases(core):
 
 def test_committed_netlists_are_current(design):
     assert (ROOT / "cells" / "ppf_core.spice").read_text() == netlist.subckt(
-        ppf.ppf_core(design), title="split-element PPF and its drivers")
+        ppf.ppf_core(design), title="split-element PPF, its drivers and the comparator")
     assert (ROOT / "benches" / "phase.sp").read_text() == netlist.phase_deck(design)
 
 

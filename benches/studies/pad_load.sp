@@ -2,7 +2,8 @@
 * `snipsize study` fills in the fields between at signs from design/sizes.toml and its options.
 .param fdrv=@FDRV@ tper={1/fdrv} tdel=1n tedge=200p
 
-xdut vdd vss clk_drive ppf_outp ppf_outn drv_p drv_n ppf_core
+xdut vdd vss clk_drive clk_cmp ppf_outp ppf_outn drv_p drv_n cmp_outp cmp_outn ppf_core
+vclkcmp clk_cmp 0 0
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vclk clk_drive 0 pulse(0 {vdd} {tdel} {tedge} {tedge} {tper/2-tedge} {tper})

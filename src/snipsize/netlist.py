@@ -17,7 +17,13 @@ def _device_line(device):
     return f"x{device.name} {' '.join(device.nodes)} {device.model} {params}".rstrip()
 
 
+COMPARATOR_TITLES = {"cmp_clock": "comparator clock buffer", "cmp_stage1": "comparator first stage",
+                     "cmp_latch": "comparator latch"}
+
+
 def _title(group):
+    if group in COMPARATOR_TITLES:
+        return COMPARATOR_TITLES[group]
     if group.startswith("pre"):
         return "clock phases"
     if group.startswith("drv"):
@@ -47,18 +53,18 @@ def steady_state_start(sizes):
 
 
 PHASE_DECK = """\
-* phase: zero-crossing phase of ppf_core after the clk_drive edge
+* phase: zero-crossing phase of ppf_core after the clk_drive edge, comparator clocked at each crossing
 {generated}
 
 .param fdrv={fdrv} tper={{1/fdrv}} tdel=1n tedge=200p
 .param ustart={ustart}
 
-xdut vdd vss clk_drive ppf_outp ppf_outn drv_p drv_n ppf_core
+xdut vdd vss clk_drive clk_cmp ppf_outp ppf_outn drv_p drv_n cmp_outp cmp_outn ppf_core
 vvdd vdd 0 {{vdd}}
 vvss vss 0 0
 vclk clk_drive 0 pulse(0 {{vdd}} {{tdel}} {{tedge}} {{tedge}} {{tper/2-tedge}} {{tper}})
 btemp temp_c 0 v=temper
-
+{readout}
 * analytic steady state at the end of the low half period
 .ic v(ppf_outp)={{vdd*(0.5-ustart)}} v(ppf_outn)={{vdd*(0.5+ustart)}}
 
@@ -69,25 +75,48 @@ btemp temp_c 0 v=temper
 run
 let diff = v(ppf_outp) - v(ppf_outn)
 let supply = -i(vvdd)
-wrdata phase.dat v(clk_drive) diff v(temp_c) v(ppf_outp) v(ppf_outn) supply
+wrdata phase.dat v(clk_drive) diff v(temp_c) v(ppf_outp) v(ppf_outn) supply v(clk_cmp) v(cmp_outp) v(cmp_outn)
 .endc
 .end
 """
 
+# An ideal crossing detector stands in for the readout. It raises clk_cmp as the
+# difference of the two outputs passes zero, in either direction, and holds it for
+# CLOCK_HIGH. The sign follows the difference within about 1 mV, and a one-shot
+# compares it with its own delayed copy.
+READOUT = """
+* readout stand-in: clk_cmp rises at every crossing of ppf_outp - ppf_outn
+.param thigh={thigh} vsharp=1m
+bsign cmp_sign 0 v={{vdd/2*(1+tanh((v(ppf_outp)-v(ppf_outn))/vsharp))}}
+rlag cmp_sign cmp_lag 1k
+clag cmp_lag 0 {{thigh/ln(2)/1k}}
+vclkcmp clk_cmp cmp_shot 0
+bshot cmp_shot 0 v={{vdd/2*(1+tanh((abs(v(cmp_sign)-v(cmp_lag))-vdd/2)/(vdd/50)))}}
+cloadp cmp_outp 0 {load}
+cloadn cmp_outn 0 {load}
+"""
+
 PHASE_STEP = "50p"
 PHASE_PERIODS = 2
+READOUT_LOAD = "10f"
+# clk_cmp stays high for twice the longest decision allowed, then resets the comparator
+CLOCK_HIGH = "40n"
+
+
+def readout(thigh=CLOCK_HIGH, load=READOUT_LOAD):
+    return READOUT.format(thigh=thigh, load=load)
 
 
 def phase_deck(sizes, source="design/sizes.toml"):
     ustart, _ = steady_state_start(sizes)
     return PHASE_DECK.format(generated=GENERATED.format(source=source), fdrv=_number(sizes.f_drive_hz),
-                             ustart=_number(ustart), step=PHASE_STEP, periods=PHASE_PERIODS)
+                             ustart=_number(ustart), step=PHASE_STEP, periods=PHASE_PERIODS, readout=readout())
 
 
 def write_all(sizes, root=Path(".")):
     root = Path(root)
     outputs = {
-        root / "cells" / "ppf_core.spice": subckt(ppf.ppf_core(sizes), title="split-element PPF and its drivers"),
+        root / "cells" / "ppf_core.spice": subckt(ppf.ppf_core(sizes), title="split-element PPF, its drivers and the comparator"),
         root / "benches" / "phase.sp": phase_deck(sizes),
     }
     for path, text in outputs.items():

@@ -6,7 +6,7 @@ BAND_V = 0.010
 NO_CROSSING_DEG = 180.0
 
 # columns of the phase bench's wrdata file, after time
-COLUMNS = ("clock", "diff", "temp", "outp", "outn", "supply")
+COLUMNS = ("clock", "diff", "temp", "outp", "outn", "supply", "cmp_clock", "cmp_outp", "cmp_outn")
 
 
 class MeasureError(ValueError):
@@ -151,3 +151,58 @@ def last_period_start(time, clock, vdd, period):
     if not complete:
         raise MeasureError("the transient holds no whole drive period after an edge")
     return complete[-1]
+
+
+DECISION_WINDOW_S = 20e-9
+RAIL_SHARE = 0.10
+
+
+def decided(high, low, vdd, share=RAIL_SHARE):
+    """True when one output is within share of VDD and the other within share of ground."""
+    return high >= (1 - share) * vdd and low <= share * vdd
+
+
+def value_at(time, wave, moment):
+    """Waveform value at a moment inside the transient, by linear interpolation."""
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"{moment:g} s lies outside the transient")
+    for index in range(1, len(time)):
+        if time[index] >= moment:
+            t0, t1 = time[index - 1], time[index]
+            return wave[index - 1] + (wave[index] - wave[index - 1]) * (moment - t0) / (t1 - t0)
+    return wave[-1]
+
+
+def decisions(time, cmp_clock, outp, outn, vdd, window=DECISION_WINDOW_S):
+    """Each comparator clock edge with the sign of its decision, or None where it was not complete in time."""
+    found = []
+    for edge in edges(time, cmp_clock, vdd / 2, True):
+        if edge + window > time[-1]:
+            continue
+        high, low = value_at(time, outp, edge + window), value_at(time, outn, edge + window)
+        if decided(high, low, vdd):
+            found.append((edge, 1))
+        elif decided(low, high, vdd):
+            found.append((edge, -1))
+        else:
+            found.append((edge, None))
+    return found
+
+
+def edge_offsets(time, clock, cmp_clock, diff, vdd, period, band=BAND_V):
+    """Comparator clock edge minus the crossing, in seconds, for the rising and falling crossings of the last period."""
+    rise = last_period_start(time, clock, vdd, period)
+    fall = [edge for edge in edges(time, clock, vdd / 2, False) if rise < edge < rise + period]
+    if not fall:
+        raise MeasureError("no falling drive edge in the last period")
+    cmp_edges = edges(time, cmp_clock, vdd / 2, True)
+    result = {}
+    for name, edge, rising in (("rise", rise, True), ("fall", fall[0], False)):
+        found = crossing(time, diff, edge, edge + period / 2, rising, band)
+        if found is None:
+            raise MeasureError(f"no {name} crossing to place the comparator clock at")
+        near = [moment for moment in cmp_edges if edge < moment < edge + period / 2]
+        if len(near) != 1:
+            raise MeasureError(f"{len(near)} comparator clock edges in the {name} half period, expected one")
+        result[name] = near[0] - found
+    return result

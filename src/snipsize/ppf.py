@@ -1,10 +1,10 @@
-"""Circuit of ppf_core: the split-element PPF and its two drivers."""
+"""Circuit of ppf_core: the split-element PPF, its two drivers and the comparator."""
 
 from dataclasses import dataclass, field
 
 from . import kit
 
-PORTS = ("vdd", "vss", "clk_drive", "ppf_outp", "ppf_outn", "drv_p", "drv_n")
+PORTS = ("vdd", "vss", "clk_drive", "clk_cmp", "ppf_outp", "ppf_outn", "drv_p", "drv_n", "cmp_outp", "cmp_outn")
 
 # Which clock phase feeds each driver's input. drv_p follows clk_drive and drv_n
 # is its complement.
@@ -75,6 +75,10 @@ def ppf_core(sizes):
         devices += _chain(f"r2{half}", nets["opposite"], nets["out"], sizes.n_r2, sizes.res_length_um)
         devices += _bank(f"c1{half}", nets["out"], nets["opposite"], sizes.n_c1, sizes.cap_side_um)
         devices += _bank(f"c2{half}", nets["out"], nets["inphase"], sizes.n_c2, sizes.cap_side_um)
+
+    # comparator on the two outputs
+    from . import comparator
+    devices += comparator.devices()
 
     return Cell("ppf_core", PORTS, tuple(devices))
 

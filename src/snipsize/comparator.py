@@ -1,0 +1,85 @@
+"""Double-tail dynamic comparator of ppf_core, with a latch clocked by its own first stage."""
+
+import math
+from dataclasses import dataclass
+
+from . import kit
+from .ppf import Device
+
+BOLTZMANN = 1.380649e-23
+
+# The input pair is n-type. At VDD/2 common mode, ss, 3.0 V and -40 C the nfet has
+# 0.99 V threshold against 1.13 V for the pfet, so it keeps more overdrive.
+INPUT_KIND = "nfet"
+
+
+@dataclass(frozen=True)
+class ComparatorSizes:
+    input_w_um: float = 8.0
+    input_l_um: float = 1.0
+    tail_w_um: float = 1.0
+    tail_l_um: float = 4.0
+    precharge_w_um: float = 1.0
+    supply_w_um: float = 4.0
+    latch_p_w_um: float = 2.0
+    latch_n_w_um: float = 1.0
+    reset_w_um: float = 1.0
+    buffer_n_um: tuple = (1.0, 2.0)
+    buffer_p_um: tuple = (2.0, 4.0)
+    length_um: float = 0.5
+
+
+SIZES = ComparatorSizes()
+
+
+def _mos(name, kind, drain, gate, source, width, length, group):
+    bulk = "vss" if kind == "nfet" else "vdd"
+    return Device(f"m{name}", kit.model(f"{kind}_g5v0d10v5"), (drain, gate, source, bulk),
+                  {"w": width, "l": length}, group)
+
+
+def devices(sizes=SIZES):
+    """Devices of the comparator, on the ports of ppf_core and nets prefixed cmp_."""
+    short = sizes.length_um
+    parts = []
+
+    # clock buffer
+    stages = (("cmp_clk_b", "clk_cmp"), ("cmp_clk", "cmp_clk_b"))
+    for index, ((out, inp), wn, wp) in enumerate(zip(stages, sizes.buffer_n_um, sizes.buffer_p_um)):
+        parts.append(_mos(f"cmp_buf{index}n", "nfet", out, inp, "vss", wn, short, "cmp_clock"))
+        parts.append(_mos(f"cmp_buf{index}p", "pfet", out, inp, "vdd", wp, short, "cmp_clock"))
+
+    # first stage, integrating on cmp_dp and cmp_dn
+    parts.append(_mos("cmp_tail", "nfet", "cmp_tail", "cmp_clk", "vss", sizes.tail_w_um, sizes.tail_l_um,
+                      "cmp_stage1"))
+    for side, inp in (("p", "ppf_outp"), ("n", "ppf_outn")):
+        parts.append(_mos(f"cmp_in{side}", "nfet", f"cmp_d{side}", inp, "cmp_tail", sizes.input_w_um,
+                          sizes.input_l_um, "cmp_stage1"))
+    for side in ("p", "n"):
+        parts.append(_mos(f"cmp_pre{side}", "pfet", f"cmp_d{side}", "cmp_clk", "vdd", sizes.precharge_w_um,
+                          short, "cmp_stage1"))
+
+    # latch, supplied and released by the first stage
+    for side, other in (("p", "n"), ("n", "p")):
+        out, opposite = f"cmp_out{side}", f"cmp_out{other}"
+        parts.append(_mos(f"cmp_sup{side}", "pfet", f"cmp_s{side}", f"cmp_d{side}", "vdd", sizes.supply_w_um,
+                          short, "cmp_latch"))
+        parts.append(_mos(f"cmp_lat{side}p", "pfet", out, opposite, f"cmp_s{side}", sizes.latch_p_w_um, short,
+                          "cmp_latch"))
+        parts.append(_mos(f"cmp_lat{side}n", "nfet", out, opposite, "vss", sizes.latch_n_w_um, short,
+                          "cmp_latch"))
+        parts.append(_mos(f"cmp_rst{side}", "nfet", out, f"cmp_d{side}", "vss", sizes.reset_w_um, short,
+                          "cmp_latch"))
+    return parts
+
+
+def input_noise_v(gm_over_id, swing_v, node_f, temp_k=300.0, gamma=0.8):
+    """Input-referred rms noise of the integrating first stage.
+
+    Each input device's current noise is integrated on its own node for the time the
+    node takes to fall by swing_v, against the signal that gm integrates in that time,
+    which gives 4kT gamma / ((gm/Id) swing C).
+    """
+    if min(gm_over_id, swing_v, node_f, temp_k) <= 0:
+        raise ValueError("the noise estimate needs positive gm/Id, swing, capacitance and temperature")
+    return math.sqrt(4 * BOLTZMANN * temp_k * gamma / (gm_over_id * swing_v * node_f))
