@@ -20,12 +20,14 @@ def main():
         ran_at = sum(waves["temp"]) / len(waves["temp"])
         print(f"temp_c = {ran_at:.3f}")
         phase.check_temperature(ran_at, intended)
-        worst, reset = decision.measure(time, waves, vdd)
+        worst, reset, wrong = decision.measure(time, waves, vdd)
     except (OSError, phase.MeasureError) as error:
         print(f"decision: {error}", file=sys.stderr)
         return 1
-    print(f"decision_1mv_ns = {worst[1e-3] * 1e9:.3f}")
-    print(f"decision_100uv_ns = {worst[1e-4] * 1e9:.3f}")
+    print(f"wrong_decisions = {wrong}")
+    for size, name in ((1e-3, "decision_1mv_ns"), (1e-4, "decision_100uv_ns")):
+        if size in worst:
+            print(f"{name} = {worst[size] * 1e9:.3f}")
     print(f"reset_ns = {reset * 1e9:.3f}")
     return 0
 

@@ -51,11 +51,12 @@ def test_committed_netlists_are_current(design):
     assert (ROOT / "cells" / "ppf_core.spice").read_text() == netlist.subckt(
         ppf.ppf_core(design), title="split-element PPF, its drivers and the comparator")
     assert (ROOT / "benches" / "phase.sp").read_text() == netlist.phase_deck(design)
+    assert (ROOT / "benches" / "sampling.sp").read_text() == netlist.sampling_deck(design)
 
 
 def test_subckt_ports_and_models(core):
     text = netlist.subckt(core)
-    assert ".subckt ppf_core vdd vss clk_drive ppf_outp ppf_outn drv_p drv_n" in text
+    assert ".subckt ppf_core vdd vss clk_drive clk_cmp ppf_outp ppf_outn drv_p drv_n cmp_outp cmp_outn" in text
     lines = [line for line in text.splitlines() if line.startswith("x")]
     assert len(lines) == len(core.devices)
     assert all("sky130_fd_pr__" in line for line in lines)

@@ -157,11 +157,29 @@ def deck_frequency():
     return float(re.search(r"\bfdrv=([0-9.eE+-]+)", deck).group(1))
 
 
-def write_dat(folder, temp=25.0, supply=12e-6, drop_column=False):
+def comparator_waves(time, diff, vdd=3.3, high=40e-9, decide=3e-9, late=False):
+    """Comparator clock raised at every crossing of diff, and outputs that follow the sign after decide."""
+    edges = [time[index] for index in range(1, len(time)) if (diff[index - 1] < 0) != (diff[index] < 0)]
+    signs = [1 if diff[time.index(edge)] > 0 else -1 for edge in edges]
+    clock, outp, outn = [], [], []
+    for moment in time:
+        active = [(edge, sign) for edge, sign in zip(edges, signs) if edge <= moment < edge + high]
+        clock.append(vdd if active else 0.0)
+        if active and (moment - active[0][0] >= decide) and not late:
+            outp.append(vdd if active[0][1] > 0 else 0.0)
+            outn.append(0.0 if active[0][1] > 0 else vdd)
+        else:
+            outp.append(1.0 if late and active else 0.0)
+            outn.append(1.0 if late and active else 0.0)
+    return clock, outp, outn
+
+
+def write_dat(folder, temp=25.0, supply=12e-6, drop_column=False, late=False):
     time, clock, diff, _ = ppf_wave(tau=100e-9, f=deck_frequency())
+    cmp_clock, outp, outn = comparator_waves(time, diff, late=late)
     rows = []
-    for t, c, d in zip(time, clock, diff):
-        columns = [c, d, temp, 1.65 + d / 2, 1.65 - d / 2, supply]
+    for index, (t, c, d) in enumerate(zip(time, clock, diff)):
+        columns = [c, d, temp, 1.65 + d / 2, 1.65 - d / 2, supply, cmp_clock[index], outp[index], outn[index]]
         if drop_column:
             columns = columns[:-1]
         rows.append(" ".join(f"{t:.6e} {value:.6e}" for value in columns))
@@ -176,6 +194,59 @@ def test_post_prints_the_figures(tmp_path):
     assert float(figures["temp_c"]) == 25.0
     assert 80 < float(figures["zc_phase_deg"]) < 100
     assert float(figures["idd_core_ua"]) == pytest.approx(12.0, rel=1e-4)
+    # the stand-in clock steps on the first sample past each crossing, so its edge lies within one 0.2 ns step
+    assert abs(float(figures["cmp_edge_rise_ps"])) <= 200
+    assert abs(float(figures["cmp_edge_fall_ps"])) <= 200
+    assert figures["cmp_decisions"] == "4" and figures["cmp_late"] == "0"
+
+
+def test_post_counts_late_decisions(tmp_path):
+    write_dat(tmp_path, late=True)
+    result = run_post(tmp_path, SIGNOFF_VDD="3.3", SIGNOFF_TEMP="25")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert figures["cmp_late"] == "4"
+
+
+def test_current_post_prints_the_average(tmp_path):
+    write_dat(tmp_path, supply=15e-6)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "current.py")],
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="3.3", SIGNOFF_TEMP="25"),
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["idd_avg_ua"]) == pytest.approx(15.0, rel=1e-4)
+
+
+def test_current_post_fails_without_comparator_clock(tmp_path):
+    time, clock, diff, _ = ppf_wave(tau=100e-9, f=deck_frequency())
+    rows = [" ".join(f"{t:.6e} {value:.6e}" for value in (c, d, 25.0, 1.65, 1.65, 15e-6, 0.0, 0.0, 0.0))
+            for t, c, d in zip(time, clock, diff)]
+    (tmp_path / "phase.dat").write_text("\n".join(rows) + "\n")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "current.py")],
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="3.3", SIGNOFF_TEMP="25"),
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "idd_avg_ua" not in result.stdout and "clocked 0 times" in result.stderr
+
+
+def test_edge_offsets_need_exactly_one_clock_edge_per_half():
+    time, clock, diff, _ = ppf_wave(tau=100e-9, f=deck_frequency())
+    cmp_clock, _, _ = comparator_waves(time, diff)
+    period = 1 / deck_frequency()
+    offsets = phase.edge_offsets(time, clock, cmp_clock, diff, 3.3, period)
+    assert abs(offsets["rise"]) <= 0.2e-9 and abs(offsets["fall"]) <= 0.2e-9
+    with pytest.raises(phase.MeasureError, match="0 comparator clock edges"):
+        phase.edge_offsets(time, clock, [0.0] * len(time), diff, 3.3, period)
+    doubled = [max(a, b) for a, b in zip(cmp_clock, comparator_waves(time, [-d for d in diff[40:]] + [0.0] * 40)[0])]
+    with pytest.raises(phase.MeasureError, match="comparator clock edges"):
+        phase.edge_offsets(time, clock, doubled, diff, 3.3, period)
+
+
+@pytest.mark.parametrize("high, low, expected", [(2.97, 0.33, True), (2.969, 0.33, False), (2.97, 0.331, False),
+                                                 (0.33, 2.97, False)])
+def test_decided_within_ten_percent_of_the_rails(high, low, expected):
+    assert phase.decided(high, low, 3.3) is expected
 
 
 def test_post_fails_on_a_missing_column(tmp_path):

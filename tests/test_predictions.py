@@ -48,7 +48,8 @@ def drivers_alone(design):
     core = ppf.ppf_core(design)
     kept = tuple(device for device in core.devices if device.group.startswith(("pre", "drv")))
     text = netlist.subckt(ppf.Cell(core.name, core.ports, kept))
-    return text.replace(".ends", "rtiep ppf_outp vss 1e9\nrtien ppf_outn vss 1e9\n.ends")
+    ties = "".join(f"rtie_{net} {net} vss 1e9\n" for net in ("ppf_outp", "ppf_outn", "cmp_outp", "cmp_outn"))
+    return text.replace(".ends", ties + ".ends")
 
 
 @pytest.fixture(scope="module")

@@ -13,12 +13,16 @@ BOLTZMANN = 1.380649e-23
 INPUT_KIND = "nfet"
 
 
+# The tail is short and wide, so the first stage integrates for only about 0.2 ns and
+# the sampling delay moves by tens of picoseconds with temperature. A long tail gave
+# more gain and less offset, but a delay of 1.4 to 4.1 ns that moved by a nanosecond,
+# which the one-point trim cannot remove.
 @dataclass(frozen=True)
 class ComparatorSizes:
-    input_w_um: float = 8.0
+    input_w_um: float = 12.0
     input_l_um: float = 1.0
-    tail_w_um: float = 1.0
-    tail_l_um: float = 4.0
+    tail_w_um: float = 4.0
+    tail_l_um: float = 0.5
     precharge_w_um: float = 1.0
     supply_w_um: float = 4.0
     latch_p_w_um: float = 2.0

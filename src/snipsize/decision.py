@@ -46,7 +46,11 @@ def reset_time(time, edge, stop, waves, vdd, share=RAIL_SHARE):
 
 
 def measure(time, waves, vdd, sequence=SEQUENCE):
-    """Worst decision time for each input size, and the worst reset time, all in seconds."""
+    """Worst decision time for each input size, the worst reset time, and the count of wrong decisions.
+
+    Times are in seconds. An input size whose every decision went the wrong way has no
+    decision time. A decision that is not taken either way while the clock is high fails.
+    """
     rising = edges(time, waves["clock"], vdd / 2, True)
     falling = edges(time, waves["clock"], vdd / 2, False)
     if len(rising) != len(sequence) or len(falling) != len(sequence):
@@ -54,20 +58,22 @@ def measure(time, waves, vdd, sequence=SEQUENCE):
                            f"expected {len(sequence)} of each")
     worst = {}
     resets = []
+    wrong = 0
     for index, ((sign, size), edge, release) in enumerate(zip(sequence, rising, falling)):
         if not edge < release:
             raise MeasureError("the clock falls before it rises")
         winner, loser = (waves["outp"], waves["outn"]) if sign > 0 else (waves["outn"], waves["outp"])
         taken = decision_time(time, edge, release, winner, loser, vdd)
-        if taken is None:
-            wrong = decision_time(time, edge, release, loser, winner, vdd)
-            what = "the wrong way" if wrong is not None else "not at all"
-            raise MeasureError(f"decision {index + 1} ({sign * size * 1e3:+g} mV) was taken {what} "
+        if taken is not None:
+            worst[size] = max(worst.get(size, 0.0), taken)
+        elif decision_time(time, edge, release, loser, winner, vdd) is not None:
+            wrong += 1
+        else:
+            raise MeasureError(f"decision {index + 1} ({sign * size * 1e3:+g} mV) was not taken "
                                "while the clock was high")
-        worst[size] = max(worst.get(size, 0.0), taken)
         following = rising[index + 1] if index + 1 < len(rising) else time[-1]
         reset = reset_time(time, release, following, waves, vdd)
         if reset is None:
             raise MeasureError(f"the comparator was not reset before clock edge {index + 2}")
         resets.append(reset)
-    return worst, max(resets)
+    return worst, max(resets), wrong

@@ -99,6 +99,8 @@ cloadn cmp_outn 0 {load}
 PHASE_STEP = "50p"
 PHASE_PERIODS = 2
 READOUT_LOAD = "10f"
+TDEL_S = 1e-9
+TEDGE_S = 200e-12
 # clk_cmp stays high for twice the longest decision allowed, then resets the comparator
 CLOCK_HIGH = "40n"
 
@@ -113,11 +115,128 @@ def phase_deck(sizes, source="design/sizes.toml"):
                              ustart=_number(ustart), step=PHASE_STEP, periods=PHASE_PERIODS, readout=readout())
 
 
+SAMPLING_DECK = """\
+* sampling: comparator's effective sampling delay on a ramp of the filter's slope, and its kickback as phase
+{generated}
+
+.param fdrv={fdrv} tper={{1/fdrv}} tdel=1n tedge=200p
+.param ustart={ustart}
+
+* xclocked is clocked at every crossing, xreset is held in reset, and xramp sees a forced ramp
+xclocked vdd vss clk_drive clk_cmp ppf_outp ppf_outn drv_p drv_n cmp_outp cmp_outn ppf_core
+xreset vdd vss clk_drive reset_clk reset_outp reset_outn reset_drv_p reset_drv_n reset_cmp_outp reset_cmp_outn
++ ppf_core
+xramp vdd vss ramp_drive ramp_clk ramp_inp ramp_inn ramp_drv_p ramp_drv_n ramp_outp ramp_outn ppf_core
+vvdd vdd 0 {{vdd}}
+vvss vss 0 0
+vclk clk_drive 0 pulse(0 {{vdd}} {{tdel}} {{tedge}} {{tedge}} {{tper/2-tedge}} {{tper}})
+vreset reset_clk 0 0
+vramp_drive ramp_drive 0 0
+btemp temp_c 0 v=temper
+{readout}
+creset_p reset_cmp_outp 0 {load}
+creset_n reset_cmp_outn 0 {load}
+cramp_p ramp_outp 0 {load}
+cramp_n ramp_outn 0 {load}
+
+* ramp and its clock, moved by the search below; held still during the filter run
+vramp_p ramp_inp 0 pulse({{vdd/2}} {{vdd/2}} 0 1n 1n 1u 2u)
+vramp_n ramp_inn 0 pulse({{vdd/2}} {{vdd/2}} 0 1n 1n 1u 2u)
+vramp_clk ramp_clk 0 pulse(0 0 0 1n 1n 1u 2u)
+
+* analytic steady state at the end of the low half period
+.ic v(ppf_outp)={{vdd*(0.5-ustart)}} v(ppf_outn)={{vdd*(0.5+ustart)}}
++ v(reset_outp)={{vdd*(0.5-ustart)}} v(reset_outn)={{vdd*(0.5+ustart)}}
+
+.option reltol=1e-4
+.tran {step} {{tdel+tedge+{periods}*tper}} 0 {step}
+
+.control
+run
+meas tran temp_c avg v(temp_c)
+meas tran supply avg v(vdd)
+meas tran clocked_rise when v(ppf_outp)=v(ppf_outn) rise=1 from={last_rise}
+meas tran clocked_fall when v(ppf_outp)=v(ppf_outn) fall=1 from={last_fall}
+meas tran reset_rise when v(reset_outp)=v(reset_outn) rise=1 from={last_rise}
+meas tran reset_fall when v(reset_outp)=v(reset_outn) fall=1 from={last_fall}
+let kickback_deg = 360*fdrv_value*((clocked_rise - reset_rise) + (clocked_fall - reset_fall))/2
+print kickback_deg
+
+* differential slope of the clocked filter at its rising crossing, over +-{slope_span}
+let before = clocked_rise - {slope_span}
+let after = clocked_rise + {slope_span}
+meas tran p_before find v(ppf_outp) at=$&before
+meas tran n_before find v(ppf_outn) at=$&before
+meas tran p_after find v(ppf_outp) at=$&after
+meas tran n_after find v(ppf_outn) at=$&after
+let slope = ((p_after - n_after) - (p_before - n_before))/(2*{slope_span})
+let slope_mv_per_ns = slope*1e-6
+print slope_mv_per_ns
+
+* a differential ramp of that slope through zero at {ramp_zero}, from -{ramp_half} to +{ramp_half}
+let half = supply/2
+let rise_time = 2*{ramp_half}/slope
+let start = {ramp_zero} - rise_time/2
+let low = half - {ramp_half}/2
+let high = half + {ramp_half}/2
+alter @vramp_p[pulse] = [ $&low $&high $&start $&rise_time $&rise_time 1u 2u ]
+alter @vramp_n[pulse] = [ $&high $&low $&start $&rise_time $&rise_time 1u 2u ]
+set supply = "$&supply"
+
+* The clock edge is searched for where the decision flips. Every analysis makes a new
+* plot, so the search keeps its bounds in shell variables.
+set early = {search_early}
+set late = {search_late}
+repeat {passes}
+  let middle = ($early + $late)/2
+  let delay = middle - {tedge_half}
+  set middle = "$&middle"
+  alter @vramp_clk[pulse] = [ 0 $supply $&delay 200p 200p 40n 1u ]
+  tran 20p {search_stop} 0 100p
+  meas tran outp find v(ramp_outp) at={search_stop_at}
+  meas tran outn find v(ramp_outn) at={search_stop_at}
+  if outp > outn
+    set late = $middle
+  else
+    set early = $middle
+  end
+end
+let sampling_delay_ps = 1e12*({ramp_zero} - ($early + $late)/2)
+print sampling_delay_ps
+.endc
+.end
+"""
+
+RAMP_ZERO_S = 30e-9
+RAMP_HALF_V = 0.1
+SEARCH_SPAN_S = 10e-9
+SEARCH_PASSES = 14
+DECISION_TIME_S = 20e-9
+
+
+def sampling_deck(sizes, source="design/sizes.toml"):
+    ustart, _ = steady_state_start(sizes)
+    period = 1 / sizes.f_drive_hz
+    rise = TDEL_S + TEDGE_S / 2
+    stop = RAMP_ZERO_S + SEARCH_SPAN_S + DECISION_TIME_S + 2e-9
+    text = SAMPLING_DECK.format(
+        generated=GENERATED.format(source=source), fdrv=_number(sizes.f_drive_hz), ustart=_number(ustart),
+        step=PHASE_STEP, periods=PHASE_PERIODS, readout=readout(), load=READOUT_LOAD,
+        last_rise=f"{rise + (PHASE_PERIODS - 1) * period:.6e}",
+        last_fall=f"{rise + (PHASE_PERIODS - 0.5) * period:.6e}",
+        slope_span="1e-9", ramp_zero=f"{RAMP_ZERO_S:.3e}", ramp_half=f"{RAMP_HALF_V:g}",
+        search_early=f"{RAMP_ZERO_S - SEARCH_SPAN_S:.3e}", search_late=f"{RAMP_ZERO_S + SEARCH_SPAN_S:.3e}",
+        passes=SEARCH_PASSES, tedge_half=f"{TEDGE_S / 2:.3e}", search_stop=f"{stop:.3e}",
+        search_stop_at=f"{stop - 1e-9:.3e}")
+    return text.replace("fdrv_value", _number(sizes.f_drive_hz))
+
+
 def write_all(sizes, root=Path(".")):
     root = Path(root)
     outputs = {
         root / "cells" / "ppf_core.spice": subckt(ppf.ppf_core(sizes), title="split-element PPF, its drivers and the comparator"),
         root / "benches" / "phase.sp": phase_deck(sizes),
+        root / "benches" / "sampling.sp": sampling_deck(sizes),
     }
     for path, text in outputs.items():
         path.parent.mkdir(parents=True, exist_ok=True)

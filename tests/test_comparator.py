@@ -1,0 +1,219 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from snipsize import comparator, decision, phase, ppf, sizes
+
+ROOT = Path(__file__).resolve().parents[1]
+VDD = 3.3
+
+
+@pytest.fixture(scope="module")
+def parts():
+    return comparator.devices()
+
+
+def by_name(parts):
+    return {device.name: device for device in parts}
+
+
+def test_input_pair_takes_the_filter_outputs_on_n_devices(parts):
+    devices = by_name(parts)
+    for side, out in (("p", "ppf_outp"), ("n", "ppf_outn")):
+        device = devices[f"mcmp_in{side}"]
+        assert device.nodes == (f"cmp_d{side}", out, "cmp_tail", "vss")
+        assert "nfet" in device.model
+
+
+def test_halves_mirror_each_other(parts):
+    swap = {"p": "n", "n": "p"}
+
+    def mirrored(name):
+        for side in ("p", "n"):
+            for marker in (f"in{side}", f"pre{side}", f"sup{side}", f"lat{side}", f"rst{side}"):
+                if marker in name:
+                    return name.replace(marker, marker[:-1] + swap[side])
+        return name
+
+    devices = by_name(parts)
+    for name, device in devices.items():
+        twin = devices[mirrored(name)]
+        assert twin.params == device.params and twin.model == device.model
+
+
+def test_latch_output_rises_on_the_side_whose_input_is_higher(parts):
+    # ppf_outp higher discharges cmp_dp first, which turns on the supply of cmp_outp
+    devices = by_name(parts)
+    assert devices["mcmp_supp"].nodes[:2] == ("cmp_sp", "cmp_dp")
+    assert devices["mcmp_latpp"].nodes[:3] == ("cmp_outp", "cmp_outn", "cmp_sp")
+    assert devices["mcmp_rstp"].nodes[:2] == ("cmp_outp", "cmp_dp")
+
+
+def test_ppf_core_carries_the_comparator_ports():
+    design = sizes.load(ROOT / "design" / "sizes.toml")
+    core = ppf.ppf_core(design)
+    assert core.ports == ("vdd", "vss", "clk_drive", "clk_cmp", "ppf_outp", "ppf_outn", "drv_p", "drv_n",
+                          "cmp_outp", "cmp_outn")
+    nets = {node for device in core.devices for node in device.nodes}
+    assert set(core.ports) <= nets
+
+
+def test_noise_estimate_by_hand():
+    # 4 x 1.38e-23 x 300 x 0.8 / (10 x 1 x 20e-15) = 6.62e-8 V^2, 0.257 mV
+    assert comparator.input_noise_v(10.0, 1.0, 20e-15) == pytest.approx(2.573e-4, rel=1e-3)
+    assert comparator.input_noise_v(10.0, 1.0, 80e-15) == pytest.approx(2.573e-4 / 2, rel=1e-3)
+
+
+@pytest.mark.parametrize("arguments", [(0.0, 1.0, 20e-15), (10.0, -1.0, 20e-15), (10.0, 1.0, 0.0)])
+def test_noise_estimate_refuses_nonsense(arguments):
+    with pytest.raises(ValueError):
+        comparator.input_noise_v(*arguments)
+
+
+# decision bench
+
+STEP = 0.05e-9
+
+
+def clipped(value):
+    return min(max(value, 0.0), 1.0)
+
+
+def decision_waves(times=(3e-9, 3e-9, 3.5e-9, 3.5e-9), signs=(1, -1, 1, -1), reset=0.8e-9, period=100e-9,
+                   high=40e-9, wrong=None, stuck=None, temp=25.0):
+    """Waveforms of the decision bench with 1 ns ramps.
+
+    The winner of edge k ends its rise times[k] after the edge, and both outputs end their
+    fall reset after the falling clock edge. The first-stage nodes are low from the edge
+    until 1 ns before that.
+    """
+    time = [index * STEP for index in range(int(len(times) * period / STEP) + 1)]
+    waves = {name: [] for name in decision.COLUMNS}
+    for moment in time:
+        cycle = min(int(moment // period), len(times) - 1)
+        edge = cycle * period + period / 2
+        release = edge + high
+        waves["clock"].append(VDD if edge <= moment < release else 0.0)
+        sign = signs[cycle] * (-1 if wrong == cycle else 1)
+        rise = clipped((moment - (edge + times[cycle] - 1e-9)) / 1e-9)
+        fall = clipped((moment - (release + reset - 1e-9)) / 1e-9)
+        level = VDD * rise * (1 - fall) if moment >= edge else 0.0
+        if stuck == cycle and moment >= edge:
+            level = VDD / 2
+        waves["outp"].append(level if sign > 0 else 0.0)
+        waves["outn"].append(level if sign < 0 else 0.0)
+        discharged = edge <= moment < release + reset - 1e-9
+        waves["dp"].append(0.0 if discharged else VDD)
+        waves["dn"].append(0.0 if discharged else VDD)
+        waves["temp"].append(temp)
+    return time, waves
+
+
+def test_decision_times_by_hand():
+    time, waves = decision_waves()
+    worst, reset, wrong = decision.measure(time, waves, VDD)
+    assert wrong == 0
+    # the winner passes 90 % of VDD 0.1 ns before the end of its ramp, the outputs 10 % as well
+    assert worst[1e-3] == pytest.approx(2.9e-9, abs=STEP)
+    assert worst[1e-4] == pytest.approx(3.4e-9, abs=STEP)
+    assert reset == pytest.approx(0.7e-9, abs=STEP)
+
+
+@pytest.mark.parametrize("times", [(3e-9, 4e-9, 3.5e-9, 3.5e-9), (4e-9, 3e-9, 3.5e-9, 3.5e-9)])
+def test_decision_takes_the_slower_sign_in_either_order(times):
+    time, waves = decision_waves(times=times)
+    worst, _, _ = decision.measure(time, waves, VDD)
+    assert worst[1e-3] == pytest.approx(3.9e-9, abs=2 * STEP)
+
+
+def test_wrong_decision_is_counted_and_leaves_no_time():
+    time, waves = decision_waves(wrong=1)
+    worst, _, wrong = decision.measure(time, waves, VDD)
+    assert wrong == 1 and 1e-3 in worst
+    time, waves = decision_waves(signs=(-1, 1, -1, 1))
+    worst, _, wrong = decision.measure(time, waves, VDD)
+    assert wrong == 4 and worst == {}
+
+
+def test_undecided_comparator_fails():
+    time, waves = decision_waves(stuck=2)
+    with pytest.raises(phase.MeasureError, match="not taken"):
+        decision.measure(time, waves, VDD)
+
+
+def test_missing_clock_edge_fails():
+    time, waves = decision_waves()
+    cut = len(time) * 3 // 4
+    with pytest.raises(phase.MeasureError, match="expected 4"):
+        decision.measure(time[:cut], {name: wave[:cut] for name, wave in waves.items()}, VDD)
+
+
+def test_slow_reset_is_measured_and_one_that_never_ends_fails():
+    time, waves = decision_waves(reset=8e-9)
+    _, reset, _ = decision.measure(time, waves, VDD)
+    assert reset == pytest.approx(7.9e-9, abs=STEP)
+    time, waves = decision_waves(reset=70e-9)
+    with pytest.raises(phase.MeasureError, match="not reset"):
+        decision.measure(time, waves, VDD)
+
+
+def test_decision_just_inside_and_just_past_the_rails():
+    time = [0.0, 1e-9, 2e-9]
+    assert decision.decision_time(time, 0.0, 2e-9, [0.0, 2.97, 2.97], [0.0, 0.33, 0.33], VDD) == 1e-9
+    assert decision.decision_time(time, 0.0, 2e-9, [0.0, 2.96, 2.96], [0.0, 0.33, 0.33], VDD) is None
+    assert decision.decision_time(time, 0.0, 2e-9, [0.0, 2.97, 2.97], [0.0, 0.34, 0.34], VDD) is None
+
+
+def write_decision(folder, **options):
+    time, waves = decision_waves(**options)
+    rows = [" ".join(f"{moment:.6e} {waves[name][index]:.6e}" for name in decision.COLUMNS)
+            for index, moment in enumerate(time)]
+    (folder / "decision.dat").write_text("\n".join(rows) + "\n")
+
+
+def run_decision_post(folder, **env):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), **env)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "decision.py")], env=environment,
+                          capture_output=True, text=True)
+
+
+def test_decision_post_prints_the_figures(tmp_path):
+    write_decision(tmp_path)
+    result = run_decision_post(tmp_path, SIGNOFF_VDD="3.3", SIGNOFF_TEMP="25")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["decision_1mv_ns"]) == pytest.approx(2.9, abs=0.06)
+    assert float(figures["reset_ns"]) == pytest.approx(0.7, abs=0.06)
+    assert figures["wrong_decisions"] == "0"
+
+
+def test_decision_post_reports_a_comparator_that_decides_backwards(tmp_path):
+    write_decision(tmp_path, signs=(-1, 1, -1, 1))
+    result = run_decision_post(tmp_path, SIGNOFF_VDD="3.3", SIGNOFF_TEMP="25")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert figures["wrong_decisions"] == "4" and "decision_1mv_ns" not in figures
+
+
+@pytest.mark.parametrize("options, env, message", [
+    ({"temp": 30.0}, {"SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "25"}, "void"),
+    ({}, {"SIGNOFF_TEMP": "25"}, "SIGNOFF_VDD"),
+    ({"stuck": 0}, {"SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "25"}, "not taken"),
+])
+def test_decision_post_fails(tmp_path, options, env, message):
+    write_decision(tmp_path, **options)
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "decision.py")],
+                            env=dict(environment, SIGNOFF_DIR=str(tmp_path), **env), capture_output=True, text=True)
+    assert result.returncode != 0
+    assert message in result.stderr and "decision_1mv_ns" not in result.stdout
+
+
+def test_decision_post_fails_on_garbled_output(tmp_path):
+    (tmp_path / "decision.dat").write_text("0 1 2\n")
+    result = run_decision_post(tmp_path, SIGNOFF_VDD="3.3", SIGNOFF_TEMP="25")
+    assert result.returncode != 0 and "fields" in result.stderr
