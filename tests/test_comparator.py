@@ -217,3 +217,25 @@ def test_decision_post_fails_on_garbled_output(tmp_path):
     (tmp_path / "decision.dat").write_text("0 1 2\n")
     result = run_decision_post(tmp_path, SIGNOFF_VDD="3.3", SIGNOFF_TEMP="25")
     assert result.returncode != 0 and "fields" in result.stderr
+
+
+# free clock study
+
+def test_charge_per_decision_of_two_clockings(tmp_path):
+    from snipsize import cli, sim
+    design = sizes.load(ROOT / "design" / "sizes.toml")
+    deck = cli.study_deck((ROOT / "benches" / "studies" / "free_clock.sp").read_text(), design, VDD)
+    log = sim.run(deck, [ROOT / "cells" / "ppf_core.spice"], tmp_path, "tt", VDD, 25.0)
+    values = {}
+    for line in log.splitlines():
+        name, _, value = line.partition(" = ")
+        if name.strip() in ("charge_track_fc", "charge_free_fc", "idle_ua", "track_ua", "free_ua"):
+            values[name.strip()] = float(value)
+    assert len(values) == 5, log[-1500:]
+    # both clockings pay for their decisions, the free clock eight times as often
+    assert values["idle_ua"] < values["track_ua"] < values["free_ua"]
+    # A decision at the crossing starts from a near-zero input, so both sides conduct for
+    # longer and it costs somewhat more than a free one, never less. A count of decisions
+    # off by two in either clocking falls outside.
+    ratio = values["charge_track_fc"] / values["charge_free_fc"]
+    assert 1.0 < ratio < 1.6, values

@@ -238,7 +238,9 @@ def test_edge_offsets_need_exactly_one_clock_edge_per_half():
     assert abs(offsets["rise"]) <= 0.2e-9 and abs(offsets["fall"]) <= 0.2e-9
     with pytest.raises(phase.MeasureError, match="0 comparator clock edges"):
         phase.edge_offsets(time, clock, [0.0] * len(time), diff, 3.3, period)
-    doubled = [max(a, b) for a, b in zip(cmp_clock, comparator_waves(time, [-d for d in diff[40:]] + [0.0] * 40)[0])]
+    # a second pulse 100 ns (500 samples) after each one
+    shift = 500
+    doubled = [max(value, cmp_clock[index - shift] if index >= shift else 0.0) for index, value in enumerate(cmp_clock)]
     with pytest.raises(phase.MeasureError, match="comparator clock edges"):
         phase.edge_offsets(time, clock, doubled, diff, 3.3, period)
 

@@ -8,7 +8,6 @@ import pytest
 from snipsize import analytic, extracted, kitfigures, netlist, phase, ppf, sim, sizes, solve
 
 ROOT = Path(__file__).resolve().parents[1]
-SCHEMATIC = ROOT / "cells" / "ppf_core.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "ppf_core.spice"
 WORKERS = 3
 
@@ -43,13 +42,22 @@ def bench_figures(folder, design, temp):
             "low": low, "high": high}
 
 
-def drivers_alone(design):
-    """ppf_core with the filter taken out and its outputs tied down through 1 Gohm."""
+def core_without(design, *groups, tied=()):
+    """ppf_core with the groups whose names start as given taken out, and nets tied down through 1 Gohm."""
     core = ppf.ppf_core(design)
-    kept = tuple(device for device in core.devices if device.group.startswith(("pre", "drv")))
+    kept = tuple(device for device in core.devices if not device.group.startswith(groups))
     text = netlist.subckt(ppf.Cell(core.name, core.ports, kept))
-    ties = "".join(f"rtie_{net} {net} vss 1e9\n" for net in ("ppf_outp", "ppf_outn", "cmp_outp", "cmp_outn"))
+    ties = "".join(f"rtie_{net} {net} vss 1e9\n" for net in tied)
     return text.replace(".ends", ties + ".ends")
+
+
+def drivers_alone(design):
+    return core_without(design, "r", "c", tied=("ppf_outp", "ppf_outn", "cmp_outp", "cmp_outn"))
+
+
+def filter_and_drivers(design):
+    """The derivation knows nothing of the comparator, so its devices are taken out here."""
+    return core_without(design, "cmp", tied=("cmp_outp", "cmp_outn"))
 
 
 @pytest.fixture(scope="module")
@@ -57,7 +65,8 @@ def schematic(design, tmp_path_factory):
     deck = (ROOT / "benches" / "phase.sp").read_text()
     root = tmp_path_factory.mktemp("predictions")
     (root / "drivers.spice").write_text(drivers_alone(design))
-    runs = [(temp, SCHEMATIC) for temp in
+    (root / "filter.spice").write_text(filter_and_drivers(design))
+    runs = [(temp, root / "filter.spice") for temp in
             sorted({*TEMPERATURES, 25.0 - SENSITIVITY_STEP, 25.0 + SENSITIVITY_STEP})]
     runs.append(("drivers", root / "drivers.spice"))
 

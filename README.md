@@ -2,7 +2,7 @@
 
 snipsize sizes the front end of a poly-phase-filter (PPF) temperature sensor and its 4:1 analog test mux on SKY130, from the sensor's own equations. It writes every netlist, testbench and layout script itself, and proves the result in ngspice before and after layout.
 
-The front end so far is `ppf_core`: the split-element PPF and its two drivers. The comparator, the test buffer, the test mux and the top cell `ppf_frontend` follow in later steps, and `signoff/pending` lists everything that is not built or not met yet.
+The front end so far is `ppf_core`: the split-element PPF, its two drivers and the double-tail comparator that decides at each zero crossing. The test buffer, the test mux and the top cell `ppf_frontend` follow in later steps, and `signoff/pending` lists everything that is not built or not met yet.
 
 ## Commands
 
@@ -34,7 +34,7 @@ The SKY130 kit must be installed under `$PDK_ROOT` (`sky130A`). Only a last line
 | `specs/` | input specifications |
 | `design/sizes.toml` | sizes written by the tool (generated, committed) |
 | `cells/` | schematic netlists written by the tool (generated, committed) |
-| `benches/` | testbench decks (generated) and their post-processing |
+| `benches/` | testbench decks and their post-processing; `phase.sp` and `sampling.sp` are written by `snipsize netlist` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design document and review table |
 | `tests/` | pytest; `tests/cases/` own inputs, `tests/faults/` fault patches |

@@ -1,6 +1,6 @@
 # ppf_core design
 
-`ppf_core` holds the poly-phase filter (PPF) of the temperature sensor and the two drivers that toggle it. The comparator joins this cell in a later step. The filter turns the temperature coefficient of the `res_high_po` resistors into the phase of the zero crossings of a differential RC network, following Section 2.2.2.3 of Compact Resistor-Based Temperature Sensors for On-Chip Thermal Monitoring.
+`ppf_core` holds the poly-phase filter (PPF) of the temperature sensor, the two drivers that toggle it and the comparator that decides at each zero crossing. The filter turns the temperature coefficient of the `res_high_po` resistors into the phase of the zero crossings of a differential RC network, following Section 2.2.2.3 of Compact Resistor-Based Temperature Sensors for On-Chip Thermal Monitoring.
 
 ## The split-element filter
 
@@ -144,7 +144,7 @@ The cold end of ff sets the trim budget at 64.5 ps. The mux row is judged at 125
 
 ### Predictions held against ngspice
 
-`tests/test_predictions.py` runs the phase bench on the schematic of `ppf_core` at tt and compares each figure with the derivation at the drawn sizes. The table gives the figures of its runs on 2026-12-20. The tolerances catch a factor of two and a crossing taken from the wrong edge, and each has a case just past it.
+`tests/test_predictions.py` runs the phase bench on the schematic of `ppf_core` at tt, with the comparator taken out because the derivation does not model it, and compares each figure with the derivation at the drawn sizes. The table gives the figures of its runs on 2026-12-20. The tolerances catch a factor of two and a crossing taken from the wrong edge, and each has a case just past it.
 
 | Figure | Simulated | Predicted | Error | Tolerance |
 |---|---|---|---|---|
@@ -191,16 +191,117 @@ The two drives must switch at the same instant. Each node is tied to both drives
 
 These come from `snipsize study driver_delay` on the schematic of the present sizes (5 ps step, second period). Every node stays at least 0.21 V inside the rails. The lowest node at ss and -40 °C is the dip of review finding V5, where `drv_p` falls 206 ps before `drv_n` rises. The delay moves by 46 ps between 25 °C and -40 °C at ff, which is about 2.2 °C at the 0.0208 °/K sensitivity of that corner. The trim bench must carry this delay, because a one-point trim cannot remove it.
 
+## Comparator
+
+The comparator decides the sign of `ppf_outp - ppf_outn` once at each zero crossing. It is a double-tail dynamic comparator with a latch that its own first stage clocks, after Section 4.4 of the reference dissertation, drawn in g5v0d10v5 devices at 3.3 V (`src/snipsize/comparator.py`).
+
+While `clk_cmp` is low the first-stage nodes `cmp_dp` and `cmp_dn` are precharged to VDD, which holds both latch outputs low through the reset nfets and keeps the latch supply pfets off. On the rising edge of `clk_cmp` (through a two-inverter buffer) the tail turns on, and the input pair discharges the two nodes at a rate set by its input. The node on the side of the higher input falls first, turns on the supply of its own output and releases that output's reset, so `cmp_outp` rises when `ppf_outp` is the higher input and `cmp_outn` rises otherwise. The cross-coupled latch then completes the decision. Once both first-stage nodes have fallen, no static current flows until the clock falls again.
+
+| Device | Type | W/L (µm) |
+|---|---|---|
+| input pair (`ppf_outp`, `ppf_outn`) | nfet | 12/1 |
+| tail | nfet | 4/0.5 |
+| precharge of `cmp_dp`, `cmp_dn` | pfet | 1/0.5 |
+| latch supply, gated by `cmp_dp`, `cmp_dn` | pfet | 4/0.5 |
+| latch inverters | pfet, nfet | 2/0.5, 1/0.5 |
+| output reset | nfet | 1/0.5 |
+| clock buffer | two inverters | 1/2 and 2/4 (n/p) |
+
+### Input pair
+
+The inputs sit at VDD/2, so the pair must have headroom at the lowest supply. At ss, 3.0 V and -40 °C, with the tail taking 0.1 V, an nfet of 4/0.5 µm at 1.5 V has a threshold of 0.99 V and carries 160 µA, while a pfet of the same size with 1.5 V across its gate and source has a threshold of 1.13 V and carries 21 µA (an operating point of each device in the ss models). The nfet keeps 0.41 V of overdrive where the pfet keeps 0.27 V, so the input pair is n-type, the first-stage nodes are precharged high and the latch is built around pfets gated by them. The dissertation's comparator has the opposite polarity.
+
+### Tail and sampling delay
+
+The comparator's effective sampling instant lies after its clock edge, by the delay of the clock buffer and part of the time the first stage integrates. That delay adds to the measured phase, so its change with temperature must stay far below the trim budget (64.5 ps at ff and -40 °C). A long, weak tail (1/4 µm) integrated for about 2 ns with more gain, but its sampling delay ran from 1.44 ns at ff and -40 °C to 4.11 ns at ss and 125 °C and moved by about 1 ns over temperature at each corner. The short, wide tail of 4/0.5 µm integrates in about 0.2 ns, and the delay moves by 55 to 76 ps from -40 to 125 °C. Because the calibration carries the delay measured at tt, only the difference between corners remains, which is about 10 ps.
+
+The larger input pair (12/1 µm) was chosen for offset. The kickback grows with the gate area of the pair, and a pair of 12/2 µm shifted the crossing by 0.42 to 0.63° against 0.09 to 0.13° for 12/1 µm.
+
+### Noise
+
+The first stage's input-referred noise, from the current noise that each input device integrates on its node until the latch takes over, is
+
+    σ² = 4kTγ / ((g_m/I_D) ΔV C_D)
+
+With g_m/I_D of 2.8 /V at the start of a decision (tt, 25 °C), a swing ΔV of about 1 V before the latch supply turns on, a node of about 22 fF and γ = 0.8, this gives about 0.46 mV rms (`comparator.input_noise_v`). The plan allows 0.6 mV. This is an estimate that the noise bench of step 4 replaces with a transient noise simulation.
+
+### Clocking
+
+The readout places one rising edge of `clk_cmp` at each crossing, two per drive period, and holds it high for 40 ns, twice the longest decision the row allows. The benches stand in for the readout with an ideal crossing detector. It raises `clk_cmp` as the difference of the two outputs passes zero, in either direction, so the edge sits at the crossing of the same netlist with the comparator clocked. On the schematic its edge lies 1 to 3 ps after the crossing that the phase post-processing finds (`cmp_edge_rise_ps` and `cmp_edge_fall_ps`). The post-processing also counts the decisions that were not complete 20 ns after their edge (`cmp_late`).
+
+### Decision and reset
+
+The `decision` bench (`benches/decision.sp`) forces the two inputs to VDD/2 ± 0.5 mV and ± 0.05 mV, in both signs, clocks the comparator once for each, and times each decision from the clock edge until the winning output is above 90 % of VDD and the other below 10 %. It also times the reset, from the falling clock edge until both outputs are below 10 % of VDD and both first-stage nodes above 90 %. A decision that goes against the input is counted (`wrong_decisions`), and one that is not complete while the clock is high voids the run. The project's own rows hold the decision with 1 mV within 20 ns, the reset within 100 ns (the next crossing comes 239 ns after the clock falls) and no decision against the input, at every corner and at -40, 25 and 125 °C.
+
+| Corner | Temperature | Decision with 1 mV (ns) | Decision with 0.1 mV (ns) | Reset (ns) |
+|---|---|---|---|---|
+| tt, 3.3 V | -40 °C | 0.97 | 1.11 | 0.72 |
+| tt, 3.3 V | 25 °C | 1.13 | 1.26 | 0.84 |
+| tt, 3.3 V | 125 °C | 1.34 | 1.55 | 1.00 |
+| ss, 3.0 V | -40 °C | 1.19 | 1.32 | 0.86 |
+| ss, 3.0 V | 25 °C | 1.33 | 1.58 | 0.99 |
+| ss, 3.0 V | 125 °C | 1.59 | 1.85 | 1.16 |
+| ff, 3.6 V | -40 °C | 0.82 | 0.95 | 0.65 |
+| ff, 3.6 V | 25 °C | 0.98 | 1.10 | 0.73 |
+| ff, 3.6 V | 125 °C | 1.17 | 1.36 | 0.86 |
+
+These come from `signoff sim signoff/ppf_frontend.toml decision --schematic` on 2026-12-20. A tenfold smaller input adds only 0.1 to 0.25 ns, because the latch regenerates in a small part of the decision.
+
+### Offset
+
+The `offset` bench (`benches/offset.sp`) forces the inputs about VDD/2 and bisects the differential input in one ngspice session, 16 decisions over ±100 mV, to where the decision flips. A result at the edge of the window would show that the offset lies outside it. Over 40 mismatch samples at tt on the schematic the offset lies between -10.5 and 9.9 mV with σ = 4.07 mV, which is 12.45 mV at 3σ about the mean against the 10 mV of the stretch row (`signoff sim signoff/ppf_frontend.toml offset --schematic --samples 40`, 2026-12-20). With the long tail, where the pair dominated, 8/1 and 8/2 µm gave 4.0 and 2.8 mV at 1σ, so a pair of 12/1 µm alone gives about 3.2 mV. The rest comes from the latch, because the short integration leaves the first stage a gain of only about 3. A pair of 16/1 µm gave 10.9 mV at 3σ and still missed, so the row would need a larger latch as well, and with it more load and kickback on the filter. The stretch row stays on the pending list. The offset shifts the rising and falling crossings in opposite directions, so it cancels in their average to first order (Section 4.4.1 of the reference dissertation).
+
+### Sampling delay and kickback
+
+The `sampling` bench (`benches/sampling.sp`, written by `snipsize netlist`) holds three copies of `ppf_core` in one deck. The first is clocked at every crossing by the readout stand-in, the second is held in reset, and the third has its inputs forced by a differential ramp. After one run of two drive periods it prints
+
+- `kickback_deg`, the crossing phase of the clocked copy minus that of the copy held in reset, averaged over both crossings of the last period. This is everything the clocked comparator does to the filter, the decision's kickback and the load of its input pair, as a phase.
+- `slope_mv_per_ns`, the differential slope of the clocked copy at its rising crossing, over ±1 ns.
+
+It then drives the third copy with a ramp of that slope through zero at 30 ns and bisects the clock edge, 14 decisions over ±10 ns, to where the decision flips. `sampling_delay_ps` is the ramp's zero crossing minus that edge, so a positive delay means that the comparator samples after its edge. The post-processing refuses a run at another temperature and a search that ended at the edge of its window.
+
+| Corner | Temperature | Slope (mV/ns) | Sampling delay (ps) | Kickback (°) |
+|---|---|---|---|---|
+| tt, 3.3 V | -40 °C | 10.19 | 230.0 | 0.127 |
+| tt, 3.3 V | 25 °C | 10.04 | 258.1 | 0.119 |
+| tt, 3.3 V | 125 °C | 9.73 | 297.2 | 0.105 |
+| ss, 3.0 V | -40 °C | 7.35 | 288.6 | 0.134 |
+| ss, 3.0 V | 25 °C | 7.33 | 320.3 | 0.126 |
+| ss, 3.0 V | 125 °C | 7.23 | 364.4 | 0.108 |
+| ff, 3.6 V | -40 °C | 14.86 | 194.6 | 0.110 |
+| ff, 3.6 V | 25 °C | 14.49 | 216.5 | 0.101 |
+| ff, 3.6 V | 125 °C | 13.89 | 252.0 | 0.089 |
+| tt, 3.0 V | 25 °C | 9.30 | 295.9 | 0.132 |
+| tt, 3.6 V | 25 °C | 10.86 | 231.2 | 0.109 |
+
+These come from `signoff sim signoff/ppf_frontend.toml sampling --schematic --at temp=-40,25,125` and `--corner tt --at vdd=3.0,3.6` on 2026-12-20. From -40 to 125 °C the delay moves by 67 ps at tt, 76 ps at ss and 57 ps at ff, and the kickback by 0.022° at tt and 0.026° at ss. The calibration takes both from tt, which leaves about 10 ps and 0.004° between corners.
+
+The delay falls by 65 ps from 3.0 to 3.6 V at tt, which alone would be 0.042°, about 1.2 K or 1.9 °C/V at 0.0358 °/K. The drive delay from `clk_drive` also falls with the supply and enters the phase with the other sign, so the supply bench must measure both before the `supply_sensitivity` row can be judged.
+
+### Current
+
+The `current` bench runs the phase deck at 3.3 V and prints `idd_avg_ua`, the supply current averaged over the last whole drive period with the comparator clocked at each crossing. The study `benches/studies/free_clock.sp` (`snipsize study free_clock`) runs three copies of `ppf_core` side by side, clocked at each crossing, clocked freely at 16 f_drive and held in reset.
+
+| Corner, 25 °C | Held in reset (µA) | Clocked at each crossing (µA) | Clocked at 16 f_drive (µA) | Charge per decision, at the crossing and free (fC) |
+|---|---|---|---|---|
+| tt, 3.3 V | 13.55 | 15.08 | 22.55 | 427, 314 |
+| ss, 3.0 V, high R and C | 12.51 | 13.70 | 20.26 | 332, 270 |
+| ff, 3.6 V, low R and C | 14.89 | 16.85 | 25.35 | 546, 365 |
+
+These come from `snipsize study free_clock --corner tt` (and `--corner ss --vdd 3.0 --res high --cap high`, `--corner ff --vdd 3.6 --res low --cap low`) on the schematic on 2026-12-20. Clocking at each crossing adds 1.2 to 2.0 µA, and a free clock at 16 f_drive adds 7.5 to 10.5 µA, which a readout that clocks the comparator freely would pay.
+
+The charge of one decision, from each clocked copy against the one held in reset, is 1.2 to 1.5 times larger at the crossing than with the free clock. A decision at the crossing starts from an input near zero, so both sides of the latch conduct for longer. `test_charge_per_decision_of_two_clockings` holds this ratio between 1 and 1.6 at tt, which a count of decisions off by two in either clocking would leave.
+
 ## Phase bench
 
-The `phase` bench (`benches/phase.sp`, written by `snipsize netlist`) starts both nodes at the analytic steady state, runs two drive periods with the maximum step pinned at 50 ps and reltol at 1e-4, and writes the clock, the difference of the nodes, the simulator's temperature, both nodes and the supply current. Its post-processing (`benches/phase.py`) then:
+The `phase` bench (`benches/phase.sp`, written by `snipsize netlist`) starts both nodes at the analytic steady state, runs two drive periods with the maximum step pinned at 50 ps and reltol at 1e-4, and clocks the comparator at every crossing through the readout stand-in. It writes the clock, the difference of the nodes, the simulator's temperature, both nodes, the supply current, `clk_cmp` and both comparator outputs. Its post-processing (`benches/phase.py`) then:
 
 1. takes the rising `clk_drive` edge of the last whole period and the falling edge that follows it, each at VDD/2,
 2. finds, within half a period of each edge, the zero crossing of the difference that passes from beyond -10 mV to beyond +10 mV (the other way for the falling edge),
 3. prints each crossing's phase and their average as `zc_phase_deg`, or 180° when either half period has no such crossing, because a readout would see none there,
 4. prints `temp_c`, the temperature read from the simulator, and refuses the run (no figure, non-zero exit) when it lies more than 0.01 °C from the intended one.
 
-It also prints the lowest and highest node voltage and the average supply current of the core (`idd_core_ua`) over the last period. The current is not the `supply_current` row, which needs the comparator clocked.
+It also prints the lowest and highest node voltage, the average supply current of the core over the last period (`idd_core_ua`), where the comparator's clock edge fell against each crossing, and the count of late decisions. The `current` bench runs the same deck at 3.3 V, and its post-processing (`benches/current.py`) prints the same average as `idd_avg_ua` for the `supply_current` row.
 
 ### Results on the schematic
 
