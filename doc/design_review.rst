@@ -102,7 +102,16 @@ First review
      - medium
      - The trim and noise figures include the comparator, checked by one
        comparator-in-the-loop run at tt.
-     - Not built yet (comparator in step 3, trim bench in step 7).
+     - The comparator is in ``ppf_core`` and clocked at every crossing in the
+       phase and current benches. Its sampling delay and kickback are measured
+       by the ``sampling`` bench at every corner and at -40, 25 and 125 C (0.19
+       to 0.36 ns and 0.09 to 0.13 deg on the schematic), its offset by the
+       ``offset`` bench over 40 samples (12.45 mV at 3 sigma on the schematic),
+       and its decision and reset by the ``decision`` bench with the project's
+       own rows (``test_decision_times_by_hand``,
+       ``test_post_refuses_a_search_that_ran_to_its_edge``). The trim bench that
+       composes them and the comparator-in-the-loop check are not built yet
+       (step 7), nor is its noise (step 4).
    * - R10
      - The filter noise estimate was four to eight times low.
      - low
@@ -135,8 +144,13 @@ Second review
        phase tracks the crossing), and the noise row must count the decisions
        available in 1 ms, sampling included.
      - The factor 0.56 is the integral of p(1 - p) across a Gaussian edge, which
-       is 1/sqrt(pi), so the case holds as stated. Not built yet
-       (``snipsize:review:comparator_sampling``).
+       is 1/sqrt(pi), so the case holds as stated. The benches now clock the
+       comparator once at each crossing, with the edge placed by a crossing
+       detector on the same netlist, 1 to 3 ps after the crossing on the
+       schematic (``test_edge_offsets_need_exactly_one_clock_edge_per_half``,
+       ``test_post_counts_late_decisions``). The noise row counted from the
+       decisions is not built yet (step 4,
+       ``snipsize:review:comparator_sampling``).
    * - S2
      - Selecting a filter node hangs the pad on it. The selected node no longer
        shows the filter's waveform.
@@ -172,7 +186,10 @@ Second review
      - medium
      - Add the sampling instant measured at each supply to the phase, and divide
        the magnitude of the phase change by the sensitivity and by 0.6 V.
-     - Not built yet (``snipsize:review:supply_bench``).
+     - The ``sampling`` bench gives the sampling delay at 3.0 and 3.6 V at tt
+       and 25 C, 295.9 and 231.2 ps on the schematic, which alone would be
+       1.9 C/V. The supply bench that adds it to the phase is not built yet
+       (``snipsize:review:supply_bench``).
 
 Review of the revision
 ----------------------
