@@ -3,6 +3,7 @@
 from .. import ppf
 from . import session
 from .canvas import Canvas
+from .comparator import draw_comparator
 from .filter import draw_filter
 
 CELL = "ppf_core"
@@ -12,7 +13,8 @@ def draw(cell, sizes):
     """Canvas of ppf_core. The filter sits at the origin, and every further block draws on a
     shifted view of the same canvas, placed from the filter's box and output risers."""
     canvas = Canvas()
-    draw_filter(canvas, cell, sizes)
+    drawing = draw_filter(canvas, cell, sizes)
+    draw_comparator(canvas, cell, drawing)
     return canvas
 
 

@@ -228,10 +228,12 @@ class FilterDrawing:
 
     bbox holds every shape and device of the filter. Each output's metal4 riser (OUT_RISER
     wide) can be extended upward from its top, because nothing else on metal4 lies above it.
+    supplies holds the y of the vdd and vss metal2 tracks, which run across the whole width.
     """
     plan: Floorplan
     bbox: tuple
     risers: dict
+    supplies: dict
 
 
 def draw_filter(canvas, cell, sizes):
@@ -247,8 +249,8 @@ def draw_filter(canvas, cell, sizes):
     ends = draw_resistors(canvas, plan, drives)
     risers = draw_capacitors(canvas, plan, ends)
     draw_drives(canvas, plan, drives)
-    draw_clock_channel(canvas, plan, clock_pins)
-    return FilterDrawing(plan, canvas.bbox(first), risers)
+    supplies = draw_clock_channel(canvas, plan, clock_pins)
+    return FilterDrawing(plan, canvas.bbox(first), risers, supplies)
 
 
 def draw_resistors(canvas, plan, drives):
@@ -553,7 +555,8 @@ def draw_drives(canvas, plan, drives):
 
 
 def draw_clock_channel(canvas, plan, clock_pins):
-    """Metal2 tracks under the resistor array for the clock phases and both supplies."""
+    """Metal2 tracks under the resistor array for the clock phases and both supplies. Returns
+    the y of each supply track."""
     top = plan.floor - 600
     pins = clock_pins + [(0, "vss", -plan.res_ring_y, "m1")]
     canvas.mcon(0, -plan.res_ring_y)
@@ -584,3 +587,4 @@ def draw_clock_channel(canvas, plan, clock_pins):
             canvas.via2(xp, y, "x")
     for net, offset in (("clk_drive", 200), ("vdd", 700), ("vss", 700)):
         canvas.port(net, "m2", -plan.edge + offset, track_y[net], 400, 280)
+    return {net: track_y[net] for net in ("vdd", "vss")}

@@ -9,6 +9,8 @@ from .canvas import PAINT_ORDER, um
 
 DONE = "snipsize: layout written"
 
+GATE_CONTACTS = {"both": "topc 1 botc 1", "top": "topc 1 botc 0", "bottom": "topc 0 botc 1"}
+
 
 class MagicError(RuntimeError):
     """Magic did not finish the layout script."""
@@ -19,7 +21,15 @@ def generator_params(device):
         return f"w {kit.RES_HIGH_PO.width_um} l {device.params['l']} nx 1 ny 1 guard 0"
     if device.model == kit.CAP_MIM_M3_1.model:
         return f"w {device.params['w']} l {device.params['l']} nx 1 ny 1"
-    return f"w {device.params['w']} l {device.params['l']} nf 1 m 1 guard 0"
+    fingers = device.params.get("nf", 1)
+    if fingers == 1 and "gate" not in device.params:
+        return f"w {device.params['w']} l {device.params['l']} nf 1 m 1 guard 0"
+
+    # Magic's w is the width of one finger. A gate contacted on one side only leaves the
+    # other side free for the source and drain wiring.
+    width = round(device.params["w"] / fingers, 3)
+    contacts = GATE_CONTACTS[device.params.get("gate", "both")]
+    return f"w {width:g} l {device.params['l']:g} nf {fingers} m 1 guard 0 {contacts}"
 
 
 def script(canvas, name, ports, gds_path):

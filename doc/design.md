@@ -92,7 +92,7 @@ Asked for `res_xhigh_po`, the tool measures R(T)/R(25 °C) within 0.00011 of 1 o
 - f so that the middle of the phase span over corners and temperature sits at 90°, the centre of the 20° to 160° row.
 - k as the largest split of 20 units that keeps the nodes 0.2 V inside the rails at 3.0 and 3.6 V at every corner.
 
-The node load is an estimate until the blocks exist. The wiring is taken from the extraction of the step 1 layout: 19.9 fF to ground (5.7 fF to `vss` and twice the 7.1 fF to the other output), 19.2 fF to the opposite drive and 12.5 fF to the in-phase drive. The mux (3.7 fF) and the comparator's input (15 fF) are planned figures that steps 3 and 6 replace. The node range is checked without the planned loads, because a lighter node swings wider. A test holds the wiring estimate within 10 % of the present extraction (`test_wiring_the_sizes_carry_against_the_extraction`), which reads 19.94, 18.77 and 12.21 fF.
+The node load is an estimate until the blocks exist. The wiring is taken from the extraction of the step 1 layout: 19.9 fF to ground (5.7 fF to `vss` and twice the 7.1 fF to the other output), 19.2 fF to the opposite drive and 12.5 fF to the in-phase drive. The mux (3.7 fF) and the comparator's input (15 fF) are planned figures that steps 3 and 6 replace. The node range is checked without the planned loads, because a lighter node swings wider. A test holds the wiring estimate within 10 % of the present extraction (`test_wiring_the_sizes_carry_against_the_extraction`), which read 19.94, 18.77 and 12.21 fF before the comparator was drawn and 22.51, 18.77 and 12.23 fF with it.
 
 | Quantity | Solved | Note |
 |---|---|---|
@@ -155,7 +155,7 @@ The cold end of ff sets the trim budget at 64.5 ps. The mux row is judged at 125
 | supply current at 25 °C | 13.55 µA | 12.07 + 1.49 µA | 0.0 % | 3 % |
 | half range of the nodes at -40, 25, 125 °C | 1.362, 1.351, 1.329 V | 1.404, 1.397, 1.381 V | -3.0 to -3.8 % | 5 % |
 
-The phase runs 1.5 % late because the derivation leaves out the delay from `clk_drive` to the drives (0.58 ns, 0.37°) and the resistors' own capacitance to the substrate, which the model puts at both ends of every segment. The supply current is predicted as the derivation's filter current plus the current of the drivers and clock phases alone, from a second run of `ppf_core` with the filter taken out. On the extracted core at tt and 25 °C the phase is 86.81° against 85.64° predicted with the wiring the sizes carry, and the half range is 1.246 V against 1.299 V. With the drawn τ alone the node range misses by 10.8 %, more than the 10 % its test allows, so that test stays a listed miss (`snipsize:miss:node_range_drawn_tau`).
+The phase runs 1.5 % late because the derivation leaves out the delay from `clk_drive` to the drives (0.58 ns, 0.37°) and the resistors' own capacitance to the substrate, which the model puts at both ends of every segment. The supply current is predicted as the derivation's filter current plus the current of the drivers and clock phases alone, from a second run of `ppf_core` with the filter taken out. On the extracted core without the comparator, at tt and 25 °C, the phase is 86.81° against 85.64° predicted with the wiring the sizes carry, and the half range is 1.246 V against 1.299 V. With the drawn τ alone the node range misses by 10.8 %, more than the 10 % its test allows, so that test stays a listed miss (`snipsize:miss:node_range_drawn_tau`). With the comparator drawn, the extracted core reads 88.00° against 85.64° and a half range of 1.212 V against 1.299 V (our pytest run of 2026-12-20), because the predictions count its wiring but not its input gate. Those tests are a listed miss (`snipsize:miss:extracted_core_comparator_gate`) until they do.
 
 ## Operating point and units
 
@@ -214,30 +214,51 @@ These come from `signoff sim signoff/ppf_frontend.toml phase --schematic`, which
 
 ## Layout
 
-`snipsize layout` writes a Magic Tcl script (`build/layout/ppf_core.tcl`) that draws every device with Magic's SKY130 generators, places and wires them, and writes `build/gds/ppf_core.gds` from the same Magic session. The cell is 48.88 µm by 85.07 µm (4158 µm²).
+`snipsize layout` writes a Magic Tcl script (`build/layout/ppf_core.tcl`) that draws every device with Magic's SKY130 generators, places and wires them, and writes `build/gds/ppf_core.gds` from the same Magic session. The cell is 49.27 µm by 105.75 µm (5210 µm², the `ppf_core.area_um2` figure of our `signoff run signoff/ppf_frontend.toml --only drc,lvs,pex` on 2026-12-20). The filter takes the lower 85.07 µm and the comparator the rest.
 
 - The 40 resistor segments stand in one row inside a p-tap ring on `vss`. Mirrored positions hold the same chain of the two halves, so both halves see the same gradient, and the centroids of R1 and R2 lie within 0.18 µm of the array centre. The segments at the two ends of the row are the output ends of the chains, `ppf_outp` on the left and `ppf_outn` on the right. There are no dummy segments yet.
 - The 40 MIM units sit in 5 rows of 8 above the resistors. Each column's bottom plates belong to one drive, and every unit of the p half has a point image in the n half. The top plates are joined on metal 4 channels that alternate between the two outputs.
 - The inverters stand in one column on each side of the resistors, drivers at the bottom, each kind in its own n-well or p-tap ring. The columns must not be taller than the resistor array, which limits the drivers to two and three fingers at these segment lengths. Gates and clock nets run on metal 2 tracks under the resistor array and are wired by net name, so a change of `DRIVER_INPUTS` moves the wiring with the schematic.
-- The ports are labelled on metal in the top cell.
+- The comparator sits above the MIM array, its nfets in a p-tap ring and its pfets above them in an n-well with an n-tap ring.
+- The ports are labelled on metal in the top cell. `clk_cmp`, `cmp_outp` and `cmp_outn` leave on metal 4 at the top edge.
 
-The layout code keeps one module per block on a shared canvas and Magic session (`snipsize.layout`). The filter is drawn at the origin and reports its box and the tops of its metal4 output risers, so the comparator can be drawn on the same canvas above the MIM array.
+The layout code keeps one module per block on a shared canvas and Magic session (`snipsize.layout`). The filter is drawn at the origin and reports its box, the tops of its metal4 output risers and its supply tracks, and the comparator is drawn on a shifted view of the same canvas. The comparator adds devices, shapes and labels to the script, and no line of the filter's part changes.
 
 Magic's rule capm.11 treats the next unit of a column as unrelated metal 3 even on the same net, so the rows of the MIM array are 1.6 µm apart and joined by narrow metal 3 straps.
 
+### Comparator
+
+Each output riser of the filter goes straight up on metal 4 to the gate of its input device, which stands at the outer end of the nfet row with its outer finger right under the riser. The input wire is a 5.3 µm extension of the riser and crosses nothing but the two supply tracks under the nfet row. We chose this over a common-centroid pair. An interdigitated pair at the centre would need about 20 µm more wire on each input, past the comparator's own tracks, while an offset from a gradient across the 45 µm between the inputs cancels to first order when the rising and falling crossings are averaged.
+
+The other devices stand in columns inward from each input: the precharge pfet, then the reset nfet under the latch supply pfet, then the latch nfet under the latch pfet. The two halves are mirror images about x = 0, and the tail sits on the centre line between the two stages of the clock buffer. The nfet and pfet of a column share their gate net, so their gate stubs meet on one track and never cross a stub of another net. The devices are found by group and by how they connect (`snipsize.layout.comparator`), and their widths and lengths come from the device list, so a change of sizes in `comparator.py` only moves the drawing. A test draws the comparator with inputs from 4/0.5 µm to 12/2 µm and tails from 1 to 4 µm long, and our DRC and LVS runs of 2026-12-20 passed with inputs of 4/0.5, 6/1.5 and 12/2 µm.
+
+| Layer | Use in the comparator |
+|---|---|
+| metal 1 | the generator's contacts, and the bar that joins the gates of a multi-finger device |
+| metal 2 | one vertical stub from each source, drain and gate contact to its track |
+| metal 3 | horizontal tracks in three channels: under the nfets, between the rows and over the pfets |
+| metal 4 | the input risers, and spines that join a net's tracks across channels or carry a port to the top edge |
+
+Each gate is contacted on one side only (the generator's `topc` and `botc`), which leaves the other side free for the source and drain stubs. Spines keep at least 2 µm from the input risers. A device wider than 4 µm is drawn as fingers of at most 4 µm (the 8 µm inputs as `nf` 2), and LVS merges them.
+
+`vss` and `vdd` leave their metal 2 tracks under the resistor array on short metal 3 jumpers over the clock tracks, and run up the cell edges on metal 2, under the drive risers. With both supplies on metal 4 beside the output risers, an extraction gave 2.5 fF more on each output, and the drive risers now shield them. Both supplies cross the comparator from edge to edge on tracks under the nfets, so the two halves see them alike, and `vdd` rises from there on a metal 4 spine near the centre line, among the clock nets. The tracks of each channel are packed so that the halves stay mirror images: a net whose twin overlaps it (`cmp_outp` and `cmp_outn` between the rows) takes a track of its own.
+
 ### Extraction
 
-Sign-off's extraction (`signoff extract`) puts 51 fF of wiring on each output, counting the 7 fF between the two outputs twice because they move in opposite directions.
+Sign-off's extraction (`signoff extract`, 2026-12-20) puts 53.5 fF of wiring on `ppf_outp` and 53.6 fF on `ppf_outn`, counting the 7 fF between the two outputs twice because they move in opposite directions. The filter alone had 51 fF.
 
-| Capacitance of `ppf_outp` | fF |
-|---|---|
-| to the opposite drive (C1 side) | 18.8 |
-| to the in-phase drive (C2 side) | 12.2 |
-| to `ppf_outn` | 7.0 |
-| to `vss` | 5.6 |
-| to the resistor chains' inner nodes | 0.4 |
+| Capacitance of `ppf_outp` | fF | Filter alone (fF) |
+|---|---|---|
+| to the opposite drive (C1 side) | 18.8 | 18.8 |
+| to the in-phase drive (C2 side) | 12.2 | 12.2 |
+| to `ppf_outn` | 7.0 | 7.0 |
+| to `vss` and `vdd` | 7.1 | 5.6 |
+| to the comparator's tail node and `cmp_dp` | 1.0 | |
+| to the resistor chains' inner nodes | 0.4 | 0.4 |
 
-At the step 1 sizes about 26 fF of this came with the generator's MIM cell itself, which extracted 1.05 fF from top to bottom plate and 0.28 fF to the substrate per unit, and the rest was routing. `ppf_outn` reads the same within 0.01 fF. The capacitance to the drives carries the step like C1 and C2, while the capacitance to `vss` and to the other output loads the node. The solver sized with the wiring of step 1, which lies within 3 % of these.
+The comparator adds about 2.5 fF of wiring to each output: 1.5 fF to the supplies from the input's gate contacts, its via stack and the riser extension, and 1.0 fF to the input device's own source and drain wiring. The gate itself is part of the device model. At tt and 25 °C ngspice gives the 8/1 µm input 15.3 fF with its source at 0.5 V (integrating) and 6.2 fF with its source at 1.1 V (off). `ppf_outn` reads within 0.09 fF of `ppf_outp`. `cmp_dp` and `cmp_dn` carry 5.82 fF of wiring each, with the same split over their neighbours, and 1.3 fF of it goes to the tail node.
+
+At the step 1 sizes about 26 fF of the filter's part came with the generator's MIM cell itself, which extracted 1.05 fF from top to bottom plate and 0.28 fF to the substrate per unit, and the rest was routing. The capacitance to the drives carries the step like C1 and C2, while the capacitance to `vss` and to the other output loads the node. The solver sized with the wiring of step 1, 19.9 fF to ground, and with the comparator drawn the ground part reads 22.5 fF. That case of the wiring test is a listed miss (`snipsize:miss:wiring_ground_with_comparator`) until the sizes carry the comparator's input wiring.
 
 ### Sign-off results
 
