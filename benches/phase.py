@@ -45,7 +45,10 @@ def main():
         start = phase.last_period_start(time, waves["clock"], vdd, period)
         supply = phase.average(time, waves["supply"], start, period)
         low, high = phase.node_range(time, waves["outp"], waves["outn"], period)
-        offsets = phase.edge_offsets(time, waves["clock"], waves["cmp_clock"], waves["diff"], vdd, period)
+        # with no crossing there is no edge to place, and the phase reads 180 deg
+        crossed = phase.NO_CROSSING_DEG not in (result["rise"], result["fall"])
+        offsets = (phase.edge_offsets(time, waves["clock"], waves["cmp_clock"], waves["diff"], vdd, period)
+                   if crossed else {})
         decisions = phase.decisions(time, waves["cmp_clock"], waves["cmp_outp"], waves["cmp_outn"], vdd)
     except (OSError, phase.MeasureError) as error:
         print(f"phase: {error}", file=sys.stderr)
@@ -56,8 +59,8 @@ def main():
     print(f"node_min_v = {low:.4f}")
     print(f"node_max_v = {high:.4f}")
     print(f"idd_core_ua = {supply * 1e6:.4f}")
-    print(f"cmp_edge_rise_ps = {offsets['rise'] * 1e12:.1f}")
-    print(f"cmp_edge_fall_ps = {offsets['fall'] * 1e12:.1f}")
+    for name, offset in offsets.items():
+        print(f"cmp_edge_{name}_ps = {offset * 1e12:.1f}")
     print(f"cmp_decisions = {len(decisions)}")
     print(f"cmp_late = {sum(sign is None for _, sign in decisions)}")
     return 0

@@ -200,6 +200,18 @@ def test_post_prints_the_figures(tmp_path):
     assert figures["cmp_decisions"] == "4" and figures["cmp_late"] == "0"
 
 
+def test_post_reads_180_without_a_crossing_to_clock_at(tmp_path):
+    time, clock, diff, _ = ppf_wave(tau=100e-9, f=deck_frequency())
+    rows = [" ".join(f"{t:.6e} {value:.6e}" for value in (c, 0.5, 25.0, 1.9, 1.4, 12e-6, 0.0, 0.0, 0.0))
+            for t, c in zip(time, clock)]
+    (tmp_path / "phase.dat").write_text("\n".join(rows) + "\n")
+    result = run_post(tmp_path, SIGNOFF_VDD="3.3", SIGNOFF_TEMP="25")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["zc_phase_deg"]) == 180.0
+    assert "cmp_edge_rise_ps" not in figures and figures["cmp_decisions"] == "0"
+
+
 def test_post_counts_late_decisions(tmp_path):
     write_dat(tmp_path, late=True)
     result = run_post(tmp_path, SIGNOFF_VDD="3.3", SIGNOFF_TEMP="25")
