@@ -239,3 +239,36 @@ def test_charge_per_decision_of_two_clockings(tmp_path):
     # off by two in either clocking falls outside.
     ratio = values["charge_track_fc"] / values["charge_free_fc"]
     assert 1.0 < ratio < 1.6, values
+
+
+HEADROOM_DECK = """\
+* input pair headroom at VDD/2 common mode
+xn nd ng ns 0 {nfet} w=4 l=0.5
+vnd nd 0 {half}
+vng ng 0 {half}
+vns ns 0 0.1
+xp pd pg ps pb {pfet} w=4 l=0.5
+vpd pd 0 {half}
+vpg pg 0 {half}
+vps ps 0 {source}
+vpb pb 0 {vdd}
+.control
+op
+print -i(vnd) i(vpd)
+.endc
+.end
+"""
+
+
+def test_n_input_pair_has_the_headroom_at_the_slow_cold_corner(tmp_path):
+    from snipsize import kit, sim
+    vdd = 3.0
+    deck = HEADROOM_DECK.format(nfet=kit.model("nfet_g5v0d10v5"), pfet=kit.model("pfet_g5v0d10v5"),
+                                half=vdd / 2, source=vdd - 0.1, vdd=vdd)
+    log = sim.run(deck, [], tmp_path, "ss", vdd, -40.0)
+    currents = [float(line.split("=")[1]) for line in log.splitlines() if line.startswith(("-i(vnd)", "i(vpd)"))]
+    assert len(currents) == 2, log[-1000:]
+    nfet, pfet = currents
+    # 160 uA against 21 uA in the design document; the nfet leads by far more than a factor of two
+    assert nfet > 4 * pfet > 0, currents
+    assert comparator.INPUT_KIND == "nfet"
