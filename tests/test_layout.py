@@ -8,7 +8,8 @@ import pytest
 
 from snipsize import comparator, layout, ppf, sizes
 from snipsize.layout.canvas import PAD_SPACE, Canvas, pack_tracks
-from snipsize.layout.comparator import Wires, draw_comparator, find_roles, finger_count
+from snipsize.layout.comparator import MIDDLE, Pin, Wires, draw_comparator, find_roles, finger_count, lowest, \
+    shield_outputs, shield_tie
 from snipsize.layout.filter import OUT_RISER, draw_filter
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -167,6 +168,45 @@ def test_input_wiring_and_both_halves_are_mirror_images(core):
     assert metal_length(block.wires["ppf_outp"]) == metal_length(block.wires["ppf_outn"])
 
 
+def long_tracks(block, net, least=1000):
+    return sorted((y0, x0, x1) for layer, x0, y0, x1, _ in block.wires[net] if layer == "m3" and x1 - x0 > least)
+
+
+def test_latch_outputs_run_between_two_vss_shields(core):
+    _, _, block = core
+    (low, *_), (high, *_) = sorted(long_tracks(block, net, 10000)[0] for net in ("cmp_outn", "cmp_outp"))
+    assert high - low == 700
+    shields = {y: (x0, x1) for y, x0, x1 in long_tracks(block, "vss")}
+    for y in (low - 700, high + 700):
+        x0, x1 = shields[y]
+        assert x0 == -x1
+        assert all(x0 < xa and xb < x1 for net in ("cmp_outn", "cmp_outp") for _, xa, xb in long_tracks(block, net, 10000))
+    tail = long_tracks(block, "cmp_tail", 10000)
+    assert all(abs(y - high) > 700 and abs(y - low) > 700 for y, *_ in tail)
+
+
+def test_vss_runs_lowest_next_to_the_filter(core):
+    _, _, block = core
+    tracks = sorted((y, net) for net in block.wires for y, *_ in long_tracks(block, net))
+    assert tracks[0][1] == "vss"
+
+
+def test_output_shields_need_tracks_and_room():
+    packed = ({"cmp_outn": 0, "cmp_outp": 1, "cmp_tail": 2, "cmp_dp": 3, "cmp_dn": 3}, 4)
+    tracks, shields = shield_outputs(packed, ("cmp_outn", "cmp_outp"))
+    assert tracks == ({"cmp_outn": 1, "cmp_outp": 2, "cmp_tail": 4, "cmp_dp": 5, "cmp_dn": 5}, 6)
+    assert shields == (0, 3)
+    with pytest.raises(ValueError, match="a middle track each"):
+        shield_outputs(({"cmp_outn": 0, "cmp_outp": 1, "cmp_tail": 1}, 2), ("cmp_outn", "cmp_outp"))
+    with pytest.raises(ValueError, match="shares its track"):
+        lowest(({"vss": 0, "cmp_clk": 0, "vdd": 1}, 2), "vss")
+    assert lowest(({"vdd": 0, "vss": 1, "cmp_clk": 2}, 3), "vss") == ({"vdd": 0, "cmp_clk": 1, "vss": 2}, 3)
+    stubs = [Pin("cmp_outp", 1000, MIDDLE, None, True)]
+    assert shield_tie(stubs, 600, 2000) == 1450
+    with pytest.raises(ValueError, match="no room"):
+        shield_tie(stubs, 600, 1440)
+
+
 def test_inputs_rise_straight_from_the_risers(core):
     _, drawing, block = core
     for net, riser in drawing.risers.items():
@@ -204,11 +244,11 @@ def test_comparator_sizes_only_move_the_drawing(design, sizes):
     assert drawn == Counter((device.model, device.name) for device in changed.devices)
 
 
-@pytest.mark.parametrize("tail_l_um, fits", [(26.3, True), (26.4, False)])
+@pytest.mark.parametrize("tail_l_um, fits", [(23.8, True), (23.81, False)])
 def test_comparator_that_does_not_fit_is_refused(design, tail_l_um, fits):
     # 0.6 um between the middle group and each half is the least the placement accepts
     values, cell = design
-    changed = comparator_cell(cell, tail_l_um=tail_l_um)
+    changed = comparator_cell(cell, input_w_um=12.0, input_l_um=1.0, tail_l_um=tail_l_um)
     if fits:
         draw_core(changed, values)
     else:

@@ -2,6 +2,10 @@
 
 import re
 
+# nets whose p and n members are drawn as images of each other
+MIRRORED = ("ppf_out", "drv_", "cmp_out", "cmp_d", "cmp_s")
+COMPARATOR = ("cmp_", "clk_cmp")
+
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 
@@ -21,6 +25,17 @@ def value(text):
     return float(match.group(1)) * scale
 
 
+def capacitors(text):
+    """(node, node, farads) of every C element of the netlist."""
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or not fields[0][:1].lower() == "c":
+            continue
+        if len(fields) < 4:
+            raise ExtractedError(f"line {number}: a capacitor needs two nodes and a value")
+        yield fields[1], fields[2], value(fields[3])
+
+
 def node_capacitance(text, node, mirror=None):
     """Wiring capacitance on a node, summed over the C elements of the extracted netlist.
 
@@ -38,18 +53,11 @@ def node_loads(text, node, mirror=None, opposite=None, inphase=None):
     """
     loads = {"ground": 0.0, "opposite": 0.0, "inphase": 0.0}
     found = False
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields or not fields[0][:1].lower() == "c":
-            continue
-        if len(fields) < 4:
-            raise ExtractedError(f"line {number}: a capacitor needs two nodes and a value")
-        ends = fields[1:3]
-        if node not in ends:
+    for first, second, farads in capacitors(text):
+        if node not in (first, second):
             continue
         found = True
-        other = ends[1] if ends[0] == node else ends[0]
-        farads = value(fields[3])
+        other = second if first == node else first
         if opposite is not None and other == opposite:
             loads["opposite"] += farads
         elif inphase is not None and other == inphase:
@@ -59,3 +67,50 @@ def node_loads(text, node, mirror=None, opposite=None, inphase=None):
     if not found:
         raise ExtractedError(f"no wiring capacitance on {node}")
     return loads
+
+
+def mirror(net):
+    """The net at the mirror image of net: the p and n members of a differential net swap, and
+    every other net is its own image."""
+    for stem in MIRRORED:
+        if net[:-1] == stem and net[-1:] in ("p", "n"):
+            return stem + {"p": "n", "n": "p"}[net[-1]]
+    return net
+
+
+def couplings(text):
+    """Capacitance between each pair of nets, summed over the C elements, keyed by the sorted pair."""
+    pairs = {}
+    for first, second, farads in capacitors(text):
+        if first != second:
+            pair = tuple(sorted((first, second)))
+            pairs[pair] = pairs.get(pair, 0.0) + farads
+    if not pairs:
+        raise ExtractedError("the netlist holds no capacitance between two nets")
+    return pairs
+
+
+def mirror_pairs(text, prefixes=COMPARATOR):
+    """Every pair of nets that involves a net starting with one of prefixes, against its mirror image.
+
+    Returns (pair, farads, image, farads of the image), largest difference first, once for each
+    pair and its image. A pair that is its own image is left out, and an image that the netlist
+    does not hold reads 0 F.
+    """
+    pairs = couplings(text)
+    wanted = [pair for pair in pairs if any(net.startswith(prefixes) for net in pair)]
+    if not wanted:
+        raise ExtractedError(f"no capacitance on a net starting with {', '.join(prefixes)}")
+    rows, seen = [], set()
+    for pair in wanted:
+        image = tuple(sorted(mirror(net) for net in pair))
+        if image == pair or pair in seen:
+            continue
+        seen.update((pair, image))
+        rows.append((pair, pairs[pair], image, pairs.get(image, 0.0)))
+    return sorted(rows, key=lambda row: (-abs(row[1] - row[3]), row[0]))
+
+
+def unbalanced(text, tolerance, prefixes=COMPARATOR):
+    """The rows of mirror_pairs whose two sides differ by more than tolerance (F)."""
+    return [row for row in mirror_pairs(text, prefixes) if abs(row[1] - row[3]) > tolerance]

@@ -33,6 +33,7 @@ SPINE_PAD = 330
 SUPPLY_RISER = 600
 INPUT_CLEAR = 2000  # metal4 spines keep this far from an input riser
 SUPPLIES = ("vss", "vdd")
+SHIELD_CLEAR = 450  # shield tie to a stub into the middle channel, centre to centre
 PORT_MARGIN = 600
 SPACING = {"m2": 140, "m3": 300, "m4": 300}
 
@@ -347,6 +348,46 @@ def pack_symmetric(extent, twins):
     return pack_tracks(spans, twins.get)
 
 
+def shield_outputs(packed, outputs):
+    """Middle tracks with the latch outputs lowest, between two vss shields, and the shields' slots.
+
+    The outputs cross over, so one runs above the other across the whole comparator. Without
+    the shields only the upper one ran beside the tail track, which swings as the latch decides.
+    """
+    assigned, _ = packed
+    slots = {assigned[net] for net in outputs}
+    if len(slots) != 2 or any(index in slots for net, index in assigned.items() if net not in outputs):
+        raise ValueError("the latch outputs do not have a middle track each")
+    rest = sorted({index for net, index in assigned.items() if net not in outputs})
+    shifted = {index: 4 + rank for rank, index in enumerate(rest)}
+    result = {net: shifted[index] for net, index in assigned.items() if net not in outputs}
+    result[outputs[0]], result[outputs[1]] = 1, 2
+    return (result, 4 + len(rest)), (0, 3)
+
+
+def lowest(packed, net):
+    """Tracks of the channel under the nfets with net moved to the bottom one, next to the filter."""
+    assigned, count = packed
+    index = assigned[net]
+    if any(other != net and slot == index for other, slot in assigned.items()):
+        raise ValueError(f"{net} shares its track under the nfets")
+    result = {other: slot - (slot > index) for other, slot in assigned.items()}
+    result[net] = count - 1
+    return result, count
+
+
+def shield_tie(pins, start, limit):
+    """x of the metal2 tie that joins the shields to the p-tap ring, the first from start outward
+    that keeps clear of every stub into the middle channel."""
+    stubs = [abs(pin.x) for pin in pins if pin.channel == MIDDLE]
+    x = start
+    while any(abs(x - stub) < SHIELD_CLEAR for stub in stubs):
+        x += 10
+    if x > limit:
+        raise ValueError("no room to tie the latch output shields to the p-tap ring")
+    return x
+
+
 def choose_spines(pins, ports, twins, obstacles):
     """x and level range of the metal4 spine of every net that spans channels or leaves as a port."""
     nets = {}
@@ -435,6 +476,10 @@ def draw_comparator(canvas, cell, filter_drawing):
     for channel, nets in spans.items():
         extent[channel] = {net: track_extent(xs) for net, xs in nets.items()}
         tracks[channel] = pack_symmetric(extent[channel], roles.twins)
+    outputs = tuple(roles.reset[side].nodes[0] for side in (1, -1))
+    tracks[MIDDLE], shields = shield_outputs(tracks[MIDDLE], outputs)
+    # vss runs next to the filter, whose drv_n bus along the top edge has no drv_p twin there
+    tracks[BELOW] = lowest(tracks[BELOW], "vss")
 
     # placement upward: tracks below, nfet row, middle tracks, pfet row, tracks above
     below_count = tracks[BELOW][1]
@@ -497,6 +542,18 @@ def draw_comparator(canvas, cell, filter_drawing):
     for channel, nets in extent.items():
         for net, (low, high) in nets.items():
             wires.hline(net, "m3", low, high, y_of(channel, net), TRACK)
+
+    # output shields
+    tie = shield_tie(pins, max(extent[MIDDLE][net][1] for net in outputs), ring_n - SHIELD_CLEAR)
+    shield_y = [track_y[MIDDLE][slot] for slot in shields]
+    for y in shield_y:
+        wires.hline("vss", "m3", -tie - TRACK_END, tie + TRACK_END, y, TRACK)
+    for x in (-tie, tie):
+        wires.mcon("vss", x, ptap[1])
+        wires.via1("vss", x, ptap[1])
+        wires.vline("vss", "m2", x, ptap[1], max(shield_y), STUB)
+        for y in shield_y:
+            wires.via2("vss", x, y)
 
     # spines, and the ports at the top edge
     for net, (x, (low, high)) in spines.items():

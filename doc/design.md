@@ -315,7 +315,7 @@ These come from `signoff sim signoff/ppf_frontend.toml phase --schematic`, which
 
 ## Layout
 
-`snipsize layout` writes a Magic Tcl script (`build/layout/ppf_core.tcl`) that draws every device with Magic's SKY130 generators, places and wires them, and writes `build/gds/ppf_core.gds` from the same Magic session. The cell is 49.27 µm by 105.75 µm (5210 µm², the `ppf_core.area_um2` figure of our `signoff run signoff/ppf_frontend.toml --only drc,lvs,pex` on 2026-12-20). The filter takes the lower 85.07 µm and the comparator the rest.
+`snipsize layout` writes a Magic Tcl script (`build/layout/ppf_core.tcl`) that draws every device with Magic's SKY130 generators, places and wires them, and writes `build/gds/ppf_core.gds` from the same Magic session. The cell is 49.27 µm by 107.15 µm (5279 µm², the `ppf_core.area_um2` figure of our `signoff run signoff/ppf_frontend.toml --only drc,lvs,pex` on 2026-12-20). The filter takes the lower 85.07 µm and the comparator the rest.
 
 - The 40 resistor segments stand in one row inside a p-tap ring on `vss`. Mirrored positions hold the same chain of the two halves, so both halves see the same gradient, and the centroids of R1 and R2 lie within 0.18 µm of the array centre. The segments at the two ends of the row are the output ends of the chains, `ppf_outp` on the left and `ppf_outn` on the right. There are no dummy segments yet.
 - The 40 MIM units sit in 5 rows of 8 above the resistors. Each column's bottom plates belong to one drive, and every unit of the p half has a point image in the n half. The top plates are joined on metal 4 channels that alternate between the two outputs.
@@ -337,12 +337,25 @@ The other devices stand in columns inward from each input: the precharge pfet, t
 |---|---|
 | metal 1 | the generator's contacts, and the bar that joins the gates of a multi-finger device |
 | metal 2 | one vertical stub from each source, drain and gate contact to its track |
-| metal 3 | horizontal tracks in three channels: under the nfets, between the rows and over the pfets |
+| metal 3 | horizontal tracks in three channels: under the nfets, between the rows and over the pfets, and the `vss` shields beside the latch outputs |
 | metal 4 | the input risers, and spines that join a net's tracks across channels or carry a port to the top edge |
 
 Each gate is contacted on one side only (the generator's `topc` and `botc`), which leaves the other side free for the source and drain stubs. Spines keep at least 2 µm from the input risers. A device wider than 4 µm is drawn as fingers of at most 4 µm (the 8 µm inputs as `nf` 2), and LVS merges them.
 
 `vss` and `vdd` leave their metal 2 tracks under the resistor array on short metal 3 jumpers over the clock tracks, and run up the cell edges on metal 2, under the drive risers. With both supplies on metal 4 beside the output risers, an extraction gave 2.5 fF more on each output, and the drive risers now shield them. Both supplies cross the comparator from edge to edge on tracks under the nfets, so the two halves see them alike, and `vdd` rises from there on a metal 4 spine near the centre line, among the clock nets. The tracks of each channel are packed so that the halves stay mirror images: a net whose twin overlaps it (`cmp_outp` and `cmp_outn` between the rows) takes a track of its own.
+
+The latch outputs cross over, so between the rows one output track runs above the other across the whole comparator, and the two cannot be mirror images. They take the two lowest tracks of the middle channel, between two `vss` shield tracks that reach past both ends of the outputs and are tied down to the p-tap ring by a metal 2 stub at each end. In the first drawing the upper track (`cmp_outp`) ran 0.4 µm from the tail track, and the extraction gave it 2.93 fF to the tail against 0.19 fF for `cmp_outn`. The first stage gains only about 3, so this imbalance gave the extracted comparator an offset of about +15 mV, and two of the four decisions of the `decision` bench went against the input at tt at -40, 25 and 125 °C. `vss` now also takes the lowest track under the nfets. The filter's `drv_n` bus runs along its top edge with no `drv_p` bus beside it, and the `vss` track keeps it away from the clock, tail and output tracks. The shields make the cell 1.4 µm taller, and each output now carries 13.01 fF of wiring, where `cmp_outp` had 12.60 fF and `cmp_outn` 10.96 fF.
+
+| Wiring of each latch output | `cmp_outp` before (fF) | `cmp_outn` before (fF) | `cmp_outp` now (fF) | `cmp_outn` now (fF) |
+|---|---|---|---|---|
+| to the tail node | 2.933 | 0.192 | 0.152 | 0.152 |
+| to `vss` | 3.629 | 4.295 | 6.750 | 6.755 |
+| to `vdd` | 1.311 | 1.661 | 1.497 | 1.493 |
+| to `cmp_clk` | 0.218 | 0.252 | 0.218 | 0.218 |
+
+Every capacitance of the extraction that involves a comparator net now matches its mirror image within 0.007 fF. The image swaps p and n in `ppf_out`, `drv_`, `cmp_out`, `cmp_d` and `cmp_s`, and every other net is its own image. `test_comparator_wiring_is_balanced_in_the_extraction` holds each pair within 0.1 fF of its image and counts an image that the extraction does not hold as 0 fF. The filter's outputs keep their balance: the wiring that loads them to ground reads 23.39 fF on `ppf_outp` and 23.41 fF on `ppf_outn` (23.41 and 23.38 fF before). These figures come from `signoff extract signoff/ppf_frontend.toml ppf_core` on 2026-12-20.
+
+On the extracted netlist the offset at tt without mismatch is -0.09 mV (`signoff sim signoff/ppf_frontend.toml offset --corner tt --samples 0`). Over 40 mismatch samples it lies between -15.5 and 10.8 mV, with a mean of -0.56 mV and σ = 6.19 mV, which is 18.0 mV at 3σ about the mean (`--samples 40`). A second set of 40 with `--seed 1000` gave -11.0 to 8.2 mV, σ = 4.84 mV and 13.4 mV at 3σ. The extracted netlist numbers its devices in another order and splits each input into three fingers, so its samples draw other mismatch than the schematic's, and the two sets show how far σ moves between sets of 40. Before the shields the 40 samples lay between 6.7 and 27.4 mV (σ = 4.63 mV). The `decision` bench on the extracted netlist (`signoff sim signoff/ppf_frontend.toml decision`) now finds no decision against the input at any corner or temperature. It decides with 1 mV in 1.56 to 3.11 ns and resets in 1.04 to 1.96 ns, against 0.82 to 1.59 ns and 0.65 to 1.16 ns on the schematic. All these runs are from 2026-12-20, on the layout that passed our `signoff run signoff/ppf_frontend.toml --only drc,lvs,pex` the same day.
 
 ### Extraction
 
