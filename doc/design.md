@@ -340,7 +340,7 @@ The other devices stand in columns inward from each input: the precharge pfet, t
 | metal 3 | horizontal tracks in three channels: under the nfets, between the rows and over the pfets, and the `vss` shields beside the latch outputs |
 | metal 4 | the input risers, and spines that join a net's tracks across channels or carry a port to the top edge |
 
-Each gate is contacted on one side only (the generator's `topc` and `botc`), which leaves the other side free for the source and drain stubs. Spines keep at least 2 µm from the input risers. A device wider than 4 µm is drawn as fingers of at most 4 µm (the 8 µm inputs as `nf` 2), and LVS merges them.
+Each gate is contacted on one side only (the generator's `topc` and `botc`), which leaves the other side free for the source and drain stubs. Spines keep at least 2 µm from the input risers. A device wider than 4 µm is drawn as fingers of at most 4 µm (the 12 µm inputs as `nf` 3), and LVS merges them.
 
 `vss` and `vdd` leave their metal 2 tracks under the resistor array on short metal 3 jumpers over the clock tracks, and run up the cell edges on metal 2, under the drive risers. With both supplies on metal 4 beside the output risers, an extraction gave 2.5 fF more on each output, and the drive risers now shield them. Both supplies cross the comparator from edge to edge on tracks under the nfets, so the two halves see them alike, and `vdd` rises from there on a metal 4 spine near the centre line, among the clock nets. The tracks of each channel are packed so that the halves stay mirror images: a net whose twin overlaps it (`cmp_outp` and `cmp_outn` between the rows) takes a track of its own.
 
