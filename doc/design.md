@@ -249,7 +249,7 @@ These come from `signoff sim signoff/ppf_frontend.toml decision --schematic` on 
 
 ### Offset
 
-The `offset` bench (`benches/offset.sp`) forces the inputs about VDD/2 and bisects the differential input in one ngspice session, 16 decisions over ±100 mV, to where the decision flips. A result at the edge of the window would show that the offset lies outside it. Over 40 mismatch samples at tt on the schematic the offset lies between -10.5 and 9.9 mV with σ = 4.07 mV, which is 12.45 mV at 3σ about the mean against the 10 mV of the stretch row (`signoff sim signoff/ppf_frontend.toml offset --schematic --samples 40`, 2026-12-20). With the long tail, where the pair dominated, 8/1 and 8/2 µm gave 4.0 and 2.8 mV at 1σ, so a pair of 12/1 µm alone gives about 3.2 mV. The rest comes from the latch, because the short integration leaves the first stage a gain of only about 3. A pair of 16/1 µm gave 10.9 mV at 3σ and still missed, so the row would need a larger latch as well, and with it more load and kickback on the filter. The stretch row stays on the pending list. The offset shifts the rising and falling crossings in opposite directions, so it cancels in their average to first order (Section 4.4.1 of the reference dissertation).
+The `offset` bench (`benches/offset.sp`) forces the inputs about VDD/2 and bisects the differential input in one ngspice session, 16 decisions over ±100 mV, to where the decision flips. A result at the edge of the window would show that the offset lies outside it. Over 40 mismatch samples at tt on the schematic the offset lies between -10.5 and 9.9 mV with σ = 4.07 mV, which is 12.45 mV at 3σ about the mean against the 10 mV of the stretch row (`signoff sim signoff/ppf_frontend.toml offset --schematic --samples 40`, 2026-12-20). The pair sets nearly all of the offset. A fixed 5 mV shift on the gate of one input device moves the extracted offset by the same 5 mV, while the same shift on a latch device moves it by 0.09 to 0.15 of that. With the long tail, 8/1 and 8/2 µm gave 4.0 and 2.8 mV at 1σ. With the short tail the pair starts each decision at a large overdrive, where its current-factor mismatch adds to its threshold mismatch, which we take to be why 12/1 µm reads more than the long-tail runs would suggest. A pair of 16/1 µm gave 10.9 mV at 3σ on the schematic and still missed, and a larger pair adds load and kickback on the filter. The stretch row stays on the pending list. The offset shifts the rising and falling crossings in opposite directions, so it cancels in their average to first order (Section 4.4.1 of the reference dissertation).
 
 ### Sampling delay and kickback
 
