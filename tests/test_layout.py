@@ -49,3 +49,11 @@ def test_build_raises_when_magic_fails(design, tmp_path):
         layout.build(values, tmp_path, rcfile=tmp_path / "missing.magicrc", timeout=60)
     assert (tmp_path / "layout" / "ppf_core.tcl").exists()
     assert not (tmp_path / "gds" / "ppf_core.gds").exists()
+
+
+def test_phase_inverters_that_feed_the_drivers_stand_beside_them(design):
+    _, cell = design
+    sides = layout.inverter_sides(cell)
+    bottom = {tiers[0][0]: tiers[0][1] for tiers in map(layout.tiers_of, sides.values())}
+    assert bottom == {"drv_p": "pre_b", "drv_n": "pre_d"}
+    assert "pre_m" in sides[1]

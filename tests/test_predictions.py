@@ -10,7 +10,7 @@ from snipsize import analytic, extracted, kitfigures, netlist, phase, ppf, sim, 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "cells" / "ppf_core.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "ppf_core.spice"
-WORKERS = 3
+WORKERS = 2
 
 # The derivation leaves out the resistors' own capacitance and the delay from clk_drive
 # to the drives (about 1.5 % of the phase together) and the drivers' own current, which

@@ -9,6 +9,7 @@ from . import netlist, sizes, spec
 
 SIZES = Path("design/sizes.toml")
 KIT = Path("design/kit.toml")
+SCHEMATIC = Path("cells/ppf_core.spice")
 
 
 def cmd_theory(args):
@@ -63,10 +64,11 @@ def study_deck(text, design, vdd):
 def cmd_study(args):
     from . import sim
     deck = Path("benches/studies") / f"{args.name}.sp"
-    folder = Path("build/studies") / f"{args.name}_{args.corner}_{args.temp:g}"
+    cell = Path(args.netlist)
+    suffix = "" if cell == SCHEMATIC else f"_{cell.parent.name}"
+    folder = Path("build/studies") / f"{args.name}_{args.corner}_{args.temp:g}{suffix}"
     text = study_deck(deck.read_text(), sizes.load(args.sizes), args.vdd)
-    log = sim.run(text, [Path("cells/ppf_core.spice")], folder, args.corner, args.vdd, args.temp,
-                  args.res, args.cap)
+    log = sim.run(text, [cell], folder, args.corner, args.vdd, args.temp, args.res, args.cap)
     for line in log.splitlines():
         if re.match(r"^\w+\s*=\s", line):
             print(line)
@@ -101,7 +103,7 @@ def main(argv=None):
     draw.add_argument("--out", default="build")
     draw.set_defaults(run=cmd_layout)
 
-    study = commands.add_parser("study", help="run a study deck from benches/studies on the schematic")
+    study = commands.add_parser("study", help="run a study deck from benches/studies on ppf_core")
     study.add_argument("name")
     study.add_argument("--corner", default="tt")
     study.add_argument("--vdd", type=float, default=3.3)
@@ -109,6 +111,8 @@ def main(argv=None):
     study.add_argument("--res", choices=("nom", "low", "high"), default="nom")
     study.add_argument("--cap", choices=("nom", "low", "high"), default="nom")
     study.add_argument("--sizes", default=str(SIZES))
+    study.add_argument("--netlist", default=str(SCHEMATIC),
+                       help="ppf_core netlist to run, the schematic unless given (build/extracted/ppf_core.spice)")
     study.set_defaults(run=cmd_study)
 
     args = parser.parse_args(argv)

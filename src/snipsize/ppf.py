@@ -57,13 +57,16 @@ def ppf_core(sizes):
     length = sizes.mos_length_um
     devices = []
 
-    # clock phases, with a cross-coupled pair that aligns clk_b and clk_d
-    wn, wp = sizes.pre_n_um, sizes.pre_p_um
-    devices += _inverter("pre_b", "clk_b", "clk_drive", wn, wp, length)
-    devices += _inverter("pre_m", "clk_m", "clk_drive", wn, wp, length)
-    devices += _inverter("pre_d", "clk_d", "clk_m", wn, wp, length)
-    devices += _inverter("pre_xb", "clk_b", "clk_d", wn, wp, length)
-    devices += _inverter("pre_xd", "clk_d", "clk_b", wn, wp, length)
+    # Clock phases, with a cross-coupled pair that aligns clk_b and clk_d. The layout
+    # gives the first three to the left column (drv_p) and the rest to the right one,
+    # the first of each beside its driver, where width costs no height. This order puts
+    # pre_b and pre_d there and keeps clk_m inside the right column.
+    cross = (sizes.pre_x_n_um, sizes.pre_x_p_um, length)
+    devices += _inverter("pre_b", "clk_b", "clk_drive", sizes.pre_b_n_um, sizes.pre_b_p_um, length)
+    devices += _inverter("pre_xb", "clk_b", "clk_d", *cross)
+    devices += _inverter("pre_xd", "clk_d", "clk_b", *cross)
+    devices += _inverter("pre_d", "clk_d", "clk_m", sizes.pre_d_n_um, sizes.pre_d_p_um, length)
+    devices += _inverter("pre_m", "clk_m", "clk_drive", sizes.pre_m_n_um, sizes.pre_m_p_um, length)
 
     # drivers
     for drive, inp in DRIVER_INPUTS.items():

@@ -11,9 +11,18 @@ UNITS_PER_HALF = 20
 HEAD_SHARE_MAX = 0.02
 DRIVER_RON_SHARE_MAX = 0.002
 DRIVER_RON_TARGET = 0.0013
-DRIVER_FINGER_UM = {"nfet": 3.5, "pfet": 5.0}
-DRIVER_PN_RATIO = 2.1
-PREDRIVER_W_UM = {"nfet": 2.0, "pfet": 5.0}
+
+# The skew between the drives sets these, not the on-resistance. The drives are tied
+# through the filter capacitors, so while both move their common mode runs towards the
+# stronger of the rising pfet and the falling nfet. Stronger drivers shorten that race,
+# and the ratio centres it between ss at -40 C and tt and ff at 125 C. The ratio sits
+# just under the drawn 24/10.5, because anything above that rounds up to a third pfet finger.
+DRIVER_FINGER_UM = {"nfet": 10.5, "pfet": 12.0}
+DRIVER_PN_RATIO = 2.28
+
+# Clock-phase inverters, (nfet, pfet) in um. pre_b is weaker than pre_d so that clk_b
+# waits for the extra stage pre_m, and the cross-coupled pair (pre_x) has little to correct.
+PHASE_W_UM = {"pre_b": (2.4, 5.6), "pre_m": (1.9, 4.4), "pre_d": (3.0, 7.0), "pre_x": (1.5, 3.5)}
 
 
 @dataclass(frozen=True)
@@ -40,8 +49,14 @@ class Sizes:
     drv_p_fingers: int
     drv_n_finger_um: float
     drv_p_finger_um: float
-    pre_n_um: float
-    pre_p_um: float
+    pre_b_n_um: float
+    pre_b_p_um: float
+    pre_m_n_um: float
+    pre_m_p_um: float
+    pre_d_n_um: float
+    pre_d_p_um: float
+    pre_x_n_um: float
+    pre_x_p_um: float
     mos_length_um: float
     wiring_ground_f: float
     wiring_opposite_f: float
@@ -60,6 +75,12 @@ class Sizes:
         return (self.n_r2 - self.n_r1) / (self.n_r2 + self.n_r1)
 
 
+def phase_widths():
+    """Sizes fields of the clock-phase inverters."""
+    return {f"{name}_{kind}_um": width for name, pair in PHASE_W_UM.items()
+            for kind, width in zip(("n", "p"), pair)}
+
+
 def unit_split(k, units=UNITS_PER_HALF):
     """Units of R1 and R2 (and of C2 and C1) for a division ratio k."""
     small = round(units * (1 - k) / 2)
@@ -67,7 +88,7 @@ def unit_split(k, units=UNITS_PER_HALF):
 
 
 def driver_fingers(nfet, r1_ohm):
-    """Driver fingers that keep the nfet near DRIVER_RON_TARGET of R1 at the slow hot corner."""
+    """Driver fingers that keep the nfet at most DRIVER_RON_TARGET of R1 at the slow hot corner."""
     n_fingers = math.ceil(kit.RON_OHM_UM[nfet] / (DRIVER_RON_TARGET * r1_ohm) / DRIVER_FINGER_UM["nfet"])
     p_width = DRIVER_PN_RATIO * n_fingers * DRIVER_FINGER_UM["nfet"]
     return n_fingers, math.ceil(p_width / DRIVER_FINGER_UM["pfet"] - 1e-9)
@@ -78,7 +99,8 @@ SECTIONS = {
                         "c_tot_f", "c1_f", "c2_f"),
     "units": ("n_r1", "n_r2", "n_c1", "n_c2", "res_length_um", "cap_side_um", "r_unit_ohm", "c_unit_f"),
     "drivers": ("drv_n_fingers", "drv_p_fingers", "drv_n_finger_um", "drv_p_finger_um",
-                "pre_n_um", "pre_p_um", "mos_length_um"),
+                "pre_b_n_um", "pre_b_p_um", "pre_m_n_um", "pre_m_p_um", "pre_d_n_um", "pre_d_p_um",
+                "pre_x_n_um", "pre_x_p_um", "mos_length_um"),
     "parasitics": ("wiring_ground_f", "wiring_opposite_f", "wiring_inphase_f", "planned_ground_f"),
 }
 

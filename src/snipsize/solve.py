@@ -194,7 +194,7 @@ def build(spec, figures):
         r_unit_ohm=r_unit, c_unit_f=c_unit,
         drv_n_fingers=drv_n, drv_p_fingers=drv_p,
         drv_n_finger_um=sizes.DRIVER_FINGER_UM["nfet"], drv_p_finger_um=sizes.DRIVER_FINGER_UM["pfet"],
-        pre_n_um=sizes.PREDRIVER_W_UM["nfet"], pre_p_um=sizes.PREDRIVER_W_UM["pfet"],
+        **sizes.phase_widths(),
         mos_length_um=kit.MOS_LENGTH_UM,
         wiring_ground_f=WIRING_F["ground"], wiring_opposite_f=WIRING_F["opposite"],
         wiring_inphase_f=WIRING_F["inphase"], planned_ground_f=sum(PLANNED_F.values()))

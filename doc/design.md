@@ -92,7 +92,7 @@ Asked for `res_xhigh_po`, the tool measures R(T)/R(25 °C) within 0.00011 of 1 o
 - f so that the middle of the phase span over corners and temperature sits at 90°, the centre of the 20° to 160° row.
 - k as the largest split of 20 units that keeps the nodes 0.2 V inside the rails at 3.0 and 3.6 V at every corner.
 
-The node load is an estimate until the blocks exist. The wiring is taken from the extraction of the step 1 layout: 19.9 fF to ground (5.7 fF to `vss` and twice the 7.1 fF to the other output), 19.2 fF to the opposite drive and 12.5 fF to the in-phase drive. The mux (3.7 fF) and the comparator's input (15 fF) are planned figures that steps 3 and 6 replace. The node range is checked without the planned loads, because a lighter node swings wider. A test holds the wiring estimate within 10 % of the present extraction (`test_wiring_the_sizes_carry_against_the_extraction`), which reads 19.94, 18.77 and 12.21 fF.
+The node load is an estimate until the blocks exist. The wiring is taken from the extraction of the step 1 layout: 19.9 fF to ground (5.7 fF to `vss` and twice the 7.1 fF to the other output), 19.2 fF to the opposite drive and 12.5 fF to the in-phase drive. The mux (3.7 fF) and the comparator's input (15 fF) are planned figures that steps 3 and 6 replace. The node range is checked without the planned loads, because a lighter node swings wider. A test holds the wiring estimate within 10 % of the present extraction (`test_wiring_the_sizes_carry_against_the_extraction`), which reads 19.93, 18.77 and 12.21 fF.
 
 | Quantity | Solved | Note |
 |---|---|---|
@@ -148,14 +148,14 @@ The cold end of ff sets the trim budget at 64.5 ps. The mux row is judged at 125
 
 | Figure | Simulated | Predicted | Error | Tolerance |
 |---|---|---|---|---|
-| phase at -40 °C | 77.91° | 76.75° | +1.5 % | 2.5 % |
-| phase at 25 °C | 79.89° | 78.68° | +1.5 % | 2.5 % |
-| phase at 125 °C | 84.27° | 82.99° | +1.5 % | 2.5 % |
-| dφ/dT at 25 °C (15 and 35 °C transients) | 0.0358 °/K | 0.0351 °/K | +2.0 % | 5 % |
-| supply current at 25 °C | 13.55 µA | 12.07 + 1.49 µA | 0.0 % | 3 % |
-| half range of the nodes at -40, 25, 125 °C | 1.362, 1.351, 1.329 V | 1.404, 1.397, 1.381 V | -3.0 to -3.8 % | 5 % |
+| phase at -40 °C | 77.84° | 76.75° | +1.4 % | 2.5 % |
+| phase at 25 °C | 79.80° | 78.68° | +1.4 % | 2.5 % |
+| phase at 125 °C | 84.18° | 82.99° | +1.4 % | 2.5 % |
+| dφ/dT at 25 °C (15 and 35 °C transients) | 0.0356 °/K | 0.0351 °/K | +1.6 % | 5 % |
+| supply current at 25 °C | 13.78 µA | 12.06 + 1.77 µA | -0.4 % | 3 % |
+| half range of the nodes at -40, 25, 125 °C | 1.370, 1.360, 1.339 V | 1.404, 1.397, 1.381 V | -2.4 to -3.0 % | 5 % |
 
-The phase runs 1.5 % late because the derivation leaves out the delay from `clk_drive` to the drives (0.58 ns, 0.37°) and the resistors' own capacitance to the substrate, which the model puts at both ends of every segment. The supply current is predicted as the derivation's filter current plus the current of the drivers and clock phases alone, from a second run of `ppf_core` with the filter taken out. On the extracted core at tt and 25 °C the phase is 86.81° against 85.64° predicted with the wiring the sizes carry, and the half range is 1.246 V against 1.299 V. With the drawn τ alone the node range misses by 10.8 %, more than the 10 % its test allows, so that test stays a listed miss (`snipsize:miss:node_range_drawn_tau`).
+The phase runs 1.4 % late because the derivation leaves out the delay from `clk_drive` to the drives (0.47 ns, 0.30°) and the resistors' own capacitance to the substrate, which the model puts at both ends of every segment. The supply current is predicted as the derivation's filter current plus the current of the drivers and clock phases alone, from a second run of `ppf_core` with the filter taken out. On the extracted core at tt and 25 °C the phase is 86.67° against 85.64° predicted with the wiring the sizes carry, and the half range is 1.254 V against 1.299 V. With the drawn τ alone the node range misses by 10.3 %, more than the 10 % its test allows, so that test stays a listed miss (`snipsize:miss:node_range_drawn_tau`).
 
 ## Operating point and units
 
@@ -169,27 +169,55 @@ Every segment of a resistor and every unit of a capacitor is the same device, so
 
 ## Drivers and clock phases
 
-Each drive is a CMOS inverter of g5v0d10v5 devices: the nfet in 2 fingers of 3.5/0.5 µm and the pfet in 3 fingers of 5/0.5 µm. Their on-resistance must stay below 0.2 % of R1 (723 Ω) at the slow corner, 3.0 V and 125 °C, where the nfet reads 465 Ω and the pfet 647 Ω (`test_driver_on_resistance_at_the_slow_hot_corner`).
+Each drive is a CMOS inverter of g5v0d10v5 devices with L = 0.5 µm. A small phase generator turns `clk_drive` into the two driver inputs: `clk_b` comes through one inverter and `clk_d` through two, and a cross-coupled pair between them makes them cross together.
 
-The two drives must switch at the same instant. Each node is tied to both drives through C1 and C2, so while one drive has moved and the other has not, the node sees the larger of the two steps alone and overshoots. Our first driver, with `drv_n` one small inverter behind `drv_p`, lagged by 0.3 ns at tt and drove `ppf_outn` to 3.76 V and `ppf_outp` to -0.10 V for a fraction of a nanosecond. Three changes removed the overshoot:
-
-- `clk_b` comes from one inverter and `clk_d` from two, and a cross-coupled inverter pair between them makes them cross together.
-- The pfet to nfet width ratio of the drivers is 2.1 rather than 2.9, so that the rising drive (pfet) and the falling drive (nfet) slew alike. The two are tied to each other through the filter capacitors, and the faster one otherwise pushes the slower one the wrong way first.
-- Both drivers have the same size and load.
-
-| Corner | Temperature | Delay from `clk_drive` (ps) | Skew `drv_n` - `drv_p` (ps) | Lowest node (V) | Highest node (V) |
+| Inverter | Input | Output | nfet W (µm) | pfet W (µm) | Placed |
 |---|---|---|---|---|---|
-| tt, 3.3 V | -40 °C | 523 | -71 | 0.283 | 3.007 |
-| tt, 3.3 V | 25 °C | 578 | -74 | 0.294 | 2.996 |
-| tt, 3.3 V | 125 °C | 667 | -4 | 0.316 | 2.974 |
-| ss, 3.0 V, high R and C | -40 °C | 635 | -206 | 0.214 | 2.660 |
-| ss, 3.0 V, high R and C | 25 °C | 707 | -203 | 0.313 | 2.646 |
-| ss, 3.0 V, high R and C | 125 °C | 838 | -102 | 0.370 | 2.621 |
-| ff, 3.6 V, low R and C | -40 °C | 424 | 19 | 0.247 | 3.342 |
-| ff, 3.6 V, low R and C | 25 °C | 470 | 9 | 0.255 | 3.333 |
-| ff, 3.6 V, low R and C | 125 °C | 537 | 51 | 0.271 | 3.318 |
+| `pre_b` | `clk_drive` | `clk_b` | 2.4 | 5.6 | beside `drv_p` |
+| `pre_xb` | `clk_d` | `clk_b` | 1.5 | 3.5 | above `drv_p` |
+| `pre_xd` | `clk_b` | `clk_d` | 1.5 | 3.5 | above `drv_p` |
+| `pre_m` | `clk_drive` | `clk_m` | 1.9 | 4.4 | above `drv_n` |
+| `pre_d` | `clk_m` | `clk_d` | 3.0 | 7.0 | beside `drv_n` |
+| `drv_p` | `clk_b` | `drv_p` | 10.5 | 2 × 12 | bottom of the left column |
+| `drv_n` | `clk_d` | `drv_n` | 10.5 | 2 × 12 | bottom of the right column |
 
-These come from `snipsize study driver_delay` on the schematic of the present sizes (5 ps step, second period). Every node stays at least 0.21 V inside the rails. The lowest node at ss and -40 °C is the dip of review finding V5, where `drv_p` falls 206 ps before `drv_n` rises. The delay moves by 46 ps between 25 °C and -40 °C at ff, which is about 2.2 °C at the 0.0208 °/K sensitivity of that corner. The trim bench must carry this delay, because a one-point trim cannot remove it.
+The on-resistance of the drivers must stay below 0.2 % of R1 (723 Ω) at the slow corner, 3.0 V and 125 °C, where the nfet reads 310 Ω and the pfet 410 Ω (`test_driver_on_resistance_at_the_slow_hot_corner`). The skew between the two drives, not the on-resistance, sets their size.
+
+### Skew between the drives
+
+The two drives must switch at the same instant. Each node is tied to both drives through C1 and C2, so while one drive has moved and the other has not, the node sees the larger of the two steps alone and overshoots. Our first driver, with `drv_n` one small inverter behind `drv_p`, lagged by 0.3 ns at tt and drove `ppf_outn` to 3.76 V and `ppf_outp` to -0.10 V for a fraction of a nanosecond. The phase generator above replaced it.
+
+Inputs that cross together are not enough, though. The drives are tied to each other through C1 and C2 of both halves in series, about 176 fF, and to ground only through their own junctions and the small node loads. While both move, their difference changes slowly, but their common mode follows any difference between the pfet current of the rising drive and the nfet current of the falling one within a few tens of picoseconds. The drive on the weaker device is held back and the other one is pulled ahead. The skew is therefore set by how strong the pfets are against the nfets, and that moves with corner and temperature. Against the nfet, the pfet is weakest at ss, 3.0 V and -40 °C and strongest at 125 °C at tt and ff. The rising drive is always the one on its pfet, so the skew changes sign from one edge of `clk_drive` to the other.
+
+With the step 2 sizes (nfet 2 × 3.5 µm, pfet 3 × 5 µm, every phase inverter 2/5 µm) the falling drive led at ss and -40 °C by 206 ps at the rising edge and by 216 ps at the falling edge, while `clk_b` and `clk_d` crossed VDD/2 within 23 ps of each other. Doubling or tripling the phase inverters moved the skew by at most 13 ps. A wider driver pfet moved ss at -40 °C much faster than tt and ff at 125 °C, and no width brought all of them within ±100 ps. At 3 × 5.4 µm both ends were just over the limit, with ss at -40 °C at 104 ps and ff at 125 °C at 116 ps. Weakening the pfets of `pre_b` and `pre_d`, which slows the edges that turn on the driver nfets, widened the spread from 257 to 314 ps, because it moved ff at 125 °C further than ss at -40 °C.
+
+Three changes bring the skew within ±100 ps:
+
+- The drivers are stronger. The race lasts about as long as the drives take to swing, so the spread over corners shrinks faster than the drivers grow. The nfet went from 7 to 10.5 µm and the pfet from 15 to 24 µm. They are drawn in one and two fingers because every finger costs a gap in the column, and the columns now come within 0.36 µm of the top of the resistor array.
+- The pfet to nfet ratio of the drivers is 2.29, which centres the skew between ss at -40 °C and tt and ff at 125 °C.
+- `pre_b` is weaker than `pre_d`, so `clk_b` waits for the extra stage `pre_m` and the two phases cross together without leaning on the cross-coupled pair. With `pre_b` as large as `pre_d`, `drv_n` came 30 to 90 ps late at both edges. `pre_b` and `pre_d` stand beside their drivers, where a wide inverter costs no height. `pre_m` stays in the column of `pre_d` to keep `clk_m` short, and it is larger than the cross-coupled pair because on the extracted core its wiring otherwise made `drv_n` late by up to 66 ps.
+
+The figures of these trials come from the driver study below, run on edited copies of the schematic and of the extracted core. Sizing alone is enough, so the phase generator keeps its structure. The skew is `drv_n` - `drv_p` at VDD/2. At the rising edge of `clk_drive` `drv_p` rises and `drv_n` falls, and at the falling edge the other way round.
+
+| Corner | Temperature | Delay, rising / falling (ps) | Skew at the rising edge (ps) | Skew at the falling edge (ps) | Lowest node (V) | Highest node (V) | Nearest to VDD/2 after an edge (mV) |
+|---|---|---|---|---|---|---|---|
+| tt, 3.3 V | -40 °C | 419 / 423 | +18.3 | -49.4 | 0.277 | 3.017 | 173 |
+| tt, 3.3 V | 25 °C | 466 / 470 | +9.6 | -35.7 | 0.287 | 3.006 | 251 |
+| tt, 3.3 V | 125 °C | 541 / 537 | +32.8 | -54.4 | 0.307 | 2.986 | 297 |
+| ss, 3.0 V, high R and C | -40 °C | 524 / 542 | -61.3 | +41.9 | 0.327 | 2.668 | 150 |
+| ss, 3.0 V, high R and C | 25 °C | 580 / 597 | -63.8 | +47.1 | 0.338 | 2.656 | 144 |
+| ss, 3.0 V, high R and C | 125 °C | 670 / 673 | -15.5 | -3.1 | 0.362 | 2.633 | 180 |
+| ff, 3.6 V, low R and C | -40 °C | 351 / 351 | +39.3 | -64.3 | 0.240 | 3.352 | 193 |
+| ff, 3.6 V, low R and C | 25 °C | 388 / 388 | +35.3 | -58.5 | 0.247 | 3.345 | 280 |
+| ff, 3.6 V, low R and C | 125 °C | 451 / 446 | +45.1 | -64.7 | 0.261 | 3.331 | 350 |
+
+These come from `snipsize study driver_delay --corner ss --vdd 3.0 --temp -40 --res high --cap high` and its like at each point (`--res low --cap low` at ff, nominal at tt), on the schematic at the present sizes. The deck measures the second period with a 20 ps step, and a 5 ps step gave the same skews within 0.7 ps. The worst skew is 64.7 ps (ff, 125 °C, falling edge), 35 ps inside the limit, and `test_both_skews_within_the_limit_at_ss_and_cold` holds the point at ss and -40 °C. Every node stays at least 0.24 V inside the rails.
+
+The last column is the least distance of either node from VDD/2 in the 3 ns after either edge. With the step 2 sizes the same study read 4 mV at ss and 25 °C, inside the ±10 mV band of a single-ended crossing (review finding V5), and now it reads at least 144 mV.
+
+On the extracted core (`--netlist build/extracted/ppf_core.spice`, same points) the skew lies between -37.4 and +64.4 ps and the nearest approach to VDD/2 is 93 mV. The wiring and the MIM bottom plates make the delays about 60 % longer (745 / 755 ps at tt and 25 °C), and the skew leans positive (`drv_n` later at both edges) because the path to `clk_d` carries more wiring than `clk_b`.
+
+The delay moves by 37 ps between 25 °C and -40 °C at ff on the schematic and by 58 ps on the extracted core. That is 0.024° and 0.038° of phase, or about 1.1 °C and 1.8 °C at the 0.0208 °/K sensitivity of that corner. The trim bench must carry this delay, because a one-point trim cannot remove it.
 
 ## Phase bench
 
@@ -206,19 +234,19 @@ It also prints the lowest and highest node voltage and the average supply curren
 
 | Corner | -40 °C | 25 °C | 125 °C | Nodes, lowest to highest | Core current (µA) |
 |---|---|---|---|---|---|
-| tt, 3.3 V | 77.91° | 79.89° | 84.27° | 0.28 to 3.01 V | 13.2 to 13.7 |
-| ss, 3.0 V, high R and C | 98.12° | 100.45° | 105.62° | 0.21 to 2.66 V | 12.2 to 12.7 |
-| ff, 3.6 V, low R and C | 58.80° | 60.38° | 63.93° | 0.25 to 3.34 V | 14.4 to 15.1 |
+| tt, 3.3 V | 77.84° | 79.80° | 84.18° | 0.28 to 3.02 V | 13.4 to 13.9 |
+| ss, 3.0 V, high R and C | 98.02° | 100.34° | 105.49° | 0.33 to 2.67 V | 12.4 to 12.9 |
+| ff, 3.6 V, low R and C | 58.74° | 60.32° | 63.85° | 0.24 to 3.35 V | 14.8 to 15.4 |
 
-These come from `signoff sim signoff/ppf_frontend.toml phase --schematic`, which runs `benches/phase.sp` on `cells/ppf_core.spice`. The phase stays between 58.8° and 105.6°, inside the 20° to 160° of the `zc_phase` row. The span is centred lower than the solver's 90° because the solver counts the wiring, the comparator and the mux, which the schematic does not have. At the step 1 sizes the same deck, with its step and maximum step set to 10, 20, 50 and 100 ps in turn, read 91.6118°, 91.6117°, 91.6115° and 91.6121° at tt and 25 °C, so the pinned 50 ps step costs less than 0.001°.
+These come from `signoff sim signoff/ppf_frontend.toml phase --schematic`, which runs `benches/phase.sp` on `cells/ppf_core.spice`. The phase stays between 58.7° and 105.5°, inside the 20° to 160° of the `zc_phase` row. The span is centred lower than the solver's 90° because the solver counts the wiring, the comparator and the mux, which the schematic does not have. At the step 1 sizes the same deck, with its step and maximum step set to 10, 20, 50 and 100 ps in turn, read 91.6118°, 91.6117°, 91.6115° and 91.6121° at tt and 25 °C, so the pinned 50 ps step costs less than 0.001°.
 
 ## Layout
 
-`snipsize layout` writes a Magic Tcl script (`build/layout/ppf_core.tcl`) that draws every device with Magic's SKY130 generators, places and wires them, and writes `build/gds/ppf_core.gds` from the same Magic session. The cell is 48.88 µm by 85.07 µm (4158 µm²).
+`snipsize layout` writes a Magic Tcl script (`build/layout/ppf_core.tcl`) that draws every device with Magic's SKY130 generators, places and wires them, and writes `build/gds/ppf_core.gds` from the same Magic session. The cell is 48.88 µm by 84.64 µm (4137 µm²).
 
 - The 40 resistor segments stand in one row inside a p-tap ring on `vss`. Mirrored positions hold the same chain of the two halves, so both halves see the same gradient, and the centroids of R1 and R2 lie within 0.18 µm of the array centre. The segments at the two ends of the row are the output ends of the chains, `ppf_outp` on the left and `ppf_outn` on the right. There are no dummy segments yet.
 - The 40 MIM units sit in 5 rows of 8 above the resistors. Each column's bottom plates belong to one drive, and every unit of the p half has a point image in the n half. The top plates are joined on metal 4 channels that alternate between the two outputs.
-- The inverters stand in one column on each side of the resistors, drivers at the bottom, each kind in its own n-well or p-tap ring. The columns must not be taller than the resistor array, which limits the drivers to two and three fingers at these segment lengths. Gates and clock nets run on metal 2 tracks under the resistor array and are wired by net name, so a change of `DRIVER_INPUTS` moves the wiring with the schematic.
+- The inverters stand in one column on each side of the resistors, each kind in its own n-well or p-tap ring. Each driver sits at the bottom of its column with the phase inverter that feeds it alongside, and the other phase inverters stand above. The layout gives the first three phase inverters in the netlist to the left column (`drv_p`) and the rest to the right one (`drv_n`), so the order of the netlist decides the placement. The columns must not be taller than the resistor array, and at these segment lengths the present drivers leave 0.36 µm to spare. Gates and clock nets run on metal 2 tracks under the resistor array and are wired by net name, so a change of `DRIVER_INPUTS` moves the wiring with the schematic.
 - The ports are labelled on metal in the top cell.
 
 Magic's rule capm.11 treats the next unit of a column as unrelated metal 3 even on the same net, so the rows of the MIM array are 1.6 µm apart and joined by narrow metal 3 straps.
@@ -243,8 +271,8 @@ At the step 1 sizes about 26 fF of this came with the generator's MIM cell itsel
 
 | Corner | -40 °C | 25 °C | 125 °C | Nodes, lowest to highest | Core current (µA) |
 |---|---|---|---|---|---|
-| tt, 3.3 V | 84.74° | 86.81° | 91.38° | 0.37 to 2.90 V | 15.8 to 16.3 |
-| ss, 3.0 V, high R and C | 104.54° | 106.95° | 112.27° | 0.28 to 2.57 V | 14.5 to 15.0 |
-| ff, 3.6 V, low R and C | 65.71° | 67.43° | 71.23° | 0.36 to 3.23 V | 17.4 to 18.0 |
+| tt, 3.3 V | 84.62° | 86.67° | 91.22° | 0.38 to 2.91 V | 16.1 to 16.5 |
+| ss, 3.0 V, high R and C | 104.39° | 106.78° | 112.06° | 0.41 to 2.58 V | 14.7 to 15.1 |
+| ff, 3.6 V, low R and C | 65.62° | 67.32° | 71.11° | 0.35 to 3.24 V | 17.7 to 18.2 |
 
-The phase stays between 65.7° and 112.3°, inside the 20° to 160° of the row, and the nodes stay at least 0.28 V inside the rails. The extracted core draws about 2.6 µA more than the schematic, because the drivers also charge the MIM bottom plates and the wiring to the substrate. These come from our `signoff run` on 2026-12-20 at these sizes, which took 1.7 core-minutes of its 40.
+The phase stays between 65.6° and 112.1°, inside the 20° to 160° of the row, and the nodes stay at least 0.35 V inside the rails. The extracted core draws about 2.6 µA more than the schematic at tt, because the drivers also charge the MIM bottom plates and the wiring to the substrate. These come from `signoff sim signoff/ppf_frontend.toml phase --corner tt` (and ss, ff) on 2026-12-20, on the extraction of the present layout. On the same layout `signoff run signoff/ppf_frontend.toml --only drc,lvs,pex` passed, and `--only faults` caught both faults in 3.5 core-minutes.
