@@ -314,3 +314,11 @@ def test_comparator_only_adds_to_the_filter_script(design, text):
     alone = layout.session.script(canvas, "ppf_core", cell.ports, Path("ppf_core.gds")).splitlines()
     lines = iter(text.splitlines())
     assert all(any(line == other for other in lines) for line in alone)
+
+
+def test_phase_inverters_that_feed_the_drivers_stand_beside_them(design):
+    _, cell = design
+    sides = layout.filter.inverter_sides(cell)
+    bottom = {tiers[0][0]: tiers[0][1] for tiers in map(layout.filter.tiers_of, sides.values())}
+    assert bottom == {"drv_p": "pre_b", "drv_n": "pre_d"}
+    assert "pre_m" in sides[1]
