@@ -177,9 +177,10 @@ Second review
        (``test_phase_deck_times_from_the_clk_drive_port``,
        ``test_swapped_clock_sense_reads_another_phase``). Study
        ``benches/studies/driver_delay.sp`` on the schematic: the delay from
-       ``clk_drive`` to the drives is 424, 470 and 537 ps at ff and -40, 25 and
-       125 C at the step 2 sizes, so it moves 46 ps between the trim point and
-       the cold end, about 2.2 C there. The trim bench of step 7 must carry it.
+       ``clk_drive`` to the drives is 351, 388 and 451 ps at ff and -40, 25 and
+       125 C at the step 3 sizes, so it moves 37 ps between the trim point and
+       the cold end, about 1.1 C there (58 ps and 1.8 C on the extracted core).
+       The trim bench of step 7 must carry it.
    * - S4
      - The supply bench leaves out the comparator's sampling instant, and its
        formula gives C, not C/V.
@@ -223,8 +224,10 @@ Review of the revision
      - medium
      - Each bench has its own share of the budget (trim 15, noise 8, pad phase 5,
        the rest 12) and sets its step from its row's resolution.
-     - Only the phase bench exists. ``signoff run`` took 1.7 core-minutes at
-       the step 2 sizes on 2026-12-20.
+     - The phase, current, decision and offset benches exist, and the sampling
+       bench is run by ``signoff sim`` only, because no row uses it.
+       ``signoff run`` took 12.8 core-minutes at the step 3 sizes on
+       2026-12-20 (3.2 minutes of wall time).
    * - V4
      - A tracking clock that starts 35 ns from the crossing needs more decisions
        than one conversion holds, and a free inverter delay line drifts too far.
@@ -240,7 +243,12 @@ Review of the revision
      - low
      - Single-ended crossings are timed after the first 10 deg of the half
        period, and the skew is brought within 100 ps or the reason recorded.
-     - The phase bench times the differential crossing only. The skew is
-       -206 ps at ss and -40 C on the schematic at the step 2 sizes
-       (``snipsize study driver_delay``), still open
-       (``snipsize:review:driver_skew``, step 3).
+     - Fixed. The skew came from the race between the rising drive's pfet
+       and the falling drive's nfet, which the filter capacitors tie together,
+       not from the clock phases. Stronger drivers, a pfet to nfet ratio of
+       2.29 and a weaker ``pre_b`` bring it to -64.7 to +47.1 ps over every
+       corner, temperature and both edges on the schematic and -37.4 to
+       +64.4 ps on the extracted core, and the nodes now stay at least 144 mV
+       (93 mV extracted) from VDD/2 after an edge (``snipsize study
+       driver_delay``, ``test_both_skews_within_the_limit_at_ss_and_cold``).
+       The phase bench times the differential crossing only.

@@ -168,7 +168,7 @@ def predicted_with(design, figures, loads):
 # Listed miss: the extraction now holds the comparator's input wiring and gate heads, which
 # the sizes still carry inside the planned comparator input.
 @pytest.mark.parametrize("part", [
-    pytest.param("ground", marks=pytest.mark.xfail(strict=True, reason="listed miss: 22.5 fF to ground "
+    pytest.param("ground", marks=pytest.mark.xfail(strict=True, reason="listed miss: 23.4 fF to ground "
                                                    "against the 19.9 fF the sizes carry")),
     "opposite", "inphase"])
 def test_wiring_the_sizes_carry_against_the_extraction(design, extracted_loads, part):
