@@ -104,9 +104,10 @@ First review
        comparator-in-the-loop run at tt.
      - The comparator is in ``ppf_core`` and clocked at every crossing in the
        phase and current benches. Its sampling delay and kickback are measured
-       by the ``sampling`` bench at every corner and at -40, 25 and 125 C (0.19
-       to 0.36 ns and 0.09 to 0.13 deg on the schematic), its offset by the
-       ``offset`` bench over 40 samples (12.45 mV at 3 sigma on the schematic),
+       by the ``sampling`` bench at every corner and at -40, 25 and 125 C (0.34
+       to 0.68 ns and 0.10 to 0.13 deg on the extracted core), its offset by the
+       ``offset`` bench over 40 samples (19.29 mV at 3 sigma on the extracted
+       core, 12.45 mV on the schematic),
        and its decision and reset by the ``decision`` bench with the project's
        own rows (``test_decision_times_by_hand``,
        ``test_post_refuses_a_search_that_ran_to_its_edge``). The trim bench that
@@ -188,8 +189,8 @@ Second review
      - Add the sampling instant measured at each supply to the phase, and divide
        the magnitude of the phase change by the sensitivity and by 0.6 V.
      - The ``sampling`` bench gives the sampling delay at 3.0 and 3.6 V at tt
-       and 25 C, 295.9 and 231.2 ps on the schematic, which alone would be
-       1.9 C/V. The supply bench that adds it to the phase is not built yet
+       and 25 C, 538.8 and 421.7 ps on the extracted core, which alone would
+       be 3.5 C/V. The supply bench that adds it to the phase is not built yet
        (``snipsize:review:supply_bench``).
 
 Review of the revision

@@ -92,7 +92,7 @@ Asked for `res_xhigh_po`, the tool measures R(T)/R(25 °C) within 0.00011 of 1 o
 - f so that the middle of the phase span over corners and temperature sits at 90°, the centre of the 20° to 160° row.
 - k as the largest split of 20 units that keeps the nodes 0.2 V inside the rails at 3.0 and 3.6 V at every corner.
 
-The node load is an estimate until the blocks exist. The wiring is taken from the extraction of the step 1 layout: 19.9 fF to ground (5.7 fF to `vss` and twice the 7.1 fF to the other output), 19.2 fF to the opposite drive and 12.5 fF to the in-phase drive. The mux (3.7 fF) and the comparator's input (15 fF) are planned figures that steps 3 and 6 replace. The node range is checked without the planned loads, because a lighter node swings wider. A test holds the wiring estimate within 10 % of the present extraction (`test_wiring_the_sizes_carry_against_the_extraction`), which read 19.93, 18.77 and 12.21 fF before the comparator was drawn and WIRING_WITH fF with it.
+The node load is an estimate until the blocks exist. The wiring is taken from the extraction of the step 1 layout: 19.9 fF to ground (5.7 fF to `vss` and twice the 7.1 fF to the other output), 19.2 fF to the opposite drive and 12.5 fF to the in-phase drive. The mux (3.7 fF) and the comparator's input (15 fF) are planned figures that steps 3 and 6 replace. The node range is checked without the planned loads, because a lighter node swings wider. A test holds the wiring estimate within 10 % of the present extraction (`test_wiring_the_sizes_carry_against_the_extraction`), which read 19.93, 18.77 and 12.21 fF before the comparator was drawn and 23.38, 18.77 and 12.23 fF with it, so the ground part is a listed miss (`snipsize:miss:wiring_ground_with_comparator`).
 
 | Quantity | Solved | Note |
 |---|---|---|
@@ -155,7 +155,7 @@ The cold end of ff sets the trim budget at 64.5 ps. The mux row is judged at 125
 | supply current at 25 °C | 13.78 µA | 12.06 + 1.77 µA | -0.4 % | 3 % |
 | half range of the nodes at -40, 25, 125 °C | 1.370, 1.360, 1.339 V | 1.404, 1.397, 1.381 V | -2.4 to -3.0 % | 5 % |
 
-The phase runs 1.4 % late because the derivation leaves out the delay from `clk_drive` to the drives (0.47 ns, 0.30°) and the resistors' own capacitance to the substrate, which the model puts at both ends of every segment. The supply current is predicted as the derivation's filter current plus the current of the drivers and clock phases alone, from a second run of `ppf_core` with the filter taken out. On the extracted core without the comparator, at tt and 25 °C, the phase is 86.67° against 85.64° predicted with the wiring the sizes carry, and the half range is 1.254 V against 1.299 V. With the drawn τ alone the node range misses by 10.3 %, more than the 10 % its test allows, so that test stays a listed miss (`snipsize:miss:node_range_drawn_tau`). With the comparator drawn, the extracted core reads EXTRACTED_WITH (our pytest run of 2026-12-20), because the predictions count its wiring but not its input gate. Those tests are a listed miss (`snipsize:miss:extracted_core_comparator_gate`) until they do.
+The phase runs 1.4 % late because the derivation leaves out the delay from `clk_drive` to the drives (0.47 ns, 0.30°) and the resistors' own capacitance to the substrate, which the model puts at both ends of every segment. The supply current is predicted as the derivation's filter current plus the current of the drivers and clock phases alone, from a second run of `ppf_core` with the filter taken out. On the extracted core without the comparator, at tt and 25 °C, the phase is 86.67° against 85.64° predicted with the wiring the sizes carry, and the half range is 1.254 V against 1.299 V. With the drawn τ alone the node range missed by 10.3 %, more than the 10 % its test allows, so that test stays a listed miss (`snipsize:miss:node_range_drawn_tau`), and with the comparator drawn it misses by 13.8 %. With the comparator drawn, the extracted core reads 88.43° against 85.64° and a half range of 1.204 V against 1.299 V (our pytest run of 2026-12-20), because the predictions count its wiring but not its input gate. Those tests are a listed miss (`snipsize:miss:extracted_core_comparator_gate`) until they do.
 
 ## Operating point and units
 
@@ -241,7 +241,7 @@ The inputs sit at VDD/2, so the pair must have headroom at the lowest supply. At
 
 ### Tail and sampling delay
 
-The comparator's effective sampling instant lies after its clock edge, by the delay of the clock buffer and part of the time the first stage integrates. That delay adds to the measured phase, so its change with temperature must stay far below the trim budget (64.5 ps at ff and -40 °C). A long, weak tail (1/4 µm) integrated for about 2 ns with more gain, but its sampling delay ran from 1.44 ns at ff and -40 °C to 4.11 ns at ss and 125 °C and moved by about 1 ns over temperature at each corner. The short, wide tail of 4/0.5 µm integrates in about 0.2 ns, and the delay moves by 55 to 76 ps from -40 to 125 °C. Because the calibration carries the delay measured at tt, only the difference between corners remains, which is about 10 ps.
+The comparator's effective sampling instant lies after its clock edge, by the delay of the clock buffer and part of the time the first stage integrates. That delay adds to the measured phase, so its change with temperature must stay far below the trim budget (64.5 ps at ff and -40 °C). A long, weak tail (1/4 µm) integrated for about 2 ns with more gain, but its sampling delay ran from 1.44 ns at ff and -40 °C to 4.11 ns at ss and 125 °C and moved by about 1 ns over temperature at each corner. The short, wide tail of 4/0.5 µm integrates in about 0.2 ns, and the delay moves by 57 to 76 ps from -40 to 125 °C on the schematic and by 110 to 152 ps on the extracted core, where the wiring of the clock buffer and of the first-stage nodes slows it. Because the calibration carries the delay measured at tt, only the difference between corners remains, which is 10 to 14 ps.
 
 The larger input pair (12/1 µm) was chosen for offset. The kickback grows with the gate area of the pair, and a pair of 12/2 µm shifted the crossing by 0.42 to 0.63° against 0.09 to 0.13° for 12/1 µm.
 
@@ -255,7 +255,7 @@ With g_m/I_D of 2.8 /V at the start of a decision (tt, 25 °C), a swing ΔV of a
 
 ### Clocking
 
-The readout places one rising edge of `clk_cmp` at each crossing, two per drive period, and holds it high for 40 ns, twice the longest decision the row allows. The benches stand in for the readout with an ideal crossing detector. It raises `clk_cmp` as the difference of the two outputs passes zero, in either direction, so the edge sits at the crossing of the same netlist with the comparator clocked. On the schematic its edge lies 1 to 3 ps after the crossing that the phase post-processing finds (`cmp_edge_rise_ps` and `cmp_edge_fall_ps`). The post-processing also counts the decisions that were not complete 20 ns after their edge (`cmp_late`).
+The readout places one rising edge of `clk_cmp` at each crossing, two per drive period, and holds it high for 40 ns, twice the longest decision the row allows. The benches stand in for the readout with an ideal crossing detector. It raises `clk_cmp` as the difference of the two outputs passes zero, in either direction, so the edge sits at the crossing of the same netlist with the comparator clocked. Its edge lies 1 to 3 ps after the crossing that the phase post-processing finds (`cmp_edge_rise_ps` and `cmp_edge_fall_ps`), on the schematic and on the extracted core. The post-processing also counts the decisions that were not complete 20 ns after their edge (`cmp_late`).
 
 ### Decision and reset
 
@@ -263,17 +263,17 @@ The `decision` bench (`benches/decision.sp`) forces the two inputs to VDD/2 ± 0
 
 | Corner | Temperature | Decision with 1 mV (ns) | Decision with 0.1 mV (ns) | Reset (ns) |
 |---|---|---|---|---|
-| tt, 3.3 V | -40 °C | 0.97 | 1.11 | 0.72 |
-| tt, 3.3 V | 25 °C | 1.13 | 1.26 | 0.84 |
-| tt, 3.3 V | 125 °C | 1.34 | 1.55 | 1.00 |
-| ss, 3.0 V | -40 °C | 1.19 | 1.32 | 0.86 |
-| ss, 3.0 V | 25 °C | 1.33 | 1.58 | 0.99 |
-| ss, 3.0 V | 125 °C | 1.59 | 1.85 | 1.16 |
-| ff, 3.6 V | -40 °C | 0.82 | 0.95 | 0.65 |
-| ff, 3.6 V | 25 °C | 0.98 | 1.10 | 0.73 |
-| ff, 3.6 V | 125 °C | 1.17 | 1.36 | 0.86 |
+| tt, 3.3 V | -40 °C | 0.97 / 1.84 | 1.11 / 2.27 | 0.72 / 1.20 |
+| tt, 3.3 V | 25 °C | 1.13 / 2.15 | 1.26 / 2.74 | 0.84 / 1.38 |
+| tt, 3.3 V | 125 °C | 1.34 / 2.57 | 1.55 / 3.46 | 1.00 / 1.66 |
+| ss, 3.0 V | -40 °C | 1.19 / 2.22 | 1.32 / 2.75 | 0.86 / 1.43 |
+| ss, 3.0 V | 25 °C | 1.33 / 2.61 | 1.58 / 3.23 | 0.99 / 1.64 |
+| ss, 3.0 V | 125 °C | 1.59 / 3.11 | 1.85 / 3.91 | 1.16 / 1.96 |
+| ff, 3.6 V | -40 °C | 0.82 / 1.56 | 0.95 / 2.08 | 0.65 / 1.03 |
+| ff, 3.6 V | 25 °C | 0.98 / 1.79 | 1.10 / 2.47 | 0.73 / 1.19 |
+| ff, 3.6 V | 125 °C | 1.17 / 2.19 | 1.36 / 3.40 | 0.86 / 1.38 |
 
-These come from `signoff sim signoff/ppf_frontend.toml decision --schematic` on 2026-12-20. A tenfold smaller input adds only 0.1 to 0.25 ns, because the latch regenerates in a small part of the decision.
+Each cell gives the schematic, then the extracted core. The schematic figures come from `signoff sim signoff/ppf_frontend.toml decision --schematic`, and the extracted ones from our `signoff run signoff/ppf_frontend.toml` of 2026-12-20 on the present layout, where no decision went against its input. The wiring of the first-stage nodes and of the clock buffer (about 7 fF on each of `cmp_dp` and `cmp_dn`) makes every decision about 1 ns slower after extraction, still far inside the 20 ns of the row. A tenfold smaller input adds only 0.1 to 1.2 ns, because the latch regenerates in a small part of the decision.
 
 ### Offset
 
@@ -290,21 +290,23 @@ It then drives the third copy with a ramp of that slope through zero at 30 ns an
 
 | Corner | Temperature | Slope (mV/ns) | Sampling delay (ps) | Kickback (°) |
 |---|---|---|---|---|
-| tt, 3.3 V | -40 °C | 10.19 | 230.0 | 0.127 |
-| tt, 3.3 V | 25 °C | 10.04 | 258.1 | 0.119 |
-| tt, 3.3 V | 125 °C | 9.73 | 297.2 | 0.105 |
-| ss, 3.0 V | -40 °C | 7.35 | 288.6 | 0.134 |
-| ss, 3.0 V | 25 °C | 7.33 | 320.3 | 0.126 |
-| ss, 3.0 V | 125 °C | 7.23 | 364.4 | 0.108 |
-| ff, 3.6 V | -40 °C | 14.86 | 194.6 | 0.110 |
-| ff, 3.6 V | 25 °C | 14.49 | 216.5 | 0.101 |
-| ff, 3.6 V | 125 °C | 13.89 | 252.0 | 0.089 |
-| tt, 3.0 V | 25 °C | 9.30 | 295.9 | 0.132 |
-| tt, 3.6 V | 25 °C | 10.86 | 231.2 | 0.109 |
+| tt, 3.3 V | -40 °C | 8.87 | 414.4 | 0.127 |
+| tt, 3.3 V | 25 °C | 8.83 | 469.3 | 0.120 |
+| tt, 3.3 V | 125 °C | 8.20 | 546.2 | 0.112 |
+| ss, 3.0 V | -40 °C | 6.52 | 532.7 | 0.117 |
+| ss, 3.0 V | 25 °C | 6.08 | 597.4 | 0.111 |
+| ss, 3.0 V | 125 °C | 5.94 | 684.3 | 0.103 |
+| ff, 3.6 V | -40 °C | 12.52 | 341.2 | 0.125 |
+| ff, 3.6 V | 25 °C | 12.24 | 387.6 | 0.117 |
+| ff, 3.6 V | 125 °C | 11.75 | 451.0 | 0.109 |
+| tt, 3.0 V | 25 °C | 7.90 | 538.8 | 0.129 |
+| tt, 3.6 V | 25 °C | 9.48 | 421.7 | 0.113 |
 
-These come from `signoff sim signoff/ppf_frontend.toml sampling --schematic --at temp=-40,25,125` and `--corner tt --at vdd=3.0,3.6` on 2026-12-20. From -40 to 125 °C the delay moves by 67 ps at tt, 76 ps at ss and 57 ps at ff, and the kickback by 0.022° at tt and 0.026° at ss. The calibration takes both from tt, which leaves about 10 ps and 0.004° between corners.
+These come from `signoff sim signoff/ppf_frontend.toml sampling --at temp=-40,25,125` and `--corner tt --at vdd=3.0,3.6` on the extracted core of the present layout on 2026-12-20. No row uses the bench, so `signoff run` leaves it out. The schematic gave 195 to 364 ps and 0.089 to 0.134° at the step 3 comparator with the step 2 drivers.
 
-The delay falls by 65 ps from 3.0 to 3.6 V at tt, which alone would be 0.042°, about 1.2 K or 1.9 °C/V at 0.0358 °/K. The drive delay from `clk_drive` also falls with the supply and enters the phase with the other sign, so the supply bench must measure both before the `supply_sensitivity` row can be judged.
+From -40 to 125 °C the delay moves by 132 ps at tt, 152 ps at ss and 110 ps at ff, and from 25 °C to -40 °C by 55, 65 and 46 ps. The kickback moves by 0.016° at tt. The calibration takes both from tt, so what is left is the difference between corners, about 10 ps from 25 °C to -40 °C and 14 ps from 25 °C to 125 °C, and 0.002° of kickback. Against the 64.5 ps of the trim budget at ff and -40 °C that is small but not negligible, and the trim bench of step 7 carries it.
+
+The delay falls by 117 ps from 3.0 to 3.6 V at tt, which alone would be 0.075°, about 2.1 K or 3.5 °C/V at 0.0358 °/K. The drive delay from `clk_drive` also falls with the supply and enters the phase with the other sign, so the supply bench must measure both before the `supply_sensitivity` row can be judged.
 
 ### Current
 
@@ -312,11 +314,11 @@ The `current` bench runs the phase deck at 3.3 V and prints `idd_avg_ua`, the su
 
 | Corner, 25 °C | Held in reset (µA) | Clocked at each crossing (µA) | Clocked at 16 f_drive (µA) | Charge per decision, at the crossing and free (fC) |
 |---|---|---|---|---|
-| tt, 3.3 V | 13.55 | 15.08 | 22.55 | 427, 314 |
-| ss, 3.0 V, high R and C | 12.51 | 13.70 | 20.26 | 332, 270 |
-| ff, 3.6 V, low R and C | 14.89 | 16.85 | 25.35 | 546, 365 |
+| tt, 3.3 V | 13.78 | 15.32 | 22.79 | 429, 314 |
+| ss, 3.0 V, high R and C | 12.72 | 13.91 | 20.47 | 333, 270 |
+| ff, 3.6 V, low R and C | 15.17 | 17.14 | 25.63 | 549, 365 |
 
-These come from `snipsize study free_clock --corner tt` (and `--corner ss --vdd 3.0 --res high --cap high`, `--corner ff --vdd 3.6 --res low --cap low`) on the schematic on 2026-12-20. Clocking at each crossing adds 1.2 to 2.0 µA, and a free clock at 16 f_drive adds 7.5 to 10.5 µA, which a readout that clocks the comparator freely would pay.
+These come from `snipsize study free_clock --corner tt` (and `--corner ss --vdd 3.0 --res high --cap high`, `--corner ff --vdd 3.6 --res low --cap low`) on the schematic on 2026-12-20. Clocking at each crossing adds 1.2 to 2.0 µA, and a free clock at 16 f_drive adds 7.8 to 10.5 µA, which a readout that clocks the comparator freely would pay. On the extracted core the `current` bench reads 18.8 to 19.2 µA at 3.3 V over every corner and temperature, so the `supply_current` row (at most 50 µA, 35 µA in the plan's budget) holds with room for the mux and buffer.
 
 The charge of one decision, from each clocked copy against the one held in reset, is 1.2 to 1.5 times larger at the crossing than with the free clock. A decision at the crossing starts from an input near zero, so both sides of the latch conduct for longer. `test_charge_per_decision_of_two_clockings` holds this ratio between 1 and 1.6 at tt, which a count of decisions off by two in either clocking would leave.
 
@@ -404,12 +406,12 @@ At the step 1 sizes about 26 fF of the filter's part came with the generator's M
 
 ### Sign-off results
 
-`make check` runs `signoff run signoff/ppf_frontend.toml`. DRC (the kit's KLayout deck and Magic's full rules), LVS with device sizes and extraction pass, and the `inphase_drive` fault is caught by the `zc_phase` row. On the extracted netlist the `phase` bench gives:
+`make check` runs `signoff run signoff/ppf_frontend.toml`. DRC (the kit's KLayout deck and Magic's full rules), LVS with device sizes and extraction pass, and the three faults are caught: `inphase_drive` by the `zc_phase` row, `comparator_inputs_swapped` by the `comparator_sign` row and `corner_min_for_max` by its own test. On the extracted netlist, with the comparator clocked at every crossing, the `phase` bench gives:
 
-| Corner | -40 °C | 25 °C | 125 °C | Nodes, lowest to highest | Core current (µA) |
+| Corner | -40 °C | 25 °C | 125 °C | Nodes, lowest to highest | Core current at the corner's supply (µA) |
 |---|---|---|---|---|---|
-| tt, 3.3 V | 84.62° | 86.67° | 91.22° | 0.38 to 2.91 V | 16.1 to 16.5 |
-| ss, 3.0 V, high R and C | 104.39° | 106.78° | 112.06° | 0.41 to 2.58 V | 14.7 to 15.1 |
-| ff, 3.6 V, low R and C | 65.62° | 67.32° | 71.11° | 0.35 to 3.24 V | 17.7 to 18.2 |
+| tt, 3.3 V | 86.38° | 88.43° | 92.97° | 0.44 to 2.87 V | 18.8 to 18.9 |
+| ss, 3.0 V, high R and C | 106.01° | 108.39° | 113.67° | 0.46 to 2.55 V | 17.0 to 17.1 |
+| ff, 3.6 V, low R and C | 67.44° | 69.15° | 72.96° | 0.43 to 3.19 V | 21.0 to 21.2 |
 
-The phase stays between 65.6° and 112.1°, inside the 20° to 160° of the row, and the nodes stay at least 0.35 V inside the rails. The extracted core draws about 2.6 µA more than the schematic at tt, because the drivers also charge the MIM bottom plates and the wiring to the substrate. These come from `signoff sim signoff/ppf_frontend.toml phase --corner tt` (and ss, ff) on 2026-12-20, on the extraction of the present layout. On the same layout `signoff run signoff/ppf_frontend.toml --only drc,lvs,pex` passed, and `--only faults` caught both faults in 3.5 core-minutes.
+The phase stays between 67.4° and 113.7°, inside the 20° to 160° of the row, and the nodes stay at least 0.41 V inside the rails. The `supply_current` row reads 18.80 to 19.15 µA at 3.3 V over every corner and temperature. The comparator rows read 1.56 to 3.11 ns for a decision with 1 mV, 1.04 to 1.96 ns for the reset and no decision against its input, and the stretch row `comparator_offset` reads 19.29 mV at 3σ (σ = 6.5 mV, mean -0.43 mV over 40 samples) against its 10 mV. These come from our `signoff run signoff/ppf_frontend.toml` of 2026-12-20 on the present layout, which ended in SIGNOFF OPEN with every failing row on the pending list and took 12.8 core-minutes.
