@@ -184,7 +184,7 @@ def node_range_error(design, run, predicted):
 
 
 # Listed miss: the drawn tau leaves out about 50 fF of wiring on each node.
-@pytest.mark.xfail(strict=True, reason="listed miss: extracted node range about 11 % below the closed form "
+@pytest.mark.xfail(strict=True, reason="listed miss: extracted node range about 14 % below the closed form "
                                        "with the drawn tau")
 def test_node_range_of_the_extracted_core_with_the_drawn_tau(design, figures, extracted_run):
     predicted = solve.predict(design, figures, "none", "tt", 25.0)

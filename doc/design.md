@@ -345,7 +345,7 @@ These come from `signoff sim signoff/ppf_frontend.toml phase --schematic`, which
 
 ## Layout
 
-`snipsize layout` writes a Magic Tcl script (`build/layout/ppf_core.tcl`) that draws every device with Magic's SKY130 generators, places and wires them, and writes `build/gds/ppf_core.gds` from the same Magic session. The cell is 49.27 µm by 107.15 µm (5279 µm², the `ppf_core.area_um2` figure of our `signoff run signoff/ppf_frontend.toml --only drc,lvs,pex` on 2026-12-20). The filter takes the lower 85.07 µm and the comparator the rest.
+`snipsize layout` writes a Magic Tcl script (`build/layout/ppf_core.tcl`) that draws every device with Magic's SKY130 generators, places and wires them, and writes `build/gds/ppf_core.gds` from the same Magic session. The cell is 49.27 µm by 106.72 µm (5258 µm², the `ppf_core.area_um2` figure of our `signoff run signoff/ppf_frontend.toml` on 2026-12-20). The filter takes the lower 84.64 µm and the comparator the rest.
 
 - The 40 resistor segments stand in one row inside a p-tap ring on `vss`. Mirrored positions hold the same chain of the two halves, so both halves see the same gradient, and the centroids of R1 and R2 lie within 0.18 µm of the array centre. The segments at the two ends of the row are the output ends of the chains, `ppf_outp` on the left and `ppf_outn` on the right. There are no dummy segments yet.
 - The 40 MIM units sit in 5 rows of 8 above the resistors. Each column's bottom plates belong to one drive, and every unit of the p half has a point image in the n half. The top plates are joined on metal 4 channels that alternate between the two outputs.
@@ -374,7 +374,7 @@ Each gate is contacted on one side only (the generator's `topc` and `botc`), whi
 
 `vss` and `vdd` leave their metal 2 tracks under the resistor array on short metal 3 jumpers over the clock tracks, and run up the cell edges on metal 2, under the drive risers. With both supplies on metal 4 beside the output risers, an extraction gave 2.5 fF more on each output, and the drive risers now shield them. Both supplies cross the comparator from edge to edge on tracks under the nfets, so the two halves see them alike, and `vdd` rises from there on a metal 4 spine near the centre line, among the clock nets. The tracks of each channel are packed so that the halves stay mirror images: a net whose twin overlaps it (`cmp_outp` and `cmp_outn` between the rows) takes a track of its own.
 
-The latch outputs cross over, so between the rows one output track runs above the other across the whole comparator, and the two cannot be mirror images. They take the two lowest tracks of the middle channel, between two `vss` shield tracks that reach past both ends of the outputs and are tied down to the p-tap ring by a metal 2 stub at each end. In the first drawing the upper track (`cmp_outp`) ran 0.4 µm from the tail track, and the extraction gave it 2.93 fF to the tail against 0.19 fF for `cmp_outn`. The first stage gains only about 3, so this imbalance gave the extracted comparator an offset of about +15 mV, and two of the four decisions of the `decision` bench went against the input at tt at -40, 25 and 125 °C. `vss` now also takes the lowest track under the nfets. The filter's `drv_n` bus runs along its top edge with no `drv_p` bus beside it, and the `vss` track keeps it away from the clock, tail and output tracks. The shields make the cell 1.4 µm taller, and each output now carries 13.01 fF of wiring, where `cmp_outp` had 12.60 fF and `cmp_outn` 10.96 fF.
+The latch outputs cross over, so between the rows one output track runs above the other across the whole comparator, and the two cannot be mirror images. They take the two lowest tracks of the middle channel, between two `vss` shield tracks that reach past both ends of the outputs and are tied down to the p-tap ring by a metal 2 stub at each end. In the first drawing the upper track (`cmp_outp`) ran 0.4 µm from the tail track, and the extraction gave it 2.93 fF to the tail against 0.19 fF for `cmp_outn`. The tail swings at the moment of the decision, so this imbalance gave the extracted comparator an offset of about +15 mV, and two of the four decisions of the `decision` bench went against the input at tt at -40, 25 and 125 °C. `vss` now also takes the lowest track under the nfets. The filter's `drv_n` bus runs along its top edge with no `drv_p` bus beside it, and the `vss` track keeps it away from the clock, tail and output tracks. The shields make the cell 1.4 µm taller, and each output now carries 13.01 fF of wiring, where `cmp_outp` had 12.60 fF and `cmp_outn` 10.96 fF.
 
 | Wiring of each latch output | `cmp_outp` before (fF) | `cmp_outn` before (fF) | `cmp_outp` now (fF) | `cmp_outn` now (fF) |
 |---|---|---|---|---|
