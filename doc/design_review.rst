@@ -112,7 +112,11 @@ First review
        own rows (``test_decision_times_by_hand``,
        ``test_post_refuses_a_search_that_ran_to_its_edge``). The trim bench that
        composes them and the comparator-in-the-loop check are not built yet
-       (step 7), nor is its noise (step 4).
+       (step 7). Its input noise, from ``.noise`` of the pair and the time the
+       first stage integrates, is 0.30 to 0.48 mV on the extracted core
+       (``snipsize study cmp_noise``). It reads 1.44 times the long-channel hand
+       value, a listed miss (``snipsize:miss:comparator_noise_hand``), and the
+       noise bench that uses it is not built yet (step 4).
    * - R10
      - The filter noise estimate was four to eight times low.
      - low

@@ -62,18 +62,6 @@ def test_ppf_core_carries_the_comparator_ports():
     assert set(core.ports) <= nets
 
 
-def test_noise_estimate_by_hand():
-    # 4 x 1.38e-23 x 300 x 0.8 / (10 x 1 x 20e-15) = 6.62e-8 V^2, 0.257 mV
-    assert comparator.input_noise_v(10.0, 1.0, 20e-15) == pytest.approx(2.573e-4, rel=1e-3)
-    assert comparator.input_noise_v(10.0, 1.0, 80e-15) == pytest.approx(2.573e-4 / 2, rel=1e-3)
-
-
-@pytest.mark.parametrize("arguments", [(0.0, 1.0, 20e-15), (10.0, -1.0, 20e-15), (10.0, 1.0, 0.0)])
-def test_noise_estimate_refuses_nonsense(arguments):
-    with pytest.raises(ValueError):
-        comparator.input_noise_v(*arguments)
-
-
 # decision bench
 
 STEP = 0.05e-9
@@ -272,3 +260,62 @@ def test_n_input_pair_has_the_headroom_at_the_slow_cold_corner(tmp_path):
     # 160 uA against 21 uA in the design document; the nfet leads by far more than a factor of two
     assert nfet > 4 * pfet > 0, currents
     assert comparator.INPUT_KIND == "nfet"
+
+
+# noise
+
+def test_pair_density_by_hand():
+    # 8 x 1.380649e-23 x 300 x (2/3) / 1e-3 = 2.209e-17 V^2/Hz
+    assert comparator.pair_density(1e-3) == pytest.approx(2.209e-17, rel=1e-3)
+    assert comparator.pair_density(2e-3) == pytest.approx(2.209e-17 / 2, rel=1e-3)
+
+
+def test_integrated_noise_by_hand():
+    # S/(2T) = 2e-16/2e-10 = 1e-6 V^2, 1 mV
+    assert comparator.integrated_noise_v(2e-16, 1e-10) == pytest.approx(1e-3)
+    assert comparator.integrated_noise_v(2e-16, 4e-10) == pytest.approx(0.5e-3)
+
+
+@pytest.mark.parametrize("arguments", [(0.0, 1e-10), (2e-16, 0.0), (-2e-16, 1e-10), (float("nan"), 1e-10)])
+def test_integrated_noise_refuses_nonsense(arguments):
+    with pytest.raises(ValueError):
+        comparator.integrated_noise_v(*arguments)
+
+
+@pytest.mark.parametrize("arguments", [(0.0,), (1e-3, -1.0), (1e-3, 300.0, 0.0)])
+def test_pair_density_refuses_nonsense(arguments):
+    with pytest.raises(ValueError):
+        comparator.pair_density(*arguments)
+
+
+@pytest.fixture(scope="module")
+def noise_study(tmp_path_factory):
+    from snipsize import cli, sim
+    design = sizes.load(ROOT / "design" / "sizes.toml")
+    deck = cli.study_deck((ROOT / "benches" / "studies" / "cmp_noise.sp").read_text(), design, VDD)
+    folder = tmp_path_factory.mktemp("cmp_noise")
+    log = sim.run(deck, [ROOT / "cells" / "ppf_core.spice"], folder, "tt", VDD, 25.0)
+    values = {}
+    for line in log.splitlines():
+        name, _, value = line.partition(" = ")
+        if name.strip() in ("gm_s", "id_a", "density", "integration_s"):
+            values[name.strip()] = float(value)
+    assert len(values) == 4, log[-1500:]
+    return values
+
+
+def test_noise_study_integrates_for_part_of_a_decision(noise_study):
+    # the first stage hands over to the latch well before the 1.13 ns decision at tt
+    assert 0.05e-9 < noise_study["integration_s"] < 0.5e-9
+    assert 2.0 < noise_study["gm_s"] / noise_study["id_a"] < 6.0
+
+
+# Listed miss: the kit's holistic thermal noise model reads about twice the long-channel
+# value for the pair at its large drain-source voltage.
+@pytest.mark.xfail(strict=True, reason="listed miss: simulated input noise 1.44 times the long-channel "
+                                       "hand value (0.483 against 0.335 mV at tt, 25 C)")
+def test_comparator_noise_against_the_hand_calculation(noise_study):
+    measured = comparator.integrated_noise_v(noise_study["density"], noise_study["integration_s"])
+    hand = comparator.integrated_noise_v(comparator.pair_density(noise_study["gm_s"], 298.15),
+                                         noise_study["integration_s"])
+    assert measured == pytest.approx(hand, rel=0.3), (measured, hand)

@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import netlist, sizes, spec
+from . import comparator, netlist, sizes, spec
 
 SIZES = Path("design/sizes.toml")
 KIT = Path("design/kit.toml")
@@ -52,7 +52,9 @@ def study_deck(text, design, vdd):
     period = 1 / design.f_drive_hz
     fields = {"FDRV": f"{design.f_drive_hz:.6g}", "USTART": f"{netlist.steady_state_start(design)[0]:.6g}",
               "SECOND_PERIOD": f"{1e-9 + period:.6g}", "LAST_PERIODS": f"{1e-9 + 27 * period:.6g}",
-              "HALF_VDD": f"{vdd / 2:.6g}"}
+              "HALF_VDD": f"{vdd / 2:.6g}", "CMP_INPUT_W": f"{comparator.SIZES.input_w_um:g}",
+              "CMP_INPUT_L": f"{comparator.SIZES.input_l_um:g}", "CMP_TAIL_W": f"{comparator.SIZES.tail_w_um:g}",
+              "CMP_TAIL_L": f"{comparator.SIZES.tail_l_um:g}", "SWING": f"{comparator.LATCH_SWING_V:g}"}
     for name, value in fields.items():
         text = text.replace(f"@{name}@", value)
     left = re.findall(r"@\w+@", text)

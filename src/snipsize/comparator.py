@@ -12,6 +12,9 @@ BOLTZMANN = 1.380649e-23
 # 0.99 V threshold against 1.13 V for the pfet, so it keeps more overdrive.
 INPUT_KIND = "nfet"
 
+# fall of a first-stage node from VDD that turns the latch supply on, about the pfet threshold
+LATCH_SWING_V = 1.0
+
 
 # The tail is short and wide, so the first stage integrates for only about 0.2 ns and
 # the sampling delay moves by tens of picoseconds with temperature. A long tail gave
@@ -77,13 +80,19 @@ def devices(sizes=SIZES):
     return parts
 
 
-def input_noise_v(gm_over_id, swing_v, node_f, temp_k=300.0, gamma=0.8):
-    """Input-referred rms noise of the integrating first stage.
+def pair_density(gm_s, temp_k=300.0, gamma=2 / 3):
+    """Differential input-referred thermal noise density of the pair, 2 x 4kT gamma/gm, in V^2/Hz."""
+    if min(gm_s, temp_k, gamma) <= 0:
+        raise ValueError("the pair's noise density needs positive gm, temperature and gamma")
+    return 8 * BOLTZMANN * temp_k * gamma / gm_s
 
-    Each input device's current noise is integrated on its own node for the time the
-    node takes to fall by swing_v, against the signal that gm integrates in that time,
-    which gives 4kT gamma / ((gm/Id) swing C).
+
+def integrated_noise_v(density_v2_hz, integration_s):
+    """Rms input noise of a first stage that integrates white noise of this density for integration_s.
+
+    An integrator over T passes white noise of one-sided density S with a noise
+    bandwidth of 1/(2T), so the variance is S/(2T).
     """
-    if min(gm_over_id, swing_v, node_f, temp_k) <= 0:
-        raise ValueError("the noise estimate needs positive gm/Id, swing, capacitance and temperature")
-    return math.sqrt(4 * BOLTZMANN * temp_k * gamma / (gm_over_id * swing_v * node_f))
+    if not (density_v2_hz > 0 and integration_s > 0):
+        raise ValueError("the noise needs a positive density and integration time")
+    return math.sqrt(density_v2_hz / (2 * integration_s))

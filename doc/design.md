@@ -247,11 +247,17 @@ The larger input pair (12/1 µm) was chosen for offset. The kickback grows with 
 
 ### Noise
 
-The first stage's input-referred noise, from the current noise that each input device integrates on its node until the latch takes over, is
+The first stage integrates the noise current of its input pair on the two first-stage nodes until the latch takes over, so its input-referred variance is S/(2T), where S is the pair's differential input noise density and T the time it integrates. The study `benches/studies/cmp_noise.sp` (`snipsize study cmp_noise`) takes S from a `.noise` run of the pair at the bias it has at the start of a decision, with the tail as an ideal current source at that bias, because the kit gives a fully-on tail switch negative thermal noise. It takes T from a transient of the comparator deciding 1 mV, from the internal clock edge until a first-stage node has fallen by 1 V, where the latch supply turns on.
 
-    σ² = 4kTγ / ((g_m/I_D) ΔV C_D)
+| Corner | Temperature | S at 1 GHz (V²/Hz) | T, schematic / extracted (ps) | Input noise, schematic / extracted (mV rms) |
+|---|---|---|---|---|
+| tt, 3.3 V | 25 °C | 6.78e-17 | 145 / 239 | 0.48 / 0.38 |
+| ss, 3.0 V | -40 °C | 5.14e-17 | 167 / 284 | 0.39 / 0.30 |
+| ff, 3.6 V | 125 °C | 1.04e-16 | 144 / 227 | 0.60 / 0.48 |
 
-With g_m/I_D of 2.8 /V at the start of a decision (tt, 25 °C), a swing ΔV of about 1 V before the latch supply turns on, a node of about 22 fF and γ = 0.8, this gives about 0.46 mV rms (`comparator.input_noise_v`). The plan allows 0.6 mV. This is an estimate that the noise bench of step 4 replaces with a transient noise simulation.
+These come from `snipsize study cmp_noise` at each point, on the schematic and with `--netlist build/extracted/ppf_core.spice`, on 2026-12-20. The plan allows 0.6 mV, and the noise bench of step 4 adds these figures in quadrature to the filter's jitter.
+
+By hand, 2 × 4kTγ/g_m with the long-channel γ = 2/3 and the simulated g_m of 0.678 mS gives 3.24e-17 V²/Hz at tt and 25 °C, half of what `.noise` reads, so the input noise is 1.44 times the hand value (0.48 against 0.34 mV). The kit's models use the holistic thermal noise model (`tnoimod = 1`), and the pair starts each decision with about 2.8 V across it, where that model adds noise for velocity saturation. The test that holds the two within 30 % (`test_comparator_noise_against_the_hand_calculation`) is a listed miss (`snipsize:miss:comparator_noise_hand`), and the noise figures above are the simulated ones.
 
 ### Clocking
 
