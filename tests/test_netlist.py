@@ -94,3 +94,13 @@ def test_study_decks_are_filled_from_the_sizes(design, name):
 def test_study_deck_with_an_unknown_field_fails(design):
     with pytest.raises(ValueError, match="@PERIOD@"):
         cli.study_deck("* study\n.param tper=@PERIOD@\n.end\n", design, 3.3)
+
+
+@pytest.mark.parametrize("net, image", [("ppf_outp", "ppf_outn"), ("drv_n", "drv_p"), ("r2p_11", "r2n_11"),
+                                        ("c1n_3", "c1p_3"), ("cmp_outn", "cmp_outp"), ("cmp_dp", "cmp_dn"),
+                                        ("cmp_sn", "cmp_sp"), ("cmp_tail", None), ("vss", None),
+                                        ("clk_b", None), ("cmp_clk", None)])
+def test_mirror_net_swaps_the_halves_only(net, image):
+    assert ppf.mirror_net(net) == image
+    if image is not None:
+        assert ppf.mirror_net(image) == net

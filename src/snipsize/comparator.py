@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 
 from . import kit
-from .ppf import Device
+from .circuit import Device
 
 BOLTZMANN = 1.380649e-23
 
@@ -33,7 +33,7 @@ class ComparatorSizes:
     reset_w_um: float = 1.0
     buffer_n_um: tuple = (1.0, 2.0)
     buffer_p_um: tuple = (2.0, 4.0)
-    length_um: float = 0.5
+    length_um: float = kit.MOS_LENGTH_UM
 
 
 SIZES = ComparatorSizes()

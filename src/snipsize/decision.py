@@ -1,6 +1,6 @@
 """Decision and reset times of the comparator, from the decision bench's waveforms."""
 
-from .phase import MeasureError, RAIL_SHARE, edges, read_wrdata
+from .phase import MeasureError, RAIL_SHARE, decided, edges, read_wrdata
 
 COLUMNS = ("clock", "outp", "outn", "dp", "dn", "temp")
 
@@ -23,7 +23,7 @@ def decision_time(time, edge, stop, winner, loser, vdd, share=RAIL_SHARE):
             continue
         if moment > stop:
             break
-        if winner[index] >= (1 - share) * vdd and loser[index] <= share * vdd:
+        if decided(winner[index], loser[index], vdd, share):
             return moment - edge
     return None
 

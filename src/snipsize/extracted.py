@@ -2,8 +2,8 @@
 
 import re
 
-# nets whose p and n members are drawn as images of each other
-MIRRORED = ("ppf_out", "drv_", "cmp_out", "cmp_d", "cmp_s")
+from . import ppf
+
 COMPARATOR = ("cmp_", "clk_cmp")
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -70,12 +70,8 @@ def node_loads(text, node, mirror=None, opposite=None, inphase=None):
 
 
 def mirror(net):
-    """The net at the mirror image of net: the p and n members of a differential net swap, and
-    every other net is its own image."""
-    for stem in MIRRORED:
-        if net[:-1] == stem and net[-1:] in ("p", "n"):
-            return stem + {"p": "n", "n": "p"}[net[-1]]
-    return net
+    """The net at the mirror image of net, which is net itself where the circuit has no image."""
+    return ppf.mirror_net(net) or net
 
 
 def couplings(text):

@@ -1,8 +1,9 @@
 """Circuit of ppf_core: the split-element PPF, its two drivers and the comparator."""
 
-from dataclasses import dataclass, field
+import re
 
-from . import kit
+from . import comparator, kit
+from .circuit import Cell, Device
 
 PORTS = ("vdd", "vss", "clk_drive", "clk_cmp", "ppf_outp", "ppf_outn", "drv_p", "drv_n", "cmp_outp", "cmp_outn")
 
@@ -18,23 +19,22 @@ HALVES = {
 }
 
 
-@dataclass(frozen=True)
-class Device:
-    name: str
-    model: str
-    nodes: tuple
-    params: dict = field(default_factory=dict)
-    group: str = ""
+# differential nets of the comparator, whose p and n members are drawn as images of each other
+COMPARATOR_PAIRS = ("cmp_out", "cmp_d", "cmp_s")
 
 
-@dataclass(frozen=True)
-class Cell:
-    name: str
-    ports: tuple
-    devices: tuple
-
-    def group(self, name):
-        return [device for device in self.devices if device.group == name]
+def mirror_net(net):
+    """The net of the other half that sits at the mirror image of net, or None for a net that has none."""
+    for this, other in (("p", "n"), ("n", "p")):
+        for role in ("out", "inphase"):
+            if net == HALVES[this][role]:
+                return HALVES[other][role]
+    match = re.fullmatch(r"([rc][12])([pn])(_\d+)", net)
+    if match:
+        return match[1] + {"p": "n", "n": "p"}[match[2]] + match[3]
+    if net[:-1] in COMPARATOR_PAIRS and net[-1:] in ("p", "n"):
+        return net[:-1] + {"p": "n", "n": "p"}[net[-1]]
+    return None
 
 
 def _inverter(name, out, inp, wn, wp, length):
@@ -80,7 +80,6 @@ def ppf_core(sizes):
         devices += _bank(f"c2{half}", nets["out"], nets["inphase"], sizes.n_c2, sizes.cap_side_um)
 
     # comparator on the two outputs
-    from . import comparator
     devices += comparator.devices()
 
     return Cell("ppf_core", PORTS, tuple(devices))

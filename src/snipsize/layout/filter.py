@@ -1,7 +1,6 @@
 """Split-element PPF of ppf_core with its drivers and clock-phase inverters."""
 
 import itertools
-import re
 from dataclasses import dataclass
 from typing import NamedTuple
 
@@ -42,20 +41,6 @@ OUT_RISER = 400  # metal4 riser of each output
 
 
 # placement and routing helpers
-
-def mirror_net(net):
-    """The net of the other half that sits at the mirror image of net, if any."""
-    swaps = {}
-    for this, other in (("p", "n"), ("n", "p")):
-        for role in ("out", "inphase"):
-            swaps[ppf.HALVES[this][role]] = ppf.HALVES[other][role]
-    if net in swaps:
-        return swaps[net]
-    match = re.fullmatch(r"([rc][12])([pn])(_\d+)", net)
-    if match:
-        return match[1] + {"p": "n", "n": "p"}[match[2]] + match[3]
-    return None
-
 
 def resistor_order(n_r1, n_r2):
     """Chain of each resistor position, left to right.
@@ -290,7 +275,7 @@ def draw_resistors(canvas, plan, drives):
         for net, xs in pins[sign].items():
             xs = xs + ([exits[net]] if net in exits else [])
             spans[net] = (min(xs), max(xs))
-        tracks, count = pack_tracks(spans, mirror_net)
+        tracks, count = pack_tracks(spans, ppf.mirror_net)
         if count > 8:
             raise ValueError(f"the resistor array needs {count} tracks on one side")
         head = sign * (plan.half_body + RES_HEAD_METAL + 100)
@@ -567,7 +552,7 @@ def draw_clock_channel(canvas, plan, clock_pins):
     spans = {net: (min(xs), max(xs)) for net, xs in nets.items() if len(xs) > 1}
     for net in ("vdd", "vss"):
         spans[net] = (-plan.edge, plan.edge)
-    tracks, _ = pack_tracks(spans, mirror_net)
+    tracks, _ = pack_tracks(spans, ppf.mirror_net)
     track_y = {net: top - CLOCK_TRACK * index for net, index in tracks.items()}
     for net, (lo, hi) in spans.items():
         canvas.hline("m2", max(lo - VIA_PAD, -plan.edge), min(hi + VIA_PAD, plan.edge), track_y[net], 280)
