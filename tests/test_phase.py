@@ -280,6 +280,27 @@ def test_average_of_a_square_wave_by_hand():
     assert phase.average(time, wave, 4e-9, 3e-9) == pytest.approx(6.0)
 
 
+# unequal steps (1, 2, 1, 3 and 1 ns) on a ramp of 2 V + 0.5 V/ns
+RAMP_TIME = [0.0, 1e-9, 3e-9, 4e-9, 7e-9, 8e-9]
+RAMP_WAVE = [2.0 + 0.5 * moment * 1e9 for moment in RAMP_TIME]
+
+
+def test_average_of_a_ramp_between_samples_by_hand():
+    # The window runs from 1.5 ns to 6.5 ns, so both of its ends are interpolated, and
+    # the mean of a ramp is its value at the middle of the window (4 ns).
+    assert phase.average(RAMP_TIME, RAMP_WAVE, 1.5e-9, 5e-9) == pytest.approx(2.0 + 0.5 * (1.5 + 6.5) / 2)
+    # by pieces: 1.5 to 3 ns, 3 to 4 ns and 4 to 6.5 ns
+    pieces = (2.75 + 3.5) / 2 * 1.5 + (3.5 + 4.0) / 2 * 1.0 + (4.0 + 5.25) / 2 * 2.5
+    assert phase.average(RAMP_TIME, RAMP_WAVE, 1.5e-9, 5e-9) == pytest.approx(pieces / 5)
+
+
+@pytest.mark.parametrize("moment, expected", [(2e-9, 2.0 + 0.5 * 2), (5.5e-9, 2.0 + 0.5 * 5.5),
+                                              (0.5e-9, 2.0 + 0.5 * 0.5), (7.25e-9, 2.0 + 0.5 * 7.25),
+                                              (3e-9, 2.0 + 0.5 * 3)])
+def test_value_of_a_ramp_between_samples_by_hand(moment, expected):
+    assert phase.value_at(RAMP_TIME, RAMP_WAVE, moment) == pytest.approx(expected)
+
+
 @pytest.mark.parametrize("start, period", [(-1e-9, 2e-9), (5e-9, 4e-9), (1e-9, 0.0)])
 def test_average_outside_the_transient_fails(start, period):
     time = [0.0, 1e-9, 2e-9, 8e-9]
