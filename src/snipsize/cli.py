@@ -21,7 +21,8 @@ def cmd_theory(args):
 
 def cmd_kit(args):
     from . import kitfigures
-    kitfigures.main(args.spec, args.out)
+    _, folder = kitfigures.main(args.spec, args.out)
+    print(f"ran in {folder}")
     print(f"wrote {args.out}")
 
 
@@ -63,17 +64,26 @@ def study_deck(text, design, vdd):
     return text
 
 
+def study_folder(args):
+    """A new folder under build/studies named after every condition of the study run."""
+    from . import sim
+    cell = Path(args.netlist)
+    return sim.run_folder(Path("build/studies"), args.name, args.corner, f"{args.temp:g}C", f"{args.vdd:g}V",
+                          f"res-{args.res}", f"cap-{args.cap}", f"{cell.parent.name}-{cell.stem}",
+                          sim.file_tag(args.sizes))
+
+
 def cmd_study(args):
     from . import sim
     deck = Path("benches/studies") / f"{args.name}.sp"
     cell = Path(args.netlist)
-    suffix = "" if cell == SCHEMATIC else f"_{cell.parent.name}"
-    folder = Path("build/studies") / f"{args.name}_{args.corner}_{args.temp:g}{suffix}"
     text = study_deck(deck.read_text(), sizes.load(args.sizes), args.vdd)
+    folder = study_folder(args)
     log = sim.run(text, [cell], folder, args.corner, args.vdd, args.temp, args.res, args.cap)
     for line in log.splitlines():
         if re.match(r"^\w+\s*=\s", line):
             print(line)
+    print(f"ran in {folder}")
 
 
 def main(argv=None):

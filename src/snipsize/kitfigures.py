@@ -579,9 +579,17 @@ def load(path):
     return KitFigures(**parts)
 
 
+def run_folder(spec_path):
+    """A new folder under build/kit named after the specification, so runs started together stay apart."""
+    return sim.run_folder(sim.ROOT / "build" / "kit", "kit", sim.file_tag(spec_path))
+
+
 def main(spec_path, out_path):
-    figures = measure(load_spec(spec_path), sim.ROOT / "build" / "kit")
+    """Measure the figures, write them to out_path and return them with the folder the runs used."""
+    specification = load_spec(spec_path)
+    folder = run_folder(spec_path)
+    figures = measure(specification, folder)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(dumps(figures, spec_path))
-    return out_path
+    return figures, folder

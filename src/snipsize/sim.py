@@ -1,8 +1,10 @@
 """Own ngspice runs of the benches, outside sign-off."""
 
+import hashlib
 import os
 import re
 import subprocess
+import tempfile
 from pathlib import Path
 
 from . import kit
@@ -49,6 +51,24 @@ def compose(deck_text, netlists, head):
     title, _, body = deck_text.partition("\n")
     includes = "\n".join(f".include {Path(path).resolve()}" for path in netlists)
     return f"{title}\n{head}\n{includes}\n{body}"
+
+
+def run_folder(parent, *conditions):
+    """A new folder under parent for one run, named after its conditions and ending in a unique part.
+
+    Runs started together with the same conditions still get folders of their own, because
+    a shared folder lets one run read the other's output.
+    """
+    parent = Path(parent)
+    parent.mkdir(parents=True, exist_ok=True)
+    name = re.sub(r"[^\w.+-]", "-", "_".join(str(condition) for condition in conditions))
+    return Path(tempfile.mkdtemp(prefix=f"{name}_", dir=parent))
+
+
+def file_tag(path):
+    """The file's stem and the start of its content's digest, to tell input files apart in a folder name."""
+    path = Path(path)
+    return f"{path.stem}-{hashlib.sha256(path.read_bytes()).hexdigest()[:8]}"
 
 
 def run(deck_text, netlists, folder, process="tt", vdd=3.3, temp=25.0, res="nom", cap="nom", timeout=600):
