@@ -20,8 +20,9 @@ def cmd_theory(args):
 
 
 def cmd_kit(args):
-    from . import kitfigures
-    _, folder = kitfigures.main(args.spec, args.out)
+    from . import kitfigures, report
+    figures, folder = kitfigures.main(args.spec, args.out)
+    print(report.kit_report(figures))
     print(f"ran in {folder}")
     print(f"wrote {args.out}")
 

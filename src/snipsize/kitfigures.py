@@ -559,6 +559,8 @@ def _loaded(value, kind, key, path):
     for item in items:
         if isinstance(item, bool) or not isinstance(item, (int, float)):
             raise ValueError(f"{path}: key '{key}' must hold numbers, not {item!r}")
+        if not math.isfinite(item):
+            raise ValueError(f"{path}: key '{key}' holds {item!r}, which is not a finite number")
     return tuple(float(item) for item in value) if kind is tuple else float(value)
 
 

@@ -1,6 +1,6 @@
-"""Text tables of the derivation and of the solved starting point."""
+"""Text tables of the kit figures, the derivation and the solved starting point."""
 
-from . import limits, solve, theory
+from . import kitfigures, limits, solve, theory
 
 FOM_RATIOS = (0.25, 0.5, 0.75, 1.0, 1.2, 1.5, 2.0, 2.5)
 CONVERSION_S = 1e-3
@@ -107,3 +107,32 @@ def solution_report(spec, figures, design):
         ["parasitic ratio", f"{ground / design.c_tot_f:.3f}", f"target {spec.parasitic_ratio_max:g}"],
     ]
     return "Starting point from the derivation:\n" + _table(["quantity", "value", "note"], rows)
+
+
+def kit_report(figures):
+    resistor, capacitor, switch = figures.resistor, figures.capacitor, figures.switch
+    segment = f"{resistor.device}, {resistor.width_um:g} x {resistor.reference_length_um:g} um"
+    square = f"{capacitor.device}, {capacitor.reference_side_um:g} um square, 25 C"
+    rows = [["TC1", f"{resistor.tc1_per_k * 1e6:.2f} ppm/K", f"{segment}, about 25 C"],
+            ["TC2", f"{resistor.tc2_per_k2 * 1e6:.4f} ppm/K^2", f"{segment}, about 25 C"]]
+    rows += [[f"alpha at {celsius:g} C", f"{figures.alpha(celsius) * 1e6:.2f} ppm/K", segment]
+             for celsius in (-40.0, 25.0, 125.0)]
+    rows += [[f"R at res {corner}", f"{figures.resistor_corner(corner):.4f} x nominal",
+              f"{segment}, tt, 25 C"] for corner in ("high", "low")]
+    rows += [[f"C at cap {corner}", f"{figures.capacitor_corner(corner):.4f} x nominal", square]
+             for corner in ("high", "low")]
+
+    # on-resistance peak at each supply, leakage with the switch held off
+    supplies = ((kitfigures.RON_SUPPLIES_V["3v3"], switch.ron_peak_ohm_ss_125c_3v3, switch.ron_peak_input_v_ss_125c_3v3),
+                (kitfigures.RON_SUPPLIES_V["3v0"], switch.ron_peak_ohm_ss_125c_3v0, switch.ron_peak_input_v_ss_125c_3v0))
+    for vdd, ohm, at_input in supplies:
+        rows.append([f"switch on-resistance peak at {vdd:.1f} V", f"{ohm / 1e3:.3f} kOhm",
+                     f"ss, {kitfigures.RON_TEMP_C:g} C, input at {at_input:g} V"])
+    bias = f"tt, {switch.leak_bias_v:g} V across, {kitfigures.LEAK_SUPPLY_V:g} V supply"
+    # at 25 C the currents sit at ngspice's gmin floor, so they only bound the leakage
+    leaks = ((25, switch.leak_from_bias_a_25c, switch.leak_into_ground_a_25c, f"{bias}, an upper bound"),
+             (125, switch.leak_from_bias_a_125c, switch.leak_into_ground_a_125c, bias))
+    for celsius, from_bias, into_ground, condition in leaks:
+        rows.append([f"switch leakage at {celsius} C, from the bias side", f"{from_bias * 1e12:.4g} pA", condition])
+        rows.append([f"switch leakage at {celsius} C, into ground", f"{into_ground * 1e12:.4g} pA", condition])
+    return "Kit figures from the models:\n" + _table(["quantity", "value", "condition"], rows)
