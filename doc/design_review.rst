@@ -103,9 +103,13 @@ First review
      - The trim and noise figures include the comparator, checked by one
        comparator-in-the-loop run at tt.
      - The comparator is in ``ppf_core`` and clocked at every crossing in the
-       phase and current benches. Its sampling delay and kickback are measured
-       by the ``sampling`` bench at every corner and at -40, 25 and 125 C (0.34
-       to 0.68 ns and 0.10 to 0.13 deg on the extracted core), its offset by the
+       phase and current benches. Its sampling delay with the clock edges placed
+       as the readout places them is measured by the ``sampling`` bench and its
+       kickback by the ``kickback`` bench, at every corner and at -40, 25 and
+       125 C (0.48 to 0.88 ns and 0.10 to 0.13 deg on the extracted core). A
+       stepped study holds the delay within 7.5 ps on the schematic and misses
+       by 17 ps on the extracted core (``snipsize:miss:sampling_methods_extracted``,
+       ``test_bench_agrees_with_stepped_edges_on_the_schematic``). Its offset by the
        ``offset`` bench over 40 samples (19.29 mV at 3 sigma on the extracted
        core, 12.45 mV on the schematic),
        and its decision and reset by the ``decision`` bench with the project's
@@ -192,9 +196,9 @@ Second review
      - medium
      - Add the sampling instant measured at each supply to the phase, and divide
        the magnitude of the phase change by the sensitivity and by 0.6 V.
-     - The ``sampling`` bench gives the sampling delay at 3.0 and 3.6 V at tt
-       and 25 C, 538.8 and 421.7 ps on the extracted core, which alone would
-       be 3.5 C/V. The supply bench that adds it to the phase is not built yet
+     - The ``sampling`` bench gives the sampling delay in operation at 3.0 and
+       3.6 V at tt and 25 C, 716.4 and 601.8 ps on the extracted core, which
+       alone would be 3.4 C/V. The supply bench that adds it to the phase is not built yet
        (``snipsize:review:supply_bench``).
 
 Review of the revision
@@ -230,7 +234,7 @@ Review of the revision
      - Each bench has its own share of the budget (trim 15, noise 8, pad phase 5,
        the rest 12) and sets its step from its row's resolution.
      - The phase, current, decision and offset benches exist, and the sampling
-       bench is run by ``signoff sim`` only, because no row uses it.
+       and kickback benches are run by ``signoff sim`` only, because no row uses them.
        ``signoff run`` took 12.8 core-minutes at the step 3 sizes on
        2026-12-20 (3.2 minutes of wall time).
    * - V4

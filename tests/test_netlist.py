@@ -51,6 +51,7 @@ def test_committed_netlists_are_current(design):
     assert (ROOT / "cells" / "ppf_core.spice").read_text() == netlist.subckt(
         ppf.ppf_core(design), title="split-element PPF, its drivers and the comparator")
     assert (ROOT / "benches" / "phase.sp").read_text() == netlist.phase_deck(design)
+    assert (ROOT / "benches" / "kickback.sp").read_text() == netlist.kickback_deck(design)
     assert (ROOT / "benches" / "sampling.sp").read_text() == netlist.sampling_deck(design)
 
 

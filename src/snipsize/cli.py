@@ -5,11 +5,13 @@ import re
 import sys
 from pathlib import Path
 
-from . import comparator, netlist, sizes, spec
+from . import comparator, netlist, sampling, sizes, spec
 
 SIZES = Path("design/sizes.toml")
 KIT = Path("design/kit.toml")
 SCHEMATIC = Path("cells/ppf_core.spice")
+# the stepped sampling study runs about 50 drive periods
+STUDY_TIMEOUT_S = 3600
 
 
 def cmd_theory(args):
@@ -49,14 +51,20 @@ def cmd_layout(args):
         print(f"wrote {path}")
 
 
-def study_deck(text, design, vdd):
-    """A study deck with its @NAME@ fields filled in from the sizes."""
+def study_deck(text, design, vdd, overrides=None):
+    """A study deck with its @NAME@ fields filled in from the sizes, and any given fields replaced."""
     period = 1 / design.f_drive_hz
     fields = {"FDRV": f"{design.f_drive_hz:.6g}", "USTART": f"{netlist.steady_state_start(design)[0]:.6g}",
               "SECOND_PERIOD": f"{1e-9 + period:.6g}", "LAST_PERIODS": f"{1e-9 + 27 * period:.6g}",
               "HALF_VDD": f"{vdd / 2:.6g}", "CMP_INPUT_W": f"{comparator.SIZES.input_w_um:g}",
               "CMP_INPUT_L": f"{comparator.SIZES.input_l_um:g}", "CMP_TAIL_W": f"{comparator.SIZES.tail_w_um:g}",
-              "CMP_TAIL_L": f"{comparator.SIZES.tail_l_um:g}", "SWING": f"{comparator.LATCH_SWING_V:g}"}
+              "CMP_TAIL_L": f"{comparator.SIZES.tail_l_um:g}", "SWING": f"{comparator.LATCH_SWING_V:g}",
+              "HALF_PERIOD_NS": f"{0.5e9 * period:.6g}"}
+    fields.update(sampling.study_fields(design))
+    for name, value in (overrides or {}).items():
+        if name not in fields:
+            raise ValueError(f"the study decks have no field {name}")
+        fields[name] = value
     for name, value in fields.items():
         text = text.replace(f"@{name}@", value)
     left = re.findall(r"@\w+@", text)
@@ -71,19 +79,29 @@ def study_folder(args):
     cell = Path(args.netlist)
     return sim.run_folder(Path("build/studies"), args.name, args.corner, f"{args.temp:g}C", f"{args.vdd:g}V",
                           f"res-{args.res}", f"cap-{args.cap}", f"{cell.parent.name}-{cell.stem}",
-                          sim.file_tag(args.sizes))
+                          sim.file_tag(args.sizes), *getattr(args, "set", []))
 
 
 def cmd_study(args):
     from . import sim
     deck = Path("benches/studies") / f"{args.name}.sp"
     cell = Path(args.netlist)
-    text = study_deck(deck.read_text(), sizes.load(args.sizes), args.vdd)
+    overrides = {}
+    for item in args.set:
+        name, equals, value = item.partition("=")
+        if not equals or not value:
+            raise ValueError(f"--set takes NAME=VALUE, not '{item}'")
+        overrides[name] = value
+    text = study_deck(deck.read_text(), sizes.load(args.sizes), args.vdd, overrides)
     folder = study_folder(args)
-    log = sim.run(text, [cell], folder, args.corner, args.vdd, args.temp, args.res, args.cap)
+    log = sim.run(text, [cell], folder, args.corner, args.vdd, args.temp, args.res, args.cap, timeout=STUDY_TIMEOUT_S)
     for line in log.splitlines():
         if re.match(r"^\w+\s*=\s", line):
             print(line)
+    if args.name == "sampling_steps":
+        figures = sampling.stepped(log, args.vdd)
+        for name in ("rise", "fall", "delay", "own", "lag", "step"):
+            print(f"steps_{name}_ps = {figures[name] * 1e12:.2f}")
     print(f"ran in {folder}")
 
 
@@ -126,6 +144,8 @@ def main(argv=None):
     study.add_argument("--sizes", default=str(SIZES))
     study.add_argument("--netlist", default=str(SCHEMATIC),
                        help="ppf_core netlist to run, the schematic unless given (build/extracted/ppf_core.spice)")
+    study.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                       help="replace a field of the deck (HOLD_OFFSET=-672e-12)")
     study.set_defaults(run=cmd_study)
 
     args = parser.parse_args(argv)

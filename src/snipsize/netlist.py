@@ -102,7 +102,8 @@ READOUT_LOAD = "10f"
 TDEL_S = 1e-9
 TEDGE_S = 200e-12
 # clk_cmp stays high for twice the longest decision allowed, then resets the comparator
-CLOCK_HIGH = "40n"
+CLOCK_HIGH_S = 40e-9
+CLOCK_HIGH = f"{CLOCK_HIGH_S * 1e9:g}n"
 
 
 def readout(thigh=CLOCK_HIGH, load=READOUT_LOAD):
@@ -115,34 +116,24 @@ def phase_deck(sizes, source="design/sizes.toml"):
                              ustart=_number(ustart), step=PHASE_STEP, periods=PHASE_PERIODS, readout=readout())
 
 
-SAMPLING_DECK = """\
-* sampling: comparator's effective sampling delay on a ramp of the filter's slope, and its kickback as phase
+KICKBACK_DECK = """\
+* kickback: the crossing of ppf_core with its comparator clocked at every crossing against one held in reset
 {generated}
 
 .param fdrv={fdrv} tper={{1/fdrv}} tdel=1n tedge=200p
 .param ustart={ustart}
 
-* xclocked is clocked at every crossing, xreset is held in reset, and xramp sees a forced ramp
 xclocked vdd vss clk_drive clk_cmp ppf_outp ppf_outn drv_p drv_n cmp_outp cmp_outn ppf_core
 xreset vdd vss clk_drive reset_clk reset_outp reset_outn reset_drv_p reset_drv_n reset_cmp_outp reset_cmp_outn
 + ppf_core
-xramp vdd vss ramp_drive ramp_clk ramp_inp ramp_inn ramp_drv_p ramp_drv_n ramp_outp ramp_outn ppf_core
 vvdd vdd 0 {{vdd}}
 vvss vss 0 0
 vclk clk_drive 0 pulse(0 {{vdd}} {{tdel}} {{tedge}} {{tedge}} {{tper/2-tedge}} {{tper}})
 vreset reset_clk 0 0
-vramp_drive ramp_drive 0 0
 btemp temp_c 0 v=temper
 {readout}
 creset_p reset_cmp_outp 0 {load}
 creset_n reset_cmp_outn 0 {load}
-cramp_p ramp_outp 0 {load}
-cramp_n ramp_outn 0 {load}
-
-* ramp and its clock, moved by the search below; held still during the filter run
-vramp_p ramp_inp 0 pulse({{vdd/2}} {{vdd/2}} 0 1n 1n 1u 2u)
-vramp_n ramp_inn 0 pulse({{vdd/2}} {{vdd/2}} 0 1n 1n 1u 2u)
-vramp_clk ramp_clk 0 pulse(0 0 0 1n 1n 1u 2u)
 
 * analytic steady state at the end of the low half period
 .ic v(ppf_outp)={{vdd*(0.5-ustart)}} v(ppf_outn)={{vdd*(0.5+ustart)}}
@@ -154,17 +145,64 @@ vramp_clk ramp_clk 0 pulse(0 0 0 1n 1n 1u 2u)
 .control
 run
 meas tran temp_c avg v(temp_c)
-meas tran supply avg v(vdd)
 meas tran clocked_rise when v(ppf_outp)=v(ppf_outn) rise=1 from={last_rise}
 meas tran clocked_fall when v(ppf_outp)=v(ppf_outn) fall=1 from={last_fall}
 meas tran reset_rise when v(reset_outp)=v(reset_outn) rise=1 from={last_rise}
 meas tran reset_fall when v(reset_outp)=v(reset_outn) fall=1 from={last_fall}
-let kickback_deg = 360*fdrv_value*((clocked_rise - reset_rise) + (clocked_fall - reset_fall))/2
+let kickback_deg = 360*{fdrv}*((clocked_rise - reset_rise) + (clocked_fall - reset_fall))/2
 print kickback_deg
+.endc
+.end
+"""
 
-* differential slope of the clocked filter at its rising crossing, over +-{slope_span}
-let before = clocked_rise - {slope_span}
-let after = clocked_rise + {slope_span}
+SAMPLING_DECK = """\
+* sampling: the comparator's sampling delay with its clock edges placed as the readout places them
+{generated}
+
+.param fdrv={fdrv} tper={{1/fdrv}} tdel=1n tedge=200p
+.param ustart={ustart}
+* clk_cmp rises and falls in tclk from 10 to 90 %, as the readout's edges do
+.param tclk={tclk}
+
+xdut vdd vss clk_drive clk_cmp ppf_outp ppf_outn drv_p drv_n cmp_outp cmp_outn ppf_core
+vvdd vdd 0 {{vdd}}
+vvss vss 0 0
+vclk clk_drive 0 pulse(0 {{vdd}} {{tdel}} {{tedge}} {{tedge}} {{tper/2-tedge}} {{tper}})
+btemp temp_c 0 v=temper
+bedge clk_edge 0 v={{tclk*1e9}}
+
+* Readout stand-in. In the first run clk_cmp rises at every crossing of ppf_outp - ppf_outn,
+* as in the phase bench. In the search two trains take over, one edge per period at each
+* crossing direction, placed against the crossings of the first run.
+.param thigh={thigh} vsharp=1m
+bsign cmp_sign 0 v={{vdd/2*(1+tanh((v(ppf_outp)-v(ppf_outn))/vsharp))}}
+rlag cmp_sign cmp_lag 1k
+clag cmp_lag 0 {{thigh/ln(2)/1k}}
+bshot cmp_shot 0 v={{vdd/2*(1+tanh((abs(v(cmp_sign)-v(cmp_lag))-vdd/2)/(vdd/50)))}}
+vmode mode 0 1
+vtrain_rise train_rise 0 0
+vtrain_fall train_fall 0 0
+bclk clk_cmp 0 v=v(mode)*v(cmp_shot) + (1-v(mode))*max(v(train_rise), v(train_fall))
+cloadp cmp_outp 0 {load}
+cloadn cmp_outn 0 {load}
+
+* analytic steady state at the end of the low half period
+.ic v(ppf_outp)={{vdd*(0.5-ustart)}} v(ppf_outn)={{vdd*(0.5+ustart)}}
+
+.option reltol=1e-4
+.tran {step} {stop} 0 {step}
+
+.control
+run
+meas tran temp_c avg v(temp_c)
+meas tran supply avg v(vdd)
+meas tran clk_edge_ns avg v(clk_edge)
+meas tran cross_rise when v(ppf_outp)=v(ppf_outn) rise=1 from={last_rise}
+meas tran cross_fall when v(ppf_outp)=v(ppf_outn) fall=1 from={last_fall}
+
+* differential slope at the rising crossing, over +-{slope_span}
+let before = cross_rise - {slope_span}
+let after = cross_rise + {slope_span}
 meas tran p_before find v(ppf_outp) at=$&before
 meas tran n_before find v(ppf_outn) at=$&before
 meas tran p_after find v(ppf_outp) at=$&after
@@ -173,62 +211,109 @@ let slope = ((p_after - n_after) - (p_before - n_before))/(2*{slope_span})
 let slope_mv_per_ns = slope*1e-6
 print slope_mv_per_ns
 
-* a differential ramp of that slope through zero at {ramp_zero}, from -{ramp_half} to +{ramp_half}
-let half = supply/2
-let rise_time = 2*{ramp_half}/slope
-let start = {ramp_zero} - rise_time/2
-let low = half - {ramp_half}/2
-let high = half + {ramp_half}/2
-alter @vramp_p[pulse] = [ $&low $&high $&start $&rise_time $&rise_time 1u 2u ]
-alter @vramp_n[pulse] = [ $&high $&low $&start $&rise_time $&rise_time 1u 2u ]
+* Every analysis makes a new plot, so what the searches need is kept in shell variables.
 set supply = "$&supply"
+set cross_rise = "$&cross_rise"
+set cross_fall = "$&cross_fall"
+let clk_edge_ps = clk_edge_ns*1e3
+set clk_edge_ps = "$&clk_edge_ps"
+let trise = clk_edge_ns*1e-9/0.8
+let twidth = {thigh} - trise
+set trise = "$&trise"
+set twidth = "$&twidth"
 
-* The clock edge is searched for where the decision flips. Every analysis makes a new
-* plot, so the search keeps its bounds in shell variables.
-set early = {search_early}
-set late = {search_late}
-repeat {passes}
-  let middle = ($early + $late)/2
-  let delay = middle - {tedge_half}
-  set middle = "$&middle"
-  alter @vramp_clk[pulse] = [ 0 $supply $&delay 200p 200p 40n 1u ]
-  tran 20p {search_stop} 0 100p
-  meas tran outp find v(ramp_outp) at={search_stop_at}
-  meas tran outn find v(ramp_outn) at={search_stop_at}
-  if outp > outn
-    set late = $middle
+* The edges of every period sit at one offset from the first run's crossings, and the offset is
+* searched at each crossing direction for where the last period's decision flips. Each run starts
+* again from the steady state, so the judged decisions follow {history} period of others.
+alter vmode dc = 0
+set rise_early = {context_early}
+set rise_late = {context_late}
+set fall_early = {context_early}
+set fall_late = {context_late}
+repeat {context_passes}
+  let rise_offset = ($rise_early + $rise_late)/2
+  let fall_offset = ($fall_early + $fall_late)/2
+  let rise_edge = $cross_rise + rise_offset
+  let fall_edge = $cross_fall + fall_offset
+  let rise_start = rise_edge - {history}*{period} - $trise/2
+  let fall_start = fall_edge - {history}*{period} - $trise/2
+  let rise_read = rise_edge + {decision_time}
+  let fall_read = fall_edge + {decision_time}
+  set rise_offset = "$&rise_offset"
+  set fall_offset = "$&fall_offset"
+  set rise_edge = "$&rise_edge"
+  set fall_edge = "$&fall_edge"
+  set rise_read = "$&rise_read"
+  set fall_read = "$&fall_read"
+  alter @vtrain_rise[pulse] = [ 0 $supply $&rise_start $trise $trise $twidth {period} ]
+  alter @vtrain_fall[pulse] = [ 0 $supply $&fall_start $trise $trise $twidth {period} ]
+  tran {step} {stop} 0 {step}
+  meas tran run_rise when v(ppf_outp)=v(ppf_outn) rise=1 from={last_rise}
+  meas tran run_fall when v(ppf_outp)=v(ppf_outn) fall=1 from={last_fall}
+  meas tran rise_p find v(cmp_outp) at=$rise_read
+  meas tran rise_n find v(cmp_outn) at=$rise_read
+  meas tran fall_p find v(cmp_outp) at=$fall_read
+  meas tran fall_n find v(cmp_outn) at=$fall_read
+  let rise_gap = run_rise - $rise_edge
+  let fall_gap = run_fall - $fall_edge
+  set rise_gap = "$&rise_gap"
+  set fall_gap = "$&fall_gap"
+  if rise_p > rise_n
+    set rise_late = $rise_offset
   else
-    set early = $middle
+    set rise_early = $rise_offset
+  end
+  if fall_p < fall_n
+    set fall_late = $fall_offset
+  else
+    set fall_early = $fall_offset
   end
 end
-let sampling_delay_ps = 1e12*({ramp_zero} - ($early + $late)/2)
-print sampling_delay_ps
+let sampling_rise_ps = -1e12*($rise_early + $rise_late)/2
+let sampling_fall_ps = -1e12*($fall_early + $fall_late)/2
+let sampling_delay_ps = (sampling_rise_ps + sampling_fall_ps)/2
+let sampling_own_ps = 1e12*($rise_gap + $fall_gap)/2
+let clk_edge_ps = $clk_edge_ps
+print sampling_rise_ps sampling_fall_ps sampling_delay_ps sampling_own_ps clk_edge_ps
 .endc
 .end
 """
 
-RAMP_ZERO_S = 30e-9
-RAMP_HALF_V = 0.1
-SEARCH_SPAN_S = 10e-9
-SEARCH_PASSES = 14
 DECISION_TIME_S = 20e-9
+# the readout's clk_cmp edge, 10 to 90 %
+CLOCK_EDGE_S = 200e-12
+# offsets of the edge from the first run's crossing that the search spans
+CONTEXT_EARLY_S = -1.6e-9
+CONTEXT_LATE_S = 0.1e-9
+CONTEXT_PASSES = 11
+SAMPLING_PERIODS = 2
+
+
+def _bench_times(sizes, periods):
+    period = 1 / sizes.f_drive_hz
+    rise = TDEL_S + TEDGE_S / 2
+    return {"last_rise": f"{rise + (periods - 1) * period:.6e}",
+            "last_fall": f"{rise + (periods - 0.5) * period:.6e}"}
+
+
+def kickback_deck(sizes, source="design/sizes.toml"):
+    ustart, _ = steady_state_start(sizes)
+    return KICKBACK_DECK.format(generated=GENERATED.format(source=source), fdrv=_number(sizes.f_drive_hz),
+                                ustart=_number(ustart), step=PHASE_STEP, periods=PHASE_PERIODS, readout=readout(),
+                                load=READOUT_LOAD, **_bench_times(sizes, PHASE_PERIODS))
 
 
 def sampling_deck(sizes, source="design/sizes.toml"):
     ustart, _ = steady_state_start(sizes)
     period = 1 / sizes.f_drive_hz
-    rise = TDEL_S + TEDGE_S / 2
-    stop = RAMP_ZERO_S + SEARCH_SPAN_S + DECISION_TIME_S + 2e-9
-    text = SAMPLING_DECK.format(
+    return SAMPLING_DECK.format(
         generated=GENERATED.format(source=source), fdrv=_number(sizes.f_drive_hz), ustart=_number(ustart),
-        step=PHASE_STEP, periods=PHASE_PERIODS, readout=readout(), load=READOUT_LOAD,
-        last_rise=f"{rise + (PHASE_PERIODS - 1) * period:.6e}",
-        last_fall=f"{rise + (PHASE_PERIODS - 0.5) * period:.6e}",
-        slope_span="1e-9", ramp_zero=f"{RAMP_ZERO_S:.3e}", ramp_half=f"{RAMP_HALF_V:g}",
-        search_early=f"{RAMP_ZERO_S - SEARCH_SPAN_S:.3e}", search_late=f"{RAMP_ZERO_S + SEARCH_SPAN_S:.3e}",
-        passes=SEARCH_PASSES, tedge_half=f"{TEDGE_S / 2:.3e}", search_stop=f"{stop:.3e}",
-        search_stop_at=f"{stop - 1e-9:.3e}")
-    return text.replace("fdrv_value", _number(sizes.f_drive_hz))
+        tclk=f"{CLOCK_EDGE_S * 1e12:g}p", thigh=f"{CLOCK_HIGH_S:.3e}", step=PHASE_STEP,
+        stop=f"{TDEL_S + TEDGE_S + SAMPLING_PERIODS * period:.6e}", period=f"{period:.7e}",
+        history=SAMPLING_PERIODS - 1, load=READOUT_LOAD, slope_span="1e-9",
+        context_early=f"{CONTEXT_EARLY_S:.3e}", context_late=f"{CONTEXT_LATE_S:.3e}",
+        context_passes=CONTEXT_PASSES, decision_time=f"{DECISION_TIME_S:.3e}",
+        **_bench_times(sizes, SAMPLING_PERIODS))
 
 
 def write_all(sizes, root=Path(".")):
@@ -236,6 +321,7 @@ def write_all(sizes, root=Path(".")):
     outputs = {
         root / "cells" / "ppf_core.spice": subckt(ppf.ppf_core(sizes), title="split-element PPF, its drivers and the comparator"),
         root / "benches" / "phase.sp": phase_deck(sizes),
+        root / "benches" / "kickback.sp": kickback_deck(sizes),
         root / "benches" / "sampling.sp": sampling_deck(sizes),
     }
     for path, text in outputs.items():

@@ -1,6 +1,10 @@
 """Zero-crossing phase of the differential PPF output, from a transient."""
 
 import math
+import os
+import re
+import sys
+from pathlib import Path
 
 BAND_V = 0.010
 NO_CROSSING_DEG = 180.0
@@ -109,6 +113,32 @@ def measure(time, clock, diff, vdd, period, band=BAND_V):
     missing = NO_CROSSING_DEG in (result["rise"], result["fall"])
     result["zc"] = NO_CROSSING_DEG if missing else (result["rise"] + result["fall"]) / 2
     return result
+
+
+def printed(log, name):
+    """The last value a run printed as `name = value`."""
+    values = re.findall(rf"^{name}\s+=\s+(\S+)", log, re.MULTILINE)
+    if not values:
+        raise MeasureError(f"the run printed no {name}")
+    try:
+        return float(values[-1])
+    except ValueError as error:
+        raise MeasureError(f"{name} is not a number: {values[-1]}") from error
+
+
+def check_log(bench, check):
+    """Run a bench's check on the run.log of $SIGNOFF_DIR at its intended temperature; 0 when it holds."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    intended = float(os.environ["SIGNOFF_TEMP"]) if "SIGNOFF_TEMP" in os.environ else None
+    try:
+        log = (folder / "run.log").read_text()
+        check_temperature(printed(log, "temp_c"), intended)
+        check(log)
+    except (OSError, MeasureError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    print(f"{bench}_checked = 1")
+    return 0
 
 
 def check_temperature(measured, intended, tolerance=0.01):

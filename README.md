@@ -13,7 +13,7 @@ The front end so far is `ppf_core`: the split-element PPF, its two drivers and t
 
 Both create what they need on a fresh machine of this kind: a virtual environment in `.venv` with the Python packages named in `pyproject.toml`. `.ci/run` installs the system packages and calls `make check`.
 
-The steps can also be run one at a time with the `snipsize` command (`.venv/bin/snipsize kit`, `solve`, `netlist`, `layout`). `snipsize kit` prints the measured figures as a table (TC1, TC2, α, the corner ratios and the switch) before it writes `design/kit.toml`, as `snipsize solve` does with the sizes. `snipsize theory` (or `make theory`) prints the derivation's FoM reproduction and the sensitivity, noise and budget tables of the sized filter. `snipsize study NAME` runs a study deck from `benches/studies/` on the schematic at a chosen corner (`--netlist build/extracted/ppf_core.spice` runs it on the extracted core), and `doc/design.md` names the studies behind its figures. Every study and kit run gets a new folder of its own under `build/studies` or `build/kit`, named after its conditions with a unique ending, so runs started together never read each other's output. The command prints the folder it used.
+The steps can also be run one at a time with the `snipsize` command (`.venv/bin/snipsize kit`, `solve`, `netlist`, `layout`). `snipsize kit` prints the measured figures as a table (TC1, TC2, α, the corner ratios and the switch) before it writes `design/kit.toml`, as `snipsize solve` does with the sizes. `snipsize theory` (or `make theory`) prints the derivation's FoM reproduction and the sensitivity, noise and budget tables of the sized filter. `snipsize study NAME` runs a study deck from `benches/studies/` on the schematic at a chosen corner (`--netlist build/extracted/ppf_core.spice` runs it on the extracted core, and `--set NAME=VALUE` replaces a field of the deck, such as `HOLD_OFFSET` of `sampling_hold`), and `doc/design.md` names the studies behind its figures. Every study and kit run gets a new folder of its own under `build/studies` or `build/kit`, named after its conditions with a unique ending, so runs started together never read each other's output. The command prints the folder it used.
 
 ## Tools the project needs
 
@@ -34,7 +34,7 @@ The SKY130 kit must be installed under `$PDK_ROOT` (`sky130A`). Only a last line
 | `specs/` | input specifications |
 | `design/sizes.toml` | sizes written by the tool (generated, committed) |
 | `cells/` | schematic netlists written by the tool (generated, committed) |
-| `benches/` | testbench decks and their post-processing; `phase.sp` and `sampling.sp` are written by `snipsize netlist` |
+| `benches/` | testbench decks and their post-processing; `phase.sp`, `kickback.sp` and `sampling.sp` are written by `snipsize netlist` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design document and review table |
 | `tests/` | pytest; `tests/cases/` own inputs, `tests/faults/` fault patches |

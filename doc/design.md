@@ -241,7 +241,7 @@ The inputs sit at VDD/2, so the pair must have headroom at the lowest supply. At
 
 ### Tail and sampling delay
 
-The comparator's effective sampling instant lies after its clock edge, by the delay of the clock buffer and part of the time the first stage integrates. That delay adds to the measured phase, so its change with temperature must stay far below the trim budget (64.5 ps at ff and -40 °C). A long, weak tail (1/4 µm) integrated for about 2 ns with more gain, but its sampling delay ran from 1.44 ns at ff and -40 °C to 4.11 ns at ss and 125 °C and moved by about 1 ns over temperature at each corner. The short, wide tail of 4/0.5 µm integrates in about 0.2 ns, and the delay moves by 57 to 76 ps from -40 to 125 °C on the schematic and by 110 to 152 ps on the extracted core, where the wiring of the clock buffer and of the first-stage nodes slows it. Because the calibration carries the delay measured at tt, only the difference between corners remains, which is 10 to 14 ps.
+The comparator's effective sampling instant lies after its clock edge, by the delay of the clock buffer and part of the time the first stage integrates. That delay adds to the measured phase, so its change with temperature must stay far below the trim budget (64.5 ps at ff and -40 °C). A long, weak tail (1/4 µm) integrated for about 2 ns with more gain, but its sampling delay ran from 1.44 ns at ff and -40 °C to 4.11 ns at ss and 125 °C and moved by about 1 ns over temperature at each corner. The short, wide tail of 4/0.5 µm integrates in about 0.2 ns, and in operation on the extracted core the delay moves by 116 to 157 ps from -40 to 125 °C, where the wiring of the clock buffer and of the first-stage nodes slows it (the `sampling` bench below). Because the calibration carries the delay measured at tt, only the difference between corners remains, which is 12 to 14 ps.
 
 The larger input pair (12/1 µm) was chosen for offset. The kickback grows with the gate area of the pair, and a pair of 12/2 µm shifted the crossing by 0.42 to 0.63° against 0.09 to 0.13° for 12/1 µm.
 
@@ -287,32 +287,74 @@ The `offset` bench (`benches/offset.sp`) forces the inputs about VDD/2 and bisec
 
 ### Sampling delay and kickback
 
-The `sampling` bench (`benches/sampling.sp`, written by `snipsize netlist`) holds three copies of `ppf_core` in one deck. The first is clocked at every crossing by the readout stand-in, the second is held in reset, and the third has its inputs forced by a differential ramp. After one run of two drive periods it prints
+The readout locks its edge where a decision is equally likely either way, so what the trim and supply benches need is where that edge lies against the crossing the phase bench measures. The `sampling` bench (`benches/sampling.sp`, written by `snipsize netlist`) finds it as the comparator is used. One copy of `ppf_core` runs for two drive periods from the analytic steady state, first clocked at every crossing by the readout stand-in, as in the phase bench. That run gives the crossings of the last period and the slope. Then two pulse trains take over the clock, one edge per period at each crossing direction, each edge at one offset from the crossing of the first run. Every edge rises in 200 ps from 10 to 90 %, the readout's edge, and stays high for 40 ns. The offset is bisected separately at the rising and at the falling crossing, 11 runs over -1.6 to +0.1 ns (0.83 ps), to where the decision of the last period flips. Each run starts from the analytic steady state, whose first crossings come about 4 ns later than those a period on, so the edges of the first period fall well before their crossings, and the judged decisions follow those. The bench prints
 
-- `kickback_deg`, the crossing phase of the clocked copy minus that of the copy held in reset, averaged over both crossings of the last period. This is everything the clocked comparator does to the filter, the decision's kickback and the load of its input pair, as a phase.
-- `slope_mv_per_ns`, the differential slope of the clocked copy at its rising crossing, over ±1 ns.
+- `sampling_delay_ps`, the crossing of the phase bench minus the edge at the flip, the mean of `sampling_rise_ps` and `sampling_fall_ps`. The readout's edge lies this far before the crossing that `zc_phase` reports, so this is the figure the trim and supply benches compose.
+- `sampling_own_ps`, the same edge against the crossing of the run that decides at the flip.
+- `slope_mv_per_ns`, the differential slope at the rising crossing, over ±1 ns.
 
-It then drives the third copy with a ramp of that slope through zero at 30 ns and bisects the clock edge, 14 decisions over ±10 ns, to where the decision flips. `sampling_delay_ps` is the ramp's zero crossing minus that edge, so a positive delay means that the comparator samples after its edge. The post-processing refuses a run at another temperature and a search that ended at the edge of its window.
+The post-processing refuses a run at another temperature and a search that ended within two steps of the edge of its window.
 
-| Corner | Temperature | Slope (mV/ns) | Sampling delay (ps) | Kickback (°) |
-|---|---|---|---|---|
-| tt, 3.3 V | -40 °C | 8.87 | 414.4 | 0.127 |
-| tt, 3.3 V | 25 °C | 8.83 | 469.3 | 0.120 |
-| tt, 3.3 V | 125 °C | 8.20 | 546.2 | 0.112 |
-| ss, 3.0 V | -40 °C | 6.52 | 532.7 | 0.117 |
-| ss, 3.0 V | 25 °C | 6.08 | 597.4 | 0.111 |
-| ss, 3.0 V | 125 °C | 5.94 | 684.3 | 0.103 |
-| ff, 3.6 V | -40 °C | 12.52 | 341.2 | 0.125 |
-| ff, 3.6 V | 25 °C | 12.24 | 387.6 | 0.117 |
-| ff, 3.6 V | 125 °C | 11.75 | 451.0 | 0.109 |
-| tt, 3.0 V | 25 °C | 7.90 | 538.8 | 0.129 |
-| tt, 3.6 V | 25 °C | 9.48 | 421.7 | 0.113 |
+| Corner | Temperature | Slope (mV/ns) | Sampling delay, rising / falling (ps) | Sampling delay (ps) | Against its own crossing (ps) | Kickback (°) |
+|---|---|---|---|---|---|---|
+| tt, 3.3 V | -40 °C | 8.87 | 595.2 / 581.1 | 588.1 | 404.1 | 0.128 |
+| tt, 3.3 V | 25 °C | 8.83 | 656.6 / 644.2 | 650.4 | 453.9 | 0.120 |
+| tt, 3.3 V | 125 °C | 8.20 | 728.0 / 709.7 | 718.9 | 539.4 | 0.112 |
+| ss, 3.0 V | -40 °C | 6.53 | 734.6 / 718.0 | 726.3 | 528.2 | 0.118 |
+| ss, 3.0 V | 25 °C | 6.08 | 810.2 / 791.1 | 800.6 | 582.1 | 0.111 |
+| ss, 3.0 V | 125 °C | 5.94 | 889.9 / 876.6 | 883.2 | 674.8 | 0.103 |
+| ff, 3.6 V | -40 °C | 12.52 | 484.8 / 474.8 | 479.8 | 337.2 | 0.125 |
+| ff, 3.6 V | 25 °C | 12.24 | 538.8 / 528.8 | 533.8 | 380.0 | 0.117 |
+| ff, 3.6 V | 125 °C | 11.75 | 601.0 / 591.0 | 596.0 | 456.4 | 0.109 |
+| tt, 3.0 V | 25 °C | 7.88 | 723.9 / 708.9 | 716.4 | 530.4 | 0.129 |
+| tt, 3.6 V | 25 °C | 9.48 | 610.1 / 593.5 | 601.8 | 408.9 | 0.113 |
 
-These come from `signoff sim signoff/ppf_frontend.toml sampling --at temp=-40,25,125` and `--corner tt --at vdd=3.0,3.6` on the extracted core of the present layout on 2026-12-20. No row uses the bench, so `signoff run` leaves it out. The schematic gave 195 to 364 ps and 0.089 to 0.134° at the step 3 comparator with the step 2 drivers.
+These come from `signoff sim signoff/ppf_frontend.toml sampling --at temp=-40,25,125`, `--corner tt --at vdd=3.0,3.6` and the same for the `kickback` bench, on the extracted core of the present layout on 2026-12-20. No row uses either bench, so `signoff run` leaves them out.
 
-From -40 to 125 °C the delay moves by 132 ps at tt, 152 ps at ss and 110 ps at ff, and from 25 °C to -40 °C by 55, 65 and 46 ps. The kickback moves by 0.016° at tt. The calibration takes both from tt, so what is left is the difference between corners, about 10 ps from 25 °C to -40 °C and 14 ps from 25 °C to 125 °C, and 0.002° of kickback. Against the 64.5 ps of the trim budget at ff and -40 °C that is small but not negligible, and the trim bench of step 7 carries it.
+The `kickback` bench (`benches/kickback.sp`) runs a copy clocked at every crossing beside one held in reset, for two drive periods in one transient, and prints `kickback_deg`, the crossing phase of the clocked copy minus that of the held one, averaged over both crossings of the last period. This is what the clocked comparator does to the crossing the phase bench measures. Most of it is left by the decision half a period earlier. While the clock is high both input devices conduct with their drains at ground, so their gates load the filter nodes, and the difference they leave decays with a time constant of about 50 ns. At the next crossing it is still 1.6 mV on the extracted core and 1.9 mV on the schematic, against the sense of the crossing (`snipsize study sampling_kick`).
 
-The delay falls by 117 ps from 3.0 to 3.6 V at tt, which alone would be 0.075°, about 2.1 K or 3.5 °C/V at 0.0358 °/K. The drive delay from `clk_drive` also falls with the supply and enters the phase with the other sign, so the supply bench must measure both before the `supply_sensitivity` row can be judged.
+#### Why the delay in operation is longer than from rest
+
+The earlier form of the bench timed one decision from the operating point on a forced ramp of the same slope and read 479.0 ps at tt and 25 °C on the extracted core with the same 200 ps edge. In operation the edge must lie 171 ps earlier. About 25 ps of that comes from the comparator and the rest from the filter it samples.
+
+- **The tail remembers the last decision.** After a decision the tail node sits at ground, and while the clock is low the input pair recharges it only by its subthreshold current, so it approaches its resting level roughly logarithmically and never quite reaches it. A decision that follows another starts with a lower tail, the pair turns on sooner and the sampling delay is shorter. The study `benches/studies/sampling_history.sp` (`snipsize study sampling_history`) repeats decisions on a forced ramp at several spacings and bisects the fifth one. On the schematic at tt and 25 °C (2026-12-20):
+
+  | Decisions before, spacing | Tail at the edge (V) | Sampling delay (ps) |
+  |---|---|---|
+  | none, from rest | 1.165 | 265.1 |
+  | 4, 50 ns | 0.766 | 239.7 |
+  | 4, 100 ns | 0.842 | 246.6 |
+  | 4, 278.7 ns (half a drive period) | 0.901 | 251.5 |
+  | 4, 500 ns | 0.930 | 254.4 |
+  | 4, 1 µs | 0.962 | 256.3 |
+
+- **The decision kicks its own input.** When the tail turns on, the gates of the pair pull both filter nodes down by about 60 mV. The two outputs present different impedances to that pull at a crossing, so part of it appears as a difference of about 1.5 mV within 0.4 ns of the edge, in the sense of the crossing at both crossing directions. The comparator decides on the input with this added, so it sees the crossing about 170 ps early, and the edge at the flip lies that much earlier. A forced ramp has no source impedance and shows none of it. The same kick makes the crossing of the deciding run come early too, which is why the delay against a run's own crossing reads 196 ps less at tt and 25 °C. The study `benches/studies/sampling_kick.sp` (`snipsize study sampling_kick`) places the edges 600 ps before the crossings beside a copy held in reset and prints the difference between the two copies about each edge. On the extracted core at tt and 25 °C it moves from -1.61 mV before the rising edge to -0.11 mV 0.4 ns after it, and from 1.64 to 0.16 mV at the falling crossing, while the common mode falls by 58 mV. On the schematic the kick is 1.65 mV at both crossings (runs of 2026-12-20).
+
+The review's decks found the delay 25 to 60 ps shorter with decisions 50 ns apart than from rest, on the extracted core. The tail explains it. On the schematic the study reads 25.4 ps less at 50 ns and 13.7 ps less at the real spacing of half a drive period, and that part is in what the bench measures. The figure that matters is the one in operation.
+
+#### Edge rate
+
+The buffer of `clk_cmp` switches when its input passes its threshold, so a slower edge delays the sampling instant by part of its rise time. At tt and 25 °C on the extracted core (`--corner tt --at tclk=100p,200p,400p`, 2026-12-20):
+
+| Edge, 10 to 90 % (ps) | From rest (ps) | In operation (ps) | Against its own crossing (ps) |
+|---|---|---|---|
+| 100 | 459.5 | 630.2 | 434.5 |
+| 200 | 479.0 | 648.9 | 455.5 |
+| 400 | 516.8 | 688.2 | 491.5 |
+
+These runs used a first form of the bench that also searched the decision from rest and ran three periods, so the judged decision followed two periods of others. At 200 ps it read 648.9 ps against 650.4 ps from the present bench. The delay moves by about 0.19 ps for each picosecond of edge, so the readout's edge generator must hold its rise time. A drift of 50 ps moves the delay by 10 ps, a sixth of the trim budget, and the datasheet states the dependence.
+
+#### A second method
+
+The study `benches/studies/sampling_steps.sp` (`snipsize study sampling_steps`) measures the same delay without a search. After the same first run it clocks one long transient with trains whose period is longer than the drive's by one step, so each edge lands one step later against its crossing than the one before, and every decision follows the others. A coarse run of 50 ps steps over the bench's window finds the flip, and two fine runs of 5 ps steps cross it, one stepping later and one earlier. Each edge follows decisions at nearby offsets, so each fine run reads the delay a little off in its own direction, and their mean cancels that. `snipsize.sampling.stepped` reads the decisions and refuses a run that is not monotonic, that never flips or whose decisions are incomplete.
+
+At tt and 25 °C the study reads 472.5 ps on the schematic against 465.3 ps from the bench, and `test_bench_agrees_with_stepped_edges_on_the_schematic` holds the two within 10 ps, at each crossing direction and against the run's own crossing. On the extracted core it reads 667.5 ps against 650.4 ps. The falling crossings agree (645.0 and 644.2 ps), but the rising ones read 690.0 and 656.6 ps, so the same test on the extracted core is a listed miss (`snipsize:miss:sampling_methods_extracted`). The rising decision depends on the decisions before it. The study `benches/studies/sampling_hold.sp` holds both trains at one offset for eight periods and prints every decision. With `--set HOLD_OFFSET=-672e-12` on the extracted core the rising decision is early in the second period, the one the bench judges, and late from the third period on, while the gap to its own crossing stays within 2 ps. The bench itself decided early at -670.3 ps with both edges there. Judging the third period instead (`SAMPLING_PERIODS = 3` in `snipsize.netlist`) moved the bench by less than 3.4 ps (657.4 and 640.8 ps), because its falling edge then sat at its own flip rather than beside the rising one. Which part of the history sets the rising decision is not found yet. A readout in lock dithers each edge about its own flip, which is what the bench does, so its figure stands, and the comparator-in-the-loop check of step 7 must show how far the lock moves with the history. The two fine runs of the study differ by 0 ps on the schematic and 5 ps on the extracted core.
+
+#### Temperature and supply
+
+From -40 to 125 °C the delay in operation moves by 131 ps at tt, 157 ps at ss and 116 ps at ff, and from 25 °C to -40 °C by 62, 74 and 54 ps. The calibration takes it from tt, so what is left is the difference between corners, about 12 ps from 25 °C to -40 °C and 14 ps from 25 °C to 125 °C. Against the 64.5 ps of the trim budget at ff and -40 °C that is small but not negligible, and the trim bench of step 7 carries it. The kickback moves by 0.016° from -40 to 125 °C at tt, and by 0.002° more at the other corners.
+
+The delay falls by 115 ps from 3.0 to 3.6 V at tt, which alone would be 0.074°, about 2.1 K or 3.4 °C/V at 0.0358 °/K. The drive delay from `clk_drive` also falls with the supply and enters the phase with the other sign, so the supply bench must measure both before the `supply_sensitivity` row can be judged.
 
 ### Current
 
