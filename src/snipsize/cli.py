@@ -10,7 +10,7 @@ from . import comparator, netlist, sampling, sizes, spec
 SIZES = Path("design/sizes.toml")
 KIT = Path("design/kit.toml")
 SCHEMATIC = Path("cells/ppf_core.spice")
-# the stepped sampling study runs about 50 drive periods
+# the stepped and history sampling studies run for many drive periods
 STUDY_TIMEOUT_S = 3600
 
 

@@ -224,7 +224,8 @@ set twidth = "$&twidth"
 
 * The edges of every period sit at one offset from the first run's crossings, and the offset is
 * searched at each crossing direction for where the last period's decision flips. Each run starts
-* again from the steady state, so the judged decisions follow {history} period of others.
+* again from the analytic steady state, whose first crossings come late, so the edges of the first
+* period fall well before them.
 alter vmode dc = 0
 set rise_early = {context_early}
 set rise_late = {context_late}

@@ -315,22 +315,22 @@ The `kickback` bench (`benches/kickback.sp`) runs a copy clocked at every crossi
 
 #### Why the delay in operation is longer than from rest
 
-The earlier form of the bench timed one decision from the operating point on a forced ramp of the same slope and read 479.0 ps at tt and 25 °C on the extracted core with the same 200 ps edge. In operation the edge must lie 171 ps earlier. About 25 ps of that comes from the comparator and the rest from the filter it samples.
+The earlier form of the bench timed one decision from the operating point on a forced ramp of the same slope and read 479.0 ps at tt and 25 °C on the extracted core with the same 200 ps edge. In operation the edge must lie 171 ps earlier. About 23 ps of that comes from the comparator's own history and the rest from the filter it samples.
 
-- **The tail remembers the last decision.** After a decision the tail node sits at ground, and while the clock is low the input pair recharges it only by its subthreshold current, so it approaches its resting level roughly logarithmically and never quite reaches it. A decision that follows another starts with a lower tail, the pair turns on sooner and the sampling delay is shorter. The study `benches/studies/sampling_history.sp` (`snipsize study sampling_history`) repeats decisions on a forced ramp at several spacings and bisects the fifth one. On the schematic at tt and 25 °C (2026-12-20):
+- **The tail remembers the last decision.** After a decision the tail node sits at ground, and while the clock is low the input pair recharges it only by its subthreshold current, so it approaches its resting level roughly logarithmically and never quite reaches it. A decision that follows another starts with a lower tail, the pair turns on sooner and the sampling delay is shorter. The study `benches/studies/sampling_history.sp` (`snipsize study sampling_history`) repeats decisions on a forced ramp at several spacings and bisects the fifth one. At tt and 25 °C (2026-12-20), schematic and extracted core:
 
-  | Decisions before, spacing | Tail at the edge (V) | Sampling delay (ps) |
+  | Decisions before, spacing | Tail at the edge, schematic / extracted (V) | Sampling delay, schematic / extracted (ps) |
   |---|---|---|
-  | none, from rest | 1.165 | 265.1 |
-  | 4, 50 ns | 0.766 | 239.7 |
-  | 4, 100 ns | 0.842 | 246.6 |
-  | 4, 278.7 ns (half a drive period) | 0.901 | 251.5 |
-  | 4, 500 ns | 0.930 | 254.4 |
-  | 4, 1 µs | 0.962 | 256.3 |
+  | none, from rest | 1.165 / 1.155 | 265.1 / 478.0 |
+  | 4, 50 ns | 0.766 / 0.763 | 239.7 / 436.0 |
+  | 4, 100 ns | 0.842 / 0.830 | 246.6 / 447.8 |
+  | 4, 278.7 ns (half a drive period) | 0.901 / 0.887 | 251.5 / 454.6 |
+  | 4, 500 ns | 0.930 / 0.914 | 254.4 / 457.5 |
+  | 4, 1 µs | 0.962 / 0.945 | 256.3 / 461.4 |
 
 - **The decision kicks its own input.** When the tail turns on, the gates of the pair pull both filter nodes down by about 60 mV. The two outputs present different impedances to that pull at a crossing, so part of it appears as a difference of about 1.5 mV within 0.4 ns of the edge, in the sense of the crossing at both crossing directions. The comparator decides on the input with this added, so it sees the crossing about 170 ps early, and the edge at the flip lies that much earlier. A forced ramp has no source impedance and shows none of it. The same kick makes the crossing of the deciding run come early too, which is why the delay against a run's own crossing reads 196 ps less at tt and 25 °C. The study `benches/studies/sampling_kick.sp` (`snipsize study sampling_kick`) places the edges 600 ps before the crossings beside a copy held in reset and prints the difference between the two copies about each edge. On the extracted core at tt and 25 °C it moves from -1.61 mV before the rising edge to -0.11 mV 0.4 ns after it, and from 1.64 to 0.16 mV at the falling crossing, while the common mode falls by 58 mV. On the schematic the kick is 1.65 mV at both crossings (runs of 2026-12-20).
 
-The review's decks found the delay 25 to 60 ps shorter with decisions 50 ns apart than from rest, on the extracted core. The tail explains it. On the schematic the study reads 25.4 ps less at 50 ns and 13.7 ps less at the real spacing of half a drive period, and that part is in what the bench measures. The figure that matters is the one in operation.
+The review's decks found the delay 25 to 60 ps shorter with decisions 50 ns apart than from rest, on the extracted core. The tail explains it. On the extracted core the study reads 42.0 ps less at 50 ns and 23.4 ps less at the real spacing of half a drive period, and that part is in what the bench measures. The figure that matters is the one in operation.
 
 #### Edge rate
 
@@ -348,11 +348,11 @@ These runs used a first form of the bench that also searched the decision from r
 
 The study `benches/studies/sampling_steps.sp` (`snipsize study sampling_steps`) measures the same delay without a search. After the same first run it clocks one long transient with trains whose period is longer than the drive's by one step, so each edge lands one step later against its crossing than the one before, and every decision follows the others. A coarse run of 50 ps steps over the bench's window finds the flip, and two fine runs of 5 ps steps cross it, one stepping later and one earlier. Each edge follows decisions at nearby offsets, so each fine run reads the delay a little off in its own direction, and their mean cancels that. `snipsize.sampling.stepped` reads the decisions and refuses a run that is not monotonic, that never flips or whose decisions are incomplete.
 
-At tt and 25 °C the study reads 472.5 ps on the schematic against 465.3 ps from the bench, and `test_bench_agrees_with_stepped_edges_on_the_schematic` holds the two within 10 ps, at each crossing direction and against the run's own crossing. On the extracted core it reads 667.5 ps against 650.4 ps. The falling crossings agree (645.0 and 644.2 ps), but the rising ones read 690.0 and 656.6 ps, so the same test on the extracted core is a listed miss (`snipsize:miss:sampling_methods_extracted`). The rising decision depends on the decisions before it. The study `benches/studies/sampling_hold.sp` holds both trains at one offset for eight periods and prints every decision. With `--set HOLD_OFFSET=-672e-12` on the extracted core the rising decision is early in the second period, the one the bench judges, and late from the third period on, while the gap to its own crossing stays within 2 ps. The bench itself decided early at -670.3 ps with both edges there. Judging the third period instead (`SAMPLING_PERIODS = 3` in `snipsize.netlist`) moved the bench by less than 3.4 ps (657.4 and 640.8 ps), because its falling edge then sat at its own flip rather than beside the rising one. Which part of the history sets the rising decision is not found yet. A readout in lock dithers each edge about its own flip, which is what the bench does, so its figure stands, and the comparator-in-the-loop check of step 7 must show how far the lock moves with the history. The two fine runs of the study differ by 0 ps on the schematic and 5 ps on the extracted core.
+At tt and 25 °C the study reads 472.5 ps on the schematic against 465.3 ps from the bench, and `test_bench_agrees_with_stepped_edges_on_the_schematic` holds the two within 10 ps, at each crossing direction and against the run's own crossing. On the extracted core it reads 667.5 ps against 650.4 ps. The falling crossings agree (645.0 and 644.2 ps), but the rising ones read 690.0 and 656.6 ps, so the same test on the extracted core is a listed miss (`snipsize:miss:sampling_methods_extracted`). The rising decision depends on the decisions before it. The study `benches/studies/sampling_hold.sp` holds both trains at one offset for eight periods and prints every decision. With `--set HOLD_OFFSET=-672e-12` on the extracted core the rising decision is early in the second period, the one the bench judges, and late from the third period on. In the second period its own crossing comes 493 ps after the edge, and from the third on 452 ± 2 ps after it. The bench itself decided early at -670.3 ps with both edges there. Judging the third period instead (`SAMPLING_PERIODS = 3` in `snipsize.netlist`) moved the bench by less than 3.4 ps (657.4 and 640.8 ps). There the falling edge sat at its own flip, not beside the rising one as in the hold study. Which part of the history sets the rising decision is not found yet. A readout in lock dithers each edge about its own flip, which is what the bench does, so its figure stands, and the comparator-in-the-loop check of step 7 must show how far the lock moves with the history. The two fine runs of the study differ by 0 ps on the schematic and 5 ps on the extracted core.
 
 #### Temperature and supply
 
-From -40 to 125 °C the delay in operation moves by 131 ps at tt, 157 ps at ss and 116 ps at ff, and from 25 °C to -40 °C by 62, 74 and 54 ps. The calibration takes it from tt, so what is left is the difference between corners, about 12 ps from 25 °C to -40 °C and 14 ps from 25 °C to 125 °C. Against the 64.5 ps of the trim budget at ff and -40 °C that is small but not negligible, and the trim bench of step 7 carries it. The kickback moves by 0.016° from -40 to 125 °C at tt, and by 0.002° more at the other corners.
+From -40 to 125 °C the delay in operation moves by 131 ps at tt, 157 ps at ss and 116 ps at ff, and from 25 °C to -40 °C by 62, 74 and 54 ps. The calibration takes it from tt, so what is left is the difference between corners, about 12 ps from 25 °C to -40 °C and 14 ps from 25 °C to 125 °C. Against the 64.5 ps of the trim budget at ff and -40 °C that is small but not negligible, and the trim bench of step 7 carries it. The kickback moves by 0.016° from -40 to 125 °C at tt and by 0.015 and 0.016° at ss and ff.
 
 The delay falls by 115 ps from 3.0 to 3.6 V at tt, which alone would be 0.074°, about 2.1 K or 3.4 °C/V at 0.0358 °/K. The drive delay from `clk_drive` also falls with the supply and enters the phase with the other sign, so the supply bench must measure both before the `supply_sensitivity` row can be judged.
 
