@@ -55,6 +55,8 @@ def test_post_judges_the_search_against_its_window(tmp_path, name, delay, passes
 @pytest.mark.parametrize("figures, temp, message", [
     ({}, "27", "void"),
     ({"slope": "nan-ish"}, "25", "not a number"),
+    ({"rise": "nan"}, "25", "not finite"),
+    ({"slope": "inf"}, "25", "not finite"),
 ])
 def test_post_refuses_a_bad_run(tmp_path, figures, temp, message):
     result = run_post(tmp_path, temp=temp, **figures)

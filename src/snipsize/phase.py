@@ -121,9 +121,12 @@ def printed(log, name):
     if not values:
         raise MeasureError(f"the run printed no {name}")
     try:
-        return float(values[-1])
+        value = float(values[-1])
     except ValueError as error:
         raise MeasureError(f"{name} is not a number: {values[-1]}") from error
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite: {values[-1]}")
+    return value
 
 
 def check_log(bench, check):

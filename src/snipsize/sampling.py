@@ -23,7 +23,7 @@ STEP_LINE = re.compile(r"^step\s+(coarse|up|down)\s+(.*)$", re.MULTILINE)
 
 
 def study_fields(design):
-    """The stepped study's @NAME@ fields."""
+    """The @NAME@ fields of the sampling studies."""
     period = 1 / design.f_drive_hz
     rise = netlist.TDEL_S + netlist.TEDGE_S / 2
     periods = netlist.SAMPLING_PERIODS
