@@ -12,17 +12,7 @@ bedge clk_edge 0 v={tclk*1e9}
 * First clk_cmp rises at every crossing, as in the phase bench. Then two trains take over whose
 * period is longer than the drive's by one step, so each edge lands one step later against its
 * crossing than the last. Each train starts in the first period.
-.param thigh=@CLOCK_HIGH@ vsharp=1m
-bsign cmp_sign 0 v={vdd/2*(1+tanh((v(ppf_outp)-v(ppf_outn))/vsharp))}
-rlag cmp_sign cmp_lag 1k
-clag cmp_lag 0 {thigh/ln(2)/1k}
-bshot cmp_shot 0 v={vdd/2*(1+tanh((abs(v(cmp_sign)-v(cmp_lag))-vdd/2)/(vdd/50)))}
-vmode mode 0 1
-vtrain_rise train_rise 0 0
-vtrain_fall train_fall 0 0
-bclk clk_cmp 0 v=v(mode)*v(cmp_shot) + (1-v(mode))*max(v(train_rise), v(train_fall))
-cloadp cmp_outp 0 10f
-cloadn cmp_outn 0 10f
+@READOUT_TRAINS@
 
 .ic v(ppf_outp)={vdd*(0.5-ustart)} v(ppf_outn)={vdd*(0.5+ustart)}
 .option reltol=1e-4

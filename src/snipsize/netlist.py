@@ -84,17 +84,18 @@ wrdata phase.dat v(clk_drive) diff v(temp_c) v(ppf_outp) v(ppf_outn) supply v(cl
 # difference of the two outputs passes zero, in either direction, and holds it for
 # CLOCK_HIGH. The sign follows the difference within about 1 mV, and a one-shot
 # compares it with its own delayed copy.
-READOUT = """
-* readout stand-in: clk_cmp rises at every crossing of ppf_outp - ppf_outn
-.param thigh={thigh} vsharp=1m
+DETECTOR = """.param thigh={thigh} vsharp=1m
 bsign cmp_sign 0 v={{vdd/2*(1+tanh((v(ppf_outp)-v(ppf_outn))/vsharp))}}
 rlag cmp_sign cmp_lag 1k
 clag cmp_lag 0 {{thigh/ln(2)/1k}}
-vclkcmp clk_cmp cmp_shot 0
-bshot cmp_shot 0 v={{vdd/2*(1+tanh((abs(v(cmp_sign)-v(cmp_lag))-vdd/2)/(vdd/50)))}}
-cloadp cmp_outp 0 {load}
-cloadn cmp_outn 0 {load}
 """
+SHOT = "bshot cmp_shot 0 v={{vdd/2*(1+tanh((abs(v(cmp_sign)-v(cmp_lag))-vdd/2)/(vdd/50)))}}\n"
+LOADS = "cloadp cmp_outp 0 {load}\ncloadn cmp_outn 0 {load}\n"
+READOUT = ("\n* readout stand-in: clk_cmp rises at every crossing of ppf_outp - ppf_outn\n" + DETECTOR
+           + "vclkcmp clk_cmp cmp_shot 0\n" + SHOT + LOADS)
+# The same detector, or two pulse trains once the voltage on mode is set to 0.
+TRAIN_READOUT = (DETECTOR + SHOT + "vmode mode 0 1\nvtrain_rise train_rise 0 0\nvtrain_fall train_fall 0 0\n"
+                 "bclk clk_cmp 0 v=v(mode)*v(cmp_shot) + (1-v(mode))*max(v(train_rise), v(train_fall))\n" + LOADS)
 
 PHASE_STEP = "50p"
 PHASE_PERIODS = 2
@@ -108,6 +109,10 @@ CLOCK_HIGH = f"{CLOCK_HIGH_S * 1e9:g}n"
 
 def readout(thigh=CLOCK_HIGH, load=READOUT_LOAD):
     return READOUT.format(thigh=thigh, load=load)
+
+
+def train_readout(thigh=f"{CLOCK_HIGH_S:.3e}", load=READOUT_LOAD):
+    return TRAIN_READOUT.format(thigh=thigh, load=load)
 
 
 def phase_deck(sizes, source="design/sizes.toml"):
@@ -174,18 +179,7 @@ bedge clk_edge 0 v={{tclk*1e9}}
 * Readout stand-in. In the first run clk_cmp rises at every crossing of ppf_outp - ppf_outn,
 * as in the phase bench. In the search two trains take over, one edge per period at each
 * crossing direction, placed against the crossings of the first run.
-.param thigh={thigh} vsharp=1m
-bsign cmp_sign 0 v={{vdd/2*(1+tanh((v(ppf_outp)-v(ppf_outn))/vsharp))}}
-rlag cmp_sign cmp_lag 1k
-clag cmp_lag 0 {{thigh/ln(2)/1k}}
-bshot cmp_shot 0 v={{vdd/2*(1+tanh((abs(v(cmp_sign)-v(cmp_lag))-vdd/2)/(vdd/50)))}}
-vmode mode 0 1
-vtrain_rise train_rise 0 0
-vtrain_fall train_fall 0 0
-bclk clk_cmp 0 v=v(mode)*v(cmp_shot) + (1-v(mode))*max(v(train_rise), v(train_fall))
-cloadp cmp_outp 0 {load}
-cloadn cmp_outn 0 {load}
-
+{trains}
 * analytic steady state at the end of the low half period
 .ic v(ppf_outp)={{vdd*(0.5-ustart)}} v(ppf_outn)={{vdd*(0.5+ustart)}}
 
@@ -311,7 +305,7 @@ def sampling_deck(sizes, source="design/sizes.toml"):
         generated=GENERATED.format(source=source), fdrv=_number(sizes.f_drive_hz), ustart=_number(ustart),
         tclk=f"{CLOCK_EDGE_S * 1e12:g}p", thigh=f"{CLOCK_HIGH_S:.3e}", step=PHASE_STEP,
         stop=f"{TDEL_S + TEDGE_S + SAMPLING_PERIODS * period:.6e}", period=f"{period:.7e}",
-        history=SAMPLING_PERIODS - 1, load=READOUT_LOAD, slope_span="1e-9",
+        history=SAMPLING_PERIODS - 1, trains=train_readout(), slope_span="1e-9",
         context_early=f"{CONTEXT_EARLY_S:.3e}", context_late=f"{CONTEXT_LATE_S:.3e}",
         context_passes=CONTEXT_PASSES, decision_time=f"{DECISION_TIME_S:.3e}",
         **_bench_times(sizes, SAMPLING_PERIODS))

@@ -35,7 +35,8 @@ def study_fields(design):
             "COARSE_EARLY": f"{netlist.CONTEXT_EARLY_S:.3e}", "COARSE_STEP": f"{COARSE_STEP_S:.3e}",
             "COARSE_EDGES": str(COARSE_EDGES), "FINE_STEP": f"{FINE_STEP_S:.3e}", "FINE_EDGES": str(FINE_EDGES),
             "WARM": str(WARM_EDGES), "REFERENCE_PERIOD": str(periods - 1),
-            "HOLD_OFFSET": f"{HOLD_OFFSET_S:.4e}", "HOLD_PERIODS": str(HOLD_PERIODS)}
+            "HOLD_OFFSET": f"{HOLD_OFFSET_S:.4e}", "HOLD_PERIODS": str(HOLD_PERIODS),
+            "READOUT_TRAINS": netlist.train_readout().rstrip("\n")}
 
 
 def read_steps(log, which):
