@@ -105,6 +105,19 @@ def cmd_study(args):
     print(f"ran in {folder}")
 
 
+def cmd_loop(args):
+    from . import loop
+    if args.sigma_ps is None and args.crossings is None:
+        sigma_t, crossings = loop.bench_figures(args.record or loop.BENCH_RECORD)
+    elif args.record is not None or args.sigma_ps is None or args.crossings is None:
+        raise ValueError("give either --record or both --sigma-ps and --crossings")
+    else:
+        sigma_t, crossings = args.sigma_ps * 1e-12, args.crossings
+    trials = loop.TRIALS if args.trials is None else args.trials
+    seed = loop.SEED if args.seed is None else args.seed
+    print(loop.summary(sigma_t, crossings, trials, seed))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="snipsize")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -147,6 +160,15 @@ def main(argv=None):
     study.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
                        help="replace a field of the deck (HOLD_OFFSET=-672e-12)")
     study.set_defaults(run=cmd_study)
+
+    tracking = commands.add_parser("loop", help="model the readout's tracking loop against the noise formula")
+    tracking.add_argument("--record", help="noise bench record with a [worst] table (design/noise.toml unless "
+                          "--sigma-ps and --crossings are given)")
+    tracking.add_argument("--sigma-ps", type=float, help="timing noise of one crossing, in ps rms")
+    tracking.add_argument("--crossings", type=int, help="decisions in one conversion, both directions")
+    tracking.add_argument("--trials", type=int, help="seeded trials of every model (2000 unless given)")
+    tracking.add_argument("--seed", type=int, help="seed of the trials (1 unless given)")
+    tracking.set_defaults(run=cmd_loop)
 
     args = parser.parse_args(argv)
     try:

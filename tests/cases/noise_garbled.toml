@@ -1,0 +1,4 @@
+[worst]
+sigma_t_ps = 60.0
+crossings = 3588
+corner = "ss

@@ -1,0 +1,3 @@
+[worst]
+sigma_t_ps = nan
+crossings = 3588

@@ -1,0 +1,3 @@
+[worst]
+sigma_t_ps = 60.0
+corner = "ss"

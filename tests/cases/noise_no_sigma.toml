@@ -1,0 +1,3 @@
+[worst]
+crossings = 3588
+corner = "ss"

@@ -1,0 +1,1 @@
+worst = 60.0
