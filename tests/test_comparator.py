@@ -266,8 +266,9 @@ def test_n_input_pair_has_the_headroom_at_the_slow_cold_corner(tmp_path):
 
 def test_pair_density_by_hand():
     # 8 x 1.380649e-23 x 300 x (2/3) / 1e-3 = 2.209e-17 V^2/Hz
-    assert comparator.pair_density(1e-3) == pytest.approx(2.209e-17, rel=1e-3)
-    assert comparator.pair_density(2e-3) == pytest.approx(2.209e-17 / 2, rel=1e-3)
+    # abs=0 because pytest.approx would otherwise take anything within 1e-12 V^2/Hz
+    assert comparator.pair_density(1e-3) == pytest.approx(2.209e-17, rel=1e-3, abs=0)
+    assert comparator.pair_density(2e-3) == pytest.approx(2.209e-17 / 2, rel=1e-3, abs=0)
 
 
 def test_integrated_noise_by_hand():

@@ -14,15 +14,18 @@ Cw300 ppf_outn vss 6e-15
 .ends
 """
 
+# pytest.approx also passes anything within 1e-12 of the expected value, which covers every
+# capacitance here in farads, so the figures are compared in fF
+
 
 def test_sum_with_the_mirror_node_counted_twice():
     total = extracted.node_capacitance(NETLIST, "ppf_outp", mirror="ppf_outn")
-    assert total == pytest.approx(19.2115e-15 + 12.4631e-15 + 2 * 7.05066e-15 + 5.68873e-15)
+    assert total * 1e15 == pytest.approx(19.2115 + 12.4631 + 2 * 7.05066 + 5.68873)
 
 
 def test_without_a_mirror_each_capacitor_counts_once():
     total = extracted.node_capacitance(NETLIST, "ppf_outn")
-    assert total == pytest.approx(7.05066e-15 + 6e-15)
+    assert total * 1e15 == pytest.approx(7.05066 + 6)
 
 
 def test_node_without_wiring_fails():
@@ -37,16 +40,16 @@ def test_garbled_capacitor_fails(line):
 
 
 def test_values_with_suffixes():
-    assert extracted.value("1.5f") == pytest.approx(1.5e-15)
-    assert extracted.value("2p") == pytest.approx(2e-12)
-    assert extracted.value("3e-15") == pytest.approx(3e-15)
+    assert extracted.value("1.5f") * 1e15 == pytest.approx(1.5)
+    assert extracted.value("2p") * 1e15 == pytest.approx(2000)
+    assert extracted.value("3e-15") * 1e15 == pytest.approx(3)
 
 
 def test_loads_split_by_what_they_carry():
     loads = extracted.node_loads(NETLIST, "ppf_outp", mirror="ppf_outn", opposite="drv_n", inphase="drv_p")
-    assert loads["opposite"] == pytest.approx(19.2115e-15)
-    assert loads["inphase"] == pytest.approx(12.4631e-15)
-    assert loads["ground"] == pytest.approx(2 * 7.05066e-15 + 5.68873e-15)
+    assert loads["opposite"] * 1e15 == pytest.approx(19.2115)
+    assert loads["inphase"] * 1e15 == pytest.approx(12.4631)
+    assert loads["ground"] * 1e15 == pytest.approx(2 * 7.05066 + 5.68873)
     swapped = extracted.node_loads(NETLIST, "ppf_outp", mirror="ppf_outn", opposite="drv_p", inphase="drv_n")
     assert (swapped["opposite"], swapped["inphase"]) == (loads["inphase"], loads["opposite"])
 
@@ -78,7 +81,7 @@ def test_mirror_swaps_only_the_differential_nets(net, image):
 
 def test_couplings_sum_both_orders_and_drop_a_net_to_itself():
     pairs = extracted.couplings(LATCH)
-    assert pairs[("cmp_outp", "cmp_tail")] == pytest.approx(0.5e-15)
+    assert pairs[("cmp_outp", "cmp_tail")] * 1e15 == pytest.approx(0.5)
     assert ("cmp_outp", "cmp_outp") not in pairs
     with pytest.raises(extracted.ExtractedError, match="no capacitance"):
         extracted.couplings(".subckt cmp a b\nX1 a b c d nfet\n.ends\n")
@@ -92,7 +95,7 @@ def test_mirror_pairs_worst_first_with_a_missing_image_at_zero():
         (("cmp_outp", "cmp_tail"), ("cmp_outn", "cmp_tail")),
     ]
     assert rows[0][3] == 0.0 and rows[1][3] == 0.0
-    assert rows[2][1] == pytest.approx(0.5e-15) and rows[2][3] == pytest.approx(0.45e-15)
+    assert rows[2][1] * 1e15 == pytest.approx(0.5) and rows[2][3] * 1e15 == pytest.approx(0.45)
 
 
 @pytest.mark.parametrize("larger", ["cmp_outp", "cmp_outn"])
@@ -100,7 +103,7 @@ def test_either_side_larger_is_unbalanced(larger):
     smaller = extracted.mirror(larger)
     text = f"Cw1 {larger} cmp_tail 0.3f\nCw2 {smaller} cmp_tail 0.1f\n"
     (row,) = extracted.unbalanced(text, 0.1e-15)
-    assert abs(row[1] - row[3]) == pytest.approx(0.2e-15)
+    assert abs(row[1] - row[3]) * 1e15 == pytest.approx(0.2)
 
 
 def test_mirror_pairs_need_a_comparator_net():

@@ -103,7 +103,8 @@ def test_capacitor_by_hand(figures):
         per_area, edge = MIM[corner]
         return per_area * (side + edge) ** 2
 
-    assert capacitor.farad_per_um2 == pytest.approx(MIM["nom"][0], rel=1e-5)
+    # abs=0 because pytest.approx would otherwise take anything within 1e-12 F/um2
+    assert capacitor.farad_per_um2 == pytest.approx(MIM["nom"][0], rel=1e-5, abs=0)
     assert capacitor.edge_um == pytest.approx(MIM["nom"][1], rel=1e-4)
     assert capacitor.corner_high == pytest.approx(farads("high") / farads("nom"), rel=1e-5)
     assert capacitor.corner_low == pytest.approx(farads("low") / farads("nom"), rel=1e-5)
@@ -230,8 +231,8 @@ def curve(tc1=5e-4, tc2=1.2e-6, extra=None):
 
 def test_fit_recovers_coefficients():
     tc1, tc2 = kitfigures.fit_ratio(TEMPS, curve(-3e-4, 2e-6))
-    assert tc1 == pytest.approx(-3e-4, rel=1e-9)
-    assert tc2 == pytest.approx(2e-6, rel=1e-9)
+    assert tc1 == pytest.approx(-3e-4, rel=1e-9, abs=0)
+    assert tc2 == pytest.approx(2e-6, rel=1e-9, abs=0)
 
 
 def test_fit_residual_limit():
@@ -263,7 +264,7 @@ def test_flat_curve_limit(sign, at_end):
 def test_square_fit():
     sides = kitfigures.CAP_SIDES_UM
     per_area, edge = kitfigures.square_fit(sides, [2e-15 * (side + 0.15) ** 2 for side in sides])
-    assert per_area == pytest.approx(2e-15, rel=1e-9)
+    assert per_area == pytest.approx(2e-15, rel=1e-9, abs=0)
     assert edge == pytest.approx(0.15, rel=1e-9)
     with pytest.raises(KitError, match="departs"):
         kitfigures.square_fit(sides, [2e-15 * side ** 2 + 0.4e-15 * side for side in sides])

@@ -116,6 +116,9 @@ def test_kickback_post(tmp_path, log, temp, passes):
 
 # the stepped study
 
+# pytest.approx also passes anything within 1e-12 of the expected value, a few ps here,
+# so the times are compared in ps
+
 def steps_log(rows, which="up"):
     lines = [f"step {which} {index} {' '.join(f'{value:g}' for value in row)}" for index, row in enumerate(rows)]
     return "\n".join(lines) + "\n"
@@ -139,27 +142,28 @@ def both_runs(up_rows, down_rows=None):
 
 def test_stepped_delay_by_hand():
     # the later run flips between -482 and -478 ps, the earlier one between -486 and -482 ps
-    figures = sampling.stepped(both_runs(clean_rows(lag=2e-12)), VDD)
-    assert figures["rise"] == pytest.approx(482e-12)
-    assert figures["fall"] == pytest.approx(481e-12)
-    assert figures["delay"] == pytest.approx(481.5e-12)
-    assert figures["lag"] == pytest.approx(-2e-12)
+    stepped = sampling.stepped(both_runs(clean_rows(lag=2e-12)), VDD)
+    figures = {name: seconds * 1e12 for name, seconds in stepped.items()}
+    assert figures["rise"] == pytest.approx(482)
+    assert figures["fall"] == pytest.approx(481)
+    assert figures["delay"] == pytest.approx(481.5)
+    assert figures["lag"] == pytest.approx(-2)
     # own gaps 250 - 1.6 * 4 and 250 - 1.6 * 5 in every run
-    assert figures["own"] == pytest.approx((250 - 1.6 * 4.5) * 1e-12)
-    assert figures["step"] == pytest.approx(4e-12)
+    assert figures["own"] == pytest.approx(250 - 1.6 * 4.5)
+    assert figures["step"] == pytest.approx(4)
 
 
 def test_stepped_lag_is_half_the_later_run_less_the_earlier_one():
     # the later run flips at an earlier edge, so it reads the longer delay
     early = sampling.stepped(both_runs(clean_rows(lag=-3e-12), clean_rows(lag=1e-12)), VDD)
     late = sampling.stepped(both_runs(clean_rows(lag=1e-12), clean_rows(lag=-3e-12)), VDD)
-    assert early["lag"] == pytest.approx(2e-12) and late["lag"] == pytest.approx(-2e-12)
-    assert early["delay"] == pytest.approx(late["delay"])
+    assert early["lag"] * 1e12 == pytest.approx(2) and late["lag"] * 1e12 == pytest.approx(-2)
+    assert early["delay"] * 1e12 == pytest.approx(late["delay"] * 1e12)
 
 
 def test_stepped_reads_only_the_fine_runs():
     log = steps_log([(0, 0, -VDD, 0, 0, -VDD)] * 3, "coarse") + both_runs(clean_rows(lag=2e-12))
-    assert sampling.stepped(log, VDD)["rise"] == pytest.approx(482e-12)
+    assert sampling.stepped(log, VDD)["rise"] * 1e12 == pytest.approx(482)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -196,9 +200,9 @@ def test_stepped_needs_both_fine_runs():
 
 
 def test_stepped_study_windows():
-    assert sampling.COARSE_STEP_S * (sampling.COARSE_EDGES - 1) == pytest.approx(
-        netlist.CONTEXT_LATE_S - netlist.CONTEXT_EARLY_S)
-    assert sampling.FINE_STEP_S * (sampling.FINE_EDGES - 1) == pytest.approx(2 * sampling.COARSE_STEP_S)
+    assert sampling.COARSE_STEP_S * (sampling.COARSE_EDGES - 1) * 1e12 == pytest.approx(
+        (netlist.CONTEXT_LATE_S - netlist.CONTEXT_EARLY_S) * 1e12)
+    assert sampling.FINE_STEP_S * (sampling.FINE_EDGES - 1) * 1e12 == pytest.approx(2 * sampling.COARSE_STEP_S * 1e12)
 
 
 # the bench against the stepped study at tt and 25 C, on the schematic and on the extracted core

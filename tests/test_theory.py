@@ -20,14 +20,15 @@ def test_published_fom_and_the_other_reading():
 def test_fom_lower_bound_by_hand():
     # 32 kT/(alpha ln 4)^2 for the single-ended reading, a quarter of it for the other
     hand = 32 * BOLTZMANN * 300 / (0.003 * math.log(4)) ** 2
-    assert theory.fom_lower_bound(theory.SINGLE_ENDED) == pytest.approx(hand, rel=1e-9)
-    assert theory.fom_lower_bound(theory.DIFFERENTIAL) == pytest.approx(hand / 4, rel=1e-9)
+    # abs=0 because pytest.approx would otherwise take anything within 1e-12 J K^2
+    assert theory.fom_lower_bound(theory.SINGLE_ENDED) == pytest.approx(hand, rel=1e-9, abs=0)
+    assert theory.fom_lower_bound(theory.DIFFERENTIAL) == pytest.approx(hand / 4, rel=1e-9, abs=0)
 
 
 def test_fom_falls_towards_its_bound_as_the_drive_slows():
     values = [theory.fom(theory.SINGLE_ENDED, ratio) for ratio in (1.5, 1.0, 0.5, 0.25)]
     assert values == sorted(values, reverse=True)
-    assert values[-1] == pytest.approx(theory.fom_lower_bound(theory.SINGLE_ENDED), rel=1e-3)
+    assert values[-1] == pytest.approx(theory.fom_lower_bound(theory.SINGLE_ENDED), rel=1e-3, abs=0)
 
 
 def test_the_reproduction_is_printed_with_its_reading():
@@ -93,7 +94,7 @@ def test_filter_noise_of_review_finding_r10():
     # 0.039 deg/K with exact timing, twice that at the single-ended slope
     figures = plan_point()
     assert figures["noise_v"] == pytest.approx(143e-6, rel=0.005)
-    assert theory.jitter(figures, theory.DIFFERENTIAL) == pytest.approx(14.5e-12, rel=0.01)
+    assert theory.jitter(figures, theory.DIFFERENTIAL) == pytest.approx(14.5e-12, rel=0.01, abs=0)
     assert figures["sensitivity"] == pytest.approx(0.039, rel=0.01)
     differential = theory.conversion_noise_k(figures, F_DRIVE, 1e-3, theory.DIFFERENTIAL)
     single = theory.conversion_noise_k(figures, F_DRIVE, 1e-3, theory.SINGLE_ENDED)
