@@ -6,7 +6,8 @@ TOOL    := PYTHONPATH=src $(PYTHON) -m snipsize.cli
 # netlist and layout use the standard library only, so a fault's copy of the
 # project rebuilds them without a venv
 WRITER  := PYTHONPATH=src python3 -m snipsize.cli
-GENERATED := design/kit.toml design/sizes.toml cells benches/phase.sp benches/kickback.sp benches/sampling.sp
+GENERATED := design/kit.toml design/sizes.toml cells benches/phase.sp benches/kickback.sp benches/sampling.sp \
+             benches/noise_sizing.sp benches/noise_jitter.sp benches/noise_phase.sp benches/noise_static.sp
 
 .PHONY: all kit sizes theory cells layout venv fresh extract test signoff pending check clean
 

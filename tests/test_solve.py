@@ -163,3 +163,9 @@ def test_a_phase_span_wider_than_the_window_is_refused(default_spec):
     # resistor corners at 0.3 and 2.5 times nominal span more than the 140 deg window
     with pytest.raises(solve.SolveError, match="window"):
         solve.build(default_spec, Figures(r_high=2.5, r_low=0.3))
+
+
+def test_filter_noise_just_past_the_row():
+    solve.check_filter_noise(0.0999, 100.0)
+    with pytest.raises(solve.SolveError):
+        solve.check_filter_noise(0.1001, 100.0)

@@ -67,10 +67,7 @@ def study_deck(text, design, vdd, overrides=None):
         fields[name] = value
     for name, value in fields.items():
         text = text.replace(f"@{name}@", value)
-    left = re.findall(r"@\w+@", text)
-    if left:
-        raise ValueError(f"the study deck has fields the tool does not fill: {', '.join(sorted(set(left)))}")
-    return text
+    return netlist.unfilled(text)
 
 
 def study_folder(args):
@@ -105,6 +102,82 @@ def cmd_study(args):
     print(f"ran in {folder}")
 
 
+def _noise_compose(args, corner, vdd, temp, res, cap):
+    from . import sim
+    head = sim.header(corner, vdd, temp, res, cap)
+    return lambda text: sim.compose(text, [Path(args.netlist)], head)
+
+
+def _noise_folder(args, *conditions):
+    from . import sim
+    cell = Path(args.netlist)
+    return sim.run_folder(Path("build/noise"), *conditions, f"{cell.parent.name}-{cell.stem}", sim.file_tag(args.sizes))
+
+
+def _noise_point(args, corner, vdd, temp, res, cap):
+    from . import noise
+    compose = _noise_compose(args, corner, vdd, temp, res, cap)
+    folder = _noise_folder(args, "bench", corner, f"{temp:g}C", f"{vdd:g}V")
+    return noise.measure(sizes.load(args.sizes), noise.read_decks("benches"), compose, folder, vdd, temp)
+
+
+def cmd_noise(args):
+    from . import noise, report
+    design = sizes.load(args.sizes)
+    if args.record:
+        points = noise_record_points()
+        results = {}
+        from concurrent.futures import ThreadPoolExecutor
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            futures = {point: pool.submit(_noise_point, args, *point) for point in points}
+            for point, future in futures.items():
+                results[point] = future.result()
+        text = report.noise_record(results, args.netlist, design, args.sizes)
+        Path(args.record).write_text(text)
+        print(report.noise_points(results))
+        print(f"wrote {args.record}")
+        return
+    compose = _noise_compose(args, args.corner, args.vdd, args.temp, args.res, args.cap)
+    conditions = (args.corner, f"{args.temp:g}C", f"{args.vdd:g}V")
+    decks = noise.read_decks("benches")
+    if args.static:
+        folder = _noise_folder(args, "static", *conditions)
+        _, result = noise.run_static(decks, compose, folder, design.c_tot_f)
+        print(report.noise_static(result))
+        print(f"ran in {folder}")
+        return
+    if args.bench:
+        result = _noise_point(args, args.corner, args.vdd, args.temp, args.res, args.cap)
+        for name, value in noise.figures(result).items():
+            print(f"{name} = {value:.6g}")
+        return
+    folder = _noise_folder(args, "sizing", *conditions)
+    print(report.noise_sources(noise.run_sizing(decks, compose, folder)))
+    print(f"ran in {folder}")
+
+
+LIMITS = Path("signoff/ppf_frontend.limits.toml")
+
+
+def noise_record_points(path=LIMITS):
+    """Corner, supply, temperature and resistor and capacitor corners of every point of the noise row."""
+    import tomllib
+    data = tomllib.loads(Path(path).read_text())
+    rows = [row for row in data.get("spec", []) if row.get("figure") == "noise.temp_noise_mk"]
+    if len(rows) != 1:
+        raise ValueError(f"{path} holds {len(rows)} rows of noise.temp_noise_mk, not one")
+    temps = rows[0].get("at", {}).get("temp")
+    if not temps:
+        raise ValueError(f"{path}: the noise row names no temperatures")
+    points = []
+    for corner in data.get("corner", []):
+        res, cap = corner.get("res", "nom"), corner.get("cap", "nom")
+        points += [(corner["process"], float(corner["vdd"]), float(temp), res, cap) for temp in temps]
+    if not points:
+        raise ValueError(f"{path} names no corners")
+    return points
+
+
 def cmd_loop(args):
     from . import loop
     if args.sigma_ps is None and args.crossings is None:
@@ -116,6 +189,18 @@ def cmd_loop(args):
     trials = loop.TRIALS if args.trials is None else args.trials
     seed = loop.SEED if args.seed is None else args.seed
     print(loop.summary(sigma_t, crossings, trials, seed))
+
+
+def add_conditions(parser):
+    """The corner, supply, temperature, sizes and netlist of a run on ppf_core."""
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--vdd", type=float, default=3.3)
+    parser.add_argument("--temp", type=float, default=25.0)
+    parser.add_argument("--res", choices=("nom", "low", "high"), default="nom")
+    parser.add_argument("--cap", choices=("nom", "low", "high"), default="nom")
+    parser.add_argument("--sizes", default=str(SIZES))
+    parser.add_argument("--netlist", default=str(SCHEMATIC),
+                        help="ppf_core netlist to run, the schematic unless given (build/extracted/ppf_core.spice)")
 
 
 def main(argv=None):
@@ -149,17 +234,21 @@ def main(argv=None):
 
     study = commands.add_parser("study", help="run a study deck from benches/studies on ppf_core")
     study.add_argument("name")
-    study.add_argument("--corner", default="tt")
-    study.add_argument("--vdd", type=float, default=3.3)
-    study.add_argument("--temp", type=float, default=25.0)
-    study.add_argument("--res", choices=("nom", "low", "high"), default="nom")
-    study.add_argument("--cap", choices=("nom", "low", "high"), default="nom")
-    study.add_argument("--sizes", default=str(SIZES))
-    study.add_argument("--netlist", default=str(SCHEMATIC),
-                       help="ppf_core netlist to run, the schematic unless given (build/extracted/ppf_core.spice)")
+    add_conditions(study)
     study.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
                        help="replace a field of the deck (HOLD_OFFSET=-672e-12)")
     study.set_defaults(run=cmd_study)
+
+    sources = commands.add_parser("noise", help="size the transient noise sources from .noise, and run the noise checks")
+    add_conditions(sources)
+    action = sources.add_mutually_exclusive_group()
+    action.add_argument("--static", action="store_true",
+                        help="node noise with the drives held: .noise, the transient with the sources, and kT/C_tot")
+    action.add_argument("--bench", action="store_true", help="the noise bench at this point")
+    action.add_argument("--record", metavar="FILE",
+                        help="the noise bench at every point of its row, written to FILE (design/noise.toml)")
+    sources.add_argument("--jobs", type=int, default=2, help="runs at once with --record, one core each")
+    sources.set_defaults(run=cmd_noise)
 
     tracking = commands.add_parser("loop", help="model the readout's tracking loop against the noise formula")
     tracking.add_argument("--record", help="noise bench record with a [worst] table (design/noise.toml unless "

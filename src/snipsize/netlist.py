@@ -1,6 +1,7 @@
 """SPICE writers for the cells and the testbenches."""
 
 import math
+import re
 from pathlib import Path
 
 from . import ppf
@@ -52,10 +53,8 @@ def steady_state_start(sizes):
     return sizes.k_drawn * (1 - 3 * x) / (2 * (1 + x)), x
 
 
-PHASE_DECK = """\
-* phase: zero-crossing phase of ppf_core after the clk_drive edge, comparator clocked at each crossing
-{generated}
-
+# the circuit of the phase bench, shared with the noise bench's phase runs
+PHASE_CIRCUIT = """\
 .param fdrv={fdrv} tper={{1/fdrv}} tdel=1n tedge=200p
 .param ustart={ustart}
 
@@ -69,6 +68,13 @@ btemp temp_c 0 v=temper
 .ic v(ppf_outp)={{vdd*(0.5-ustart)}} v(ppf_outn)={{vdd*(0.5+ustart)}}
 
 .option reltol=1e-4
+"""
+
+PHASE_DECK = """\
+* phase: zero-crossing phase of ppf_core after the clk_drive edge, comparator clocked at each crossing
+{generated}
+
+""" + PHASE_CIRCUIT + """\
 .tran {step} {{tdel+tedge+{periods}*tper}} 0 {step}
 
 .control
@@ -113,6 +119,14 @@ def readout(thigh=CLOCK_HIGH, load=READOUT_LOAD):
 
 def train_readout(thigh=f"{CLOCK_HIGH_S:.3e}", load=READOUT_LOAD):
     return TRAIN_READOUT.format(thigh=thigh, load=load)
+
+
+def unfilled(text):
+    """Fail on any @NAME@ field still in a deck."""
+    left = re.findall(r"@\w+@", text)
+    if left:
+        raise ValueError(f"the deck has fields left unfilled: {', '.join(sorted(set(left)))}")
+    return text
 
 
 def phase_deck(sizes, source="design/sizes.toml"):
@@ -319,6 +333,8 @@ def write_all(sizes, root=Path(".")):
         root / "benches" / "kickback.sp": kickback_deck(sizes),
         root / "benches" / "sampling.sp": sampling_deck(sizes),
     }
+    from . import noise
+    outputs.update({root / "benches" / f"{name}.sp": text for name, text in noise.written(sizes).items()})
     for path, text in outputs.items():
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)

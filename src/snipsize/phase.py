@@ -17,8 +17,12 @@ class MeasureError(ValueError):
     """A waveform that cannot be measured."""
 
 
-def read_wrdata(text, columns=3):
-    """Time and the listed vectors from ngspice `wrdata` output (time, value pairs)."""
+def read_wrdata(text, columns=3, repeats=False):
+    """Time and the listed vectors from ngspice `wrdata` output (time, value pairs).
+
+    With repeats, a point printed at the same time as the one before replaces it, because
+    wrdata rounds the times of a long run with many breakpoints.
+    """
     time, values = [], [[] for _ in range(columns)]
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
@@ -32,6 +36,10 @@ def read_wrdata(text, columns=3):
             raise MeasureError(f"line {number}: {error}") from error
         if any(not math.isfinite(value) for value in numbers):
             raise MeasureError(f"line {number}: value is not finite")
+        if repeats and time and numbers[0] == time[-1]:
+            time.pop()
+            for column in values:
+                column.pop()
         if time and numbers[0] <= time[-1]:
             raise MeasureError(f"line {number}: time does not increase")
         time.append(numbers[0])

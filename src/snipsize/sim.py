@@ -50,7 +50,7 @@ def header(process="tt", vdd=3.3, temp=25.0, res="nom", cap="nom", kit_name="sky
 def compose(deck_text, netlists, head):
     title, _, body = deck_text.partition("\n")
     includes = "\n".join(f".include {Path(path).resolve()}" for path in netlists)
-    return f"{title}\n{head}\n{includes}\n{body}"
+    return f"{title}\n{head}\n{includes}\n{body}" if head else f"{title}\n{includes}\n{body}"
 
 
 def run_folder(parent, *conditions):
@@ -73,10 +73,15 @@ def file_tag(path):
 
 def run(deck_text, netlists, folder, process="tt", vdd=3.3, temp=25.0, res="nom", cap="nom", timeout=600):
     """Run one deck with ngspice in its own folder and return the log text."""
+    return run_composed(compose(deck_text, netlists, header(process, vdd, temp, res, cap)), folder, timeout)
+
+
+def run_composed(text, folder, timeout=600):
+    """Run a deck that already holds its models and conditions, and return the log text."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "deck.sp"
-    deck.write_text(compose(deck_text, netlists, header(process, vdd, temp, res, cap)))
+    deck.write_text(text)
     # one thread for each run, because runs share the cores
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     env = dict(os.environ, OMP_NUM_THREADS="1")

@@ -187,7 +187,7 @@ def build(spec, figures):
                          f"wider than the {low:g} to {high:g} deg window")
     drv_n, drv_p = sizes.driver_fingers(spec.nfet, r1)
 
-    return sizes.Sizes(
+    design = sizes.Sizes(
         vdd=spec.vdd, f_drive_hz=f_drive, f_ratio=2 * math.pi * f_drive * r_th * c_tot, k=point.k,
         r_th_ohm=r_th, r1_ohm=r1, r2_ohm=r2, c_tot_f=c_tot, c1_f=n_c1 * c_unit, c2_f=n_c2 * c_unit,
         n_r1=n_r1, n_r2=n_r2, n_c1=n_c1, n_c2=n_c2, res_length_um=res_length, cap_side_um=cap_side,
@@ -198,6 +198,26 @@ def build(spec, figures):
         mos_length_um=kit.MOS_LENGTH_UM,
         wiring_ground_f=WIRING_F["ground"], wiring_opposite_f=WIRING_F["opposite"],
         wiring_inphase_f=WIRING_F["inphase"], planned_ground_f=sum(PLANNED_F.values()))
+    check_filter_noise(worst_filter_noise(design, spec, figures, spec.conversion_ms * 1e-3),
+                       limits.row("temperature_noise")[1])
+    return design
+
+
+def worst_filter_noise(design, spec, figures, conversion_s=1e-3):
+    """Greatest noise of one conversion from the filter alone over corners and temperature, in K.
+
+    It is counted in the reading the noise bench confirms, with one decision at each crossing.
+    """
+    return worst((theory.conversion_noise_k(predict(design, figures, "planned", corner, temp), design.f_drive_hz,
+                                            conversion_s, theory.SIZING_READING, theory.TRACKING_FACTOR)
+                  for corner in CORNERS for temp in (spec.temp_min_c, spec.trim_c, spec.temp_max_c)), "max")
+
+
+def check_filter_noise(noise_k, limit_mk):
+    """The filter alone must leave room in the noise row for the comparator."""
+    if noise_k * 1e3 > limit_mk:
+        raise SolveError(f"the filter alone gives {noise_k * 1e3:.1f} mK in one conversion, over the "
+                         f"{limit_mk:g} mK row")
 
 
 def drawn_point(design):

@@ -12,6 +12,9 @@ BOLTZMANN = 1.380649e-23
 SINGLE_ENDED = "single-ended slope"
 DIFFERENTIAL = "differential slope"
 READINGS = (SINGLE_ENDED, DIFFERENTIAL)
+# The filter's jitter in the noise bench's transient follows the differential reading at
+# every corner of the noise row, and the single-ended one reads twice the jitter.
+SIZING_READING = DIFFERENTIAL
 
 # decisions taken at the crossing carry 2/pi of the information of an exact timing
 TRACKING_FACTOR = math.sqrt(math.pi / 2)

@@ -1,0 +1,35 @@
+"""The noise bench: sources sized from .noise, crossing jitter in a transient, and the noise of one conversion."""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "src"))
+
+from snipsize import noise, sim, sizes  # noqa: E402
+
+
+def main():
+    try:
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd, temp_c = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as error:
+        print(f"noise: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    try:
+        design = sizes.load(ROOT / "design" / "sizes.toml")
+        decks = noise.read_decks(ROOT / "benches")
+        result = noise.measure(design, decks, lambda text: sim.compose(text, [header, netlist], None), folder, vdd,
+                               temp_c)
+    except (OSError, ValueError, sim.SimError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
+    for name, value in noise.figures(result).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

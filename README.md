@@ -15,6 +15,8 @@ Both create what they need on a fresh machine of this kind: a virtual environmen
 
 The steps can also be run one at a time with the `snipsize` command (`.venv/bin/snipsize kit`, `solve`, `netlist`, `layout`). `snipsize kit` prints the measured figures as a table (TC1, TC2, α, the corner ratios and the switch) before it writes `design/kit.toml`, as `snipsize solve` does with the sizes. `snipsize theory` (or `make theory`) prints the derivation's FoM reproduction and the sensitivity, noise and budget tables of the sized filter. `snipsize study NAME` runs a study deck from `benches/studies/` on the schematic at a chosen corner (`--netlist build/extracted/ppf_core.spice` runs it on the extracted core, and `--set NAME=VALUE` replaces a field of the deck, such as `HOLD_OFFSET` of `sampling_hold`), and `doc/design.md` names the studies behind its figures. Every study and kit run gets a new folder of its own under `build/studies` or `build/kit`, named after its conditions with a unique ending, so runs started together never read each other's output. The command prints the folder it used.
 
+`snipsize noise` prints the transient noise sources that stand in for the filter's resistors, sized from a `.noise` run at one corner and temperature. With `--static` it runs the static check (each node's noise from `.noise`, from a transient with the sources, and kT/C_tot), with `--bench` the noise bench at one point, and with `--record design/noise.toml --netlist build/extracted/ppf_core.spice` the bench at every point of the `temperature_noise` row, written to that file. `snipsize loop` runs the behavioural model of the readout's tracking loop for the worst point of `design/noise.toml`. Their runs go under `build/noise`.
+
 ## Tools the project needs
 
 | Tool | Used for |
@@ -33,8 +35,9 @@ The SKY130 kit must be installed under `$PDK_ROOT` (`sky130A`). Only a last line
 | `src/snipsize/` | the package |
 | `specs/` | input specifications |
 | `design/sizes.toml` | sizes written by the tool (generated, committed) |
+| `design/noise.toml` | the noise bench's figures at every point of its row, written by `snipsize noise --record` (generated, committed) |
 | `cells/` | schematic netlists written by the tool (generated, committed) |
-| `benches/` | testbench decks and their post-processing; `phase.sp`, `kickback.sp` and `sampling.sp` are written by `snipsize netlist` |
+| `benches/` | testbench decks and their post-processing; `phase.sp`, `kickback.sp`, `sampling.sp` and the `noise_*.sp` decks are written by `snipsize netlist` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design document and review table |
 | `tests/` | pytest; `tests/cases/` own inputs, `tests/faults/` fault patches |

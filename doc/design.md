@@ -122,7 +122,7 @@ From `snipsize theory` on these sizes, at 3.3 V with the loads still to come. Ji
 | ff | 25 | 78.9 | 65.99 | 0.0496 | 0.0302 | 12.54 | 11.5 / 23.0 | 5.2 / 10.3 | 12.78 |
 | ff | 125 | 83.8 | 69.72 | 0.0694 | 0.0441 | 11.81 | 14.1 / 28.3 | 4.3 / 8.7 | 12.33 |
 
-The filter alone stays far below the 100 mK noise row in either reading. The comparator's noise, the larger part, is added in step 4.
+The filter alone stays far below the 100 mK noise row in either reading. The comparator's noise, the larger part, is added by the noise bench (Noise of one conversion, below), whose transient decides for the differential reading.
 
 ### Budgets at each temperature
 
@@ -255,7 +255,7 @@ The first stage integrates the noise current of its input pair on the two first-
 | ss, 3.0 V | -40 °C | 5.14e-17 | 167 / 284 | 0.39 / 0.30 |
 | ff, 3.6 V | 125 °C | 1.04e-16 | 144 / 227 | 0.60 / 0.48 |
 
-These come from `snipsize study cmp_noise` at each point, on the schematic and with `--netlist build/extracted/ppf_core.spice`, on 2026-12-20. The plan allows 0.6 mV, and the noise bench of step 4 adds these figures in quadrature to the filter's jitter.
+These come from `snipsize study cmp_noise` at each point, on the schematic and with `--netlist build/extracted/ppf_core.spice`, on 2026-12-20. The plan allows 0.6 mV. The noise bench measures the same figure in its own run and adds it, over the slope, in quadrature to the filter's jitter.
 
 By hand, 2 × 4kTγ/g_m with the long-channel γ = 2/3 and the simulated g_m of 0.678 mS gives 3.24e-17 V²/Hz at tt and 25 °C, half of what `.noise` reads, so the input noise is 1.44 times the hand value (0.48 against 0.34 mV). The kit's models use the holistic thermal noise model (`tnoimod = 1`), and the pair starts each decision with about 2.8 V across it, where that model adds noise for velocity saturation. The test that holds the two within 30 % (`test_comparator_noise_against_the_hand_calculation`) is a listed miss (`snipsize:miss:comparator_noise_hand`), and the noise figures above are the simulated ones.
 
@@ -390,6 +390,94 @@ It also prints the lowest and highest node voltage, the average supply current o
 | ff, 3.6 V, low R and C | 58.74° | 60.32° | 63.85° | 0.24 to 3.35 V | 14.8 to 15.4 |
 
 These come from `signoff sim signoff/ppf_frontend.toml phase --schematic`, which runs `benches/phase.sp` on `cells/ppf_core.spice`. The phase stays between 58.7° and 105.5°, inside the 20° to 160° of the `zc_phase` row. The span is centred lower than the solver's 90° because the solver counts the wiring, the comparator and the mux, which the schematic does not have. At the step 1 sizes the same deck, with its step and maximum step set to 10, 20, 50 and 100 ps in turn, read 91.6118°, 91.6117°, 91.6115° and 91.6121° at tt and 25 °C, so the pinned 50 ps step costs less than 0.001°.
+
+## Noise of one conversion
+
+The readout times each crossing with one comparator decision, so a crossing's timing noise σ_t has two parts. The filter's resistors put kT/C noise on each node, and the difference of the nodes crosses zero early or late by that noise over the differential slope. The comparator adds its own input noise, which counts the same way. A decision taken at the crossing carries 2/π of the information of an exact timing, so over N = 2 f_drive t_conv crossings one conversion reads the phase with an rms error of sqrt(π/2) σ_t/√N. Dividing by the sensitivity gives the `temperature_noise` row (at most 100 mK in 1 ms).
+
+### Transient noise sources
+
+ngspice adds no device noise in a transient, so the `noise` bench puts a Norton current source (`trrandom`, gaussian) across each resistor string of each half, R1 and R2 on `ppf_outp` and on `ppf_outn`. A string of series segments with independent noise is one resistor of the string's total value, so one source from end to end carries its noise. Each source holds a draw for 10 ns, which makes it white with a one-sided density of 2σ²·10 ns up to well past the nodes' 1.8 MHz corner (to 0.1 %). The density comes from a `.noise` run of the kit's strings as drawn, each with VDD/2 across it as at a crossing, once from VDD and once to ground, so that a string's whole noise current flows through a source at its end (`benches/noise_sizing.sp`). The same run measures the comparator's input noise as the `cmp_noise` study does. `trrandom` is used because it repeats from run to run with the fixed seed.
+
+| Point | String | R at VDD/2 across | `.noise` (A²/Hz) | 4kT/R (A²/Hz) | Source rms | Source density (A²/Hz) |
+|---|---|---|---|---|---|---|
+| tt, 25 °C | R1 | 361.30 kΩ | 4.557e-26 | 4.557e-26 | 1.51 nA | 4.557e-26 |
+| tt, 25 °C | R2 | 670.98 kΩ | 2.454e-26 | 2.454e-26 | 1.108 nA | 2.454e-26 |
+| ss, -40 °C | R1 | 387.09 kΩ | 3.326e-26 | 3.326e-26 | 1.29 nA | 3.326e-26 |
+| ss, -40 °C | R2 | 718.89 kΩ | 1.791e-26 | 1.791e-26 | 0.946 nA | 1.791e-26 |
+
+These come from `snipsize noise` (tt, 3.3 V) and `snipsize noise --corner ss --vdd 3.0 --temp -40 --res high --cap high`, both on 2026-12-20. The kit's high-resistance poly reads pure thermal noise, and the same resistance on either side of VDD/2.
+
+The drivers' channel noise is left out of the transient. At the crossing each drive sits on a fully-on driver whose noise reaches both nodes through C1 and C2 over a bandwidth of gigahertz. Most of it is common to the two nodes, and only the split k of it reaches the difference. In a `.noise` run of the schematic core with `clk_drive` held low (tt, 25 °C, 1 kHz to 100 GHz, a one-off deck on 2026-12-20, not kept as a study) the on pfets of the high drive gave 28.6 µV rms of the 139 µV across the outputs, 4 % of the variance. The on nfet of the low drive reads NaN (the kit's negative thermal noise of a fully-on `nfet_g5v0d10v5`), so with the same again for it the drivers would add about 8 % to the filter's variance. That is about 4 % on the filter's part of σ_t and under 1 % on σ_t.
+
+### Static check
+
+With the drives held by sources, the variance of each filter node from `.noise`, from a 150 µs transient with the sources (read after 2 µs), and kT/C_tot by hand with the drawn 386.9 fF must agree. Each pair has its own tolerance on the variance, which a factor of two breaks: 20 % between `.noise` and the transient, whose variance holds about 600 independent samples and so scatters about 6 %, and 25 % between the hand figure and each simulation, which count the comparator's input and the strings' own capacitance as well.
+
+| Point | Node | `.noise` | Transient | kT/C_tot |
+|---|---|---|---|---|
+| schematic, tt, 25 °C | `ppf_outp` | 101.1 µV | 95.8 µV | 103.2 µV |
+| schematic, tt, 25 °C | `ppf_outn` | 101.2 µV | 98.4 µV | 103.2 µV |
+| extracted, ss, -40 °C | `ppf_outp` | 78.4 µV | 73.4 µV | 91.2 µV |
+| extracted, ss, -40 °C | `ppf_outn` | 78.4 µV | 76.1 µV | 91.2 µV |
+
+These come from `snipsize noise --static` on the schematic and on the extracted core at ss, 3.0 V, high R and C, on 2026-12-20 (`tests/test_noise_runs.py` runs the first). On the extracted core the hand figure with the drawn C_tot misses by more than its tolerance, because the high capacitor corner and about 47 fF of wiring make the node about a third larger. The static check is held on the schematic, where kT/C_tot is the hand figure a designer would write. At all four nodes the transient's variance lies 5 to 12 % below that of `.noise`, more than its scatter would make likely. The sources are lumped across each string, while `.noise` counts each segment's noise along the string's own capacitance to the substrate, which probably accounts for it. That cause has not been isolated.
+
+### The noise bench
+
+The `noise` bench (`benches/noise.py`, run by sign-off at every corner at -40 and 125 °C) runs three decks on the extracted core. The first sizes the sources as above. The second runs 57 drive periods with the sources and a 1 ns maximum step (`benches/noise_jitter.sp`). It drops the first two periods, in which the start from the analytic steady state still moves the rising crossing by 0.2 ns, and takes the spread of the remaining 55 rising and 55 falling crossings against their drive edges. The third runs the phase bench at 5 °C below and above the point (`benches/noise_phase.sp`, 100 ps step) for the sensitivity. The comparator's part of σ_t is its input noise over the mean differential slope at the crossings of the same run, and the two crossing directions weigh equally. The bench prints `temp_noise_mk` for the row and, beside it, `sigma_t_ps`, `sigma_filter_ps`, `sigma_cmp_ps`, `sensitivity_deg_per_k` and `crossings` (N).
+
+In the jitter run the comparator is held in reset, as it is in operation until its edge at each crossing. Clocked at every crossing through the readout stand-in with the same 1 ns step, about one crossing in ten on the schematic at tt and 25 °C came some 90 ps early and the filter's spread read 28.9 ps. With a 0.25 ns step the same run had no such crossings, so they come from the solver stepping over the comparator's fast edges and not from the circuit (one-off runs on 2026-12-20, not kept as studies). A 0.25 ns step over 57 periods would cost about four times the bench's share.
+
+| Point | Filter (ps) | Comparator (ps) | σ_t (ps) | Slope (mV/ns) | dφ/dT (°/K) | N | Noise (mK) |
+|---|---|---|---|---|---|---|---|
+| tt, 3.3 V, -40 °C | 14.4 | 37.2 | 39.9 | 8.96 | 0.0258 | 3588 | 20.9 |
+| tt, 3.3 V, 125 °C | 18.3 | 55.0 | 58.0 | 8.22 | 0.0536 | 3588 | 14.6 |
+| ss, 3.0 V, -40 °C | 17.9 | 46.9 | 50.2 | 6.41 | 0.0300 | 3588 | 22.6 |
+| ss, 3.0 V, 125 °C | 23.8 | 72.3 | 76.1 | 5.88 | 0.0623 | 3588 | 16.5 |
+| ff, 3.6 V, -40 °C | 11.0 | 28.7 | 30.7 | 12.84 | 0.0214 | 3588 | 19.4 |
+| ff, 3.6 V, 125 °C | 13.3 | 40.7 | 42.8 | 11.77 | 0.0451 | 3588 | 12.8 |
+
+These come from `snipsize noise --record design/noise.toml --netlist build/extracted/ppf_core.spice` on 2026-12-20, which runs the bench's decks at every point of the row and keeps the figures in `design/noise.toml`. `signoff sim` of the bench at ss and -40 °C on the same day gave the same figures. The row holds at every point, the worst at ss and -40 °C with 22.6 mK, where the slope and the sensitivity are both smallest. The comparator is the larger part everywhere. The bench's share of the sign-off budget is 8 core-minutes. One point alone took 34.5 s of CPU under `signoff sim`, and the record's six points took 5.6 core-minutes with three running at once on a busy machine.
+
+One-off runs of the jitter deck on the same netlist at ss and -40 °C with the same draws (on 2026-12-20, not kept as studies) set the maximum step. Against 1 ns the filter's spread moved by 0.1 % at 0.5 ns and by 0.3 % with reltol at 1e-6, while at 2 ns and 5 ns single crossings moved by up to 60 ps and the spread grew by 60 %.
+
+### Which reading of the noise step
+
+The filter's jitter held against the derivation of step 2 decides between the two readings of the noise step. The differential noise 2kT/C over the single-ended slope predicts twice the jitter of the same noise over the differential slope.
+
+| Point | Measured filter jitter (ps) | Differential reading (ps) | Single-ended reading (ps) |
+|---|---|---|---|
+| tt, 3.3 V, -40 °C | 14.4 | 12.5 | 25.0 |
+| tt, 3.3 V, 125 °C | 18.3 | 17.9 | 35.7 |
+| ss, 3.0 V, -40 °C | 17.9 | 16.8 | 33.7 |
+| ss, 3.0 V, 125 °C | 23.8 | 24.0 | 48.1 |
+| ff, 3.6 V, -40 °C | 11.0 | 9.1 | 18.2 |
+| ff, 3.6 V, 125 °C | 13.3 | 13.0 | 25.9 |
+
+The predictions come from the derivation with the planned loads (`solve.predict`) at each point's supply. The measured jitter lies within 21 % of the differential reading at every point, where 110 crossings leave the spread itself uncertain by about 7 % rms, and at 0.49 to 0.60 of the single-ended one. On the schematic at tt and 25 °C the bench reads 12.7 ps against 14.6 and 29.1 ps, and `test_transient_jitter_decides_the_differential_reading` repeats that comparison. The tool therefore sizes with the differential reading (`theory.SIZING_READING`), and `snipsize solve` refuses a filter whose own noise would fill the row (the starting point's filter gives 6.8 mK at worst). The ideal FoM that follows is the differential bound, 1.92 fJK² at 300 K and 0.3 %/K, a quarter of the published 7.7 fJK², and 70 fJK² with the measured α of 0.050 %/K at 25 °C.
+
+### The tracking loop
+
+A seeded behavioural model of the readout's loop (`src/snipsize/loop.py`, `snipsize loop`) checks the sqrt(π/2)/√N step. Each crossing direction has its own edge, which moves by σ_t/3 after every decision. The conversion's result is the mean edge position, and the model's rms error over 2000 conversions is held against the formula.
+
+| Readout | Rms error (ps) | Against the formula |
+|---|---|---|
+| formula | 1.050 | 1 |
+| tracked from a locked start | 1.062 | 1.012 |
+| comparator clocked freely at 16.37 f_drive | 63.9 | 61 |
+| unlocked start 35 ns off, small steps only | 20 010 | 19 070 |
+| unlocked start 35 ns off, 13 search decisions, then small steps | 1.052 | 1.002 |
+
+These come from `snipsize loop` on 2026-12-20, which reads the worst point of `design/noise.toml` (σ_t = 50.2 ps, N = 3588). The free-running clock reads 61 times the formula, more than the plan's 46 ps for 60 ps of jitter. In this model the ratio 16.37 repeats its instants exactly every 100 drive periods, on a grid of about 340 ps, and the drive edges that bound each half period carry no noise, so the count is never dithered across the grid.
+
+The readout, which is next-release work, must therefore provide:
+
+- edges placed with a resolution near σ_t/3, 10 to 25 ps over the row's points,
+- an edge scale locked to the reference clock, because a free delay line drifts about 0.15 %/K,
+- acquisition by a binary search over the 110 to 184 ns crossing window (about 12 decisions per direction) before small steps, because small steps from 35 ns away need more decisions than one conversion holds,
+- the first conversion after a start or a mode change discarded,
+- an edge generator whose jitter is counted in σ_t.
 
 ## Layout
 
