@@ -100,7 +100,7 @@ def test_sizing_strings_are_drawn_as_the_cell():
 
 
 def test_sizing_log_read():
-    result = noise.sizing((CASES / "noise_sizing.log").read_text())
+    result = noise.sizing((CASES / "noise_sizing.txt").read_text())
     assert result["r1_ohm"] == pytest.approx(387094.7)
     assert result["r1_a2_hz"] * 1e27 == pytest.approx(33.263, rel=1e-4, abs=0)
     assert result["cmp_noise_v"] * 1e6 == pytest.approx(math.sqrt(5.136206e-17 / (2 * 2.84288e-10)) * 1e6,
@@ -112,7 +112,7 @@ def test_sizing_log_read():
                                     ("r1_high_ohm = 3.870947e+05\n", ""),
                                     ("cmp_density_v2_hz = 5.136206e-17", "cmp_density_v2_hz = abc")])
 def test_sizing_log_with_a_bad_figure_fails(change):
-    text = (CASES / "noise_sizing.log").read_text()
+    text = (CASES / "noise_sizing.txt").read_text()
     assert change[0] in text
     with pytest.raises(ValueError):
         noise.sizing(text.replace(*change))
