@@ -1,4 +1,3 @@
-import hashlib
 import math
 import tomllib
 from pathlib import Path
@@ -93,8 +92,7 @@ def _record():
 
 def test_record_is_of_the_current_sizes():
     data, _ = _record()
-    digest = hashlib.sha256((ROOT / "design" / "sizes.toml").read_bytes()).hexdigest()[:8]
-    assert data["source"]["sizes_digest"] == digest
+    assert data["source"]["sizes"] == sim.file_tag(ROOT / "design" / "sizes.toml")
 
 
 def test_record_holds_every_point_of_the_row():
