@@ -481,7 +481,7 @@ def measure(sizes, decks, compose, folder, vdd, temp_c, timeout=1800):
     folder = Path(folder)
     period = 1 / sizes.f_drive_hz
 
-    strings = sizing(_run(compose, decks["noise_sizing"], folder / "sizing", timeout))
+    strings = run_sizing(decks, compose, folder / "sizing", timeout)
     phase.check_temperature(strings["temp_c"], temp_c)
 
     log = _run(compose, fill(decks["noise_jitter"], sigma_fields(strings)), folder / "jitter", timeout)
