@@ -26,8 +26,9 @@ class BufferSizes:
     tail_n_w: float = 12.0
     tail_p_w: float = 30.0
     tail_switch_w: float = 16.0
-    input_n_w: float = 4.0
-    input_p_w: float = 8.0
+    input_n_w: float = 6.0
+    input_p_w: float = 12.0
+    input_l: float = 0.5
     # summing stage
     top_w: float = 30.0
     bottom_w: float = 24.0
@@ -40,11 +41,11 @@ class BufferSizes:
     ab_p_w: float = 18.0
     ab_ref_n_w: float = 12.0
     ab_ref_p_w: float = 30.0
-    out_ref_n_w: float = 9.6
-    out_ref_p_w: float = 24.0
+    out_ref_n_w: float = 7.4
+    out_ref_p_w: float = 18.5
     out_n_w: float = 120.0
     out_p_w: float = 300.0
-    miller_side: float = 12.5
+    miller_side: float = 14.0
     # switches that hold the bias and output gates off while en is low
     switch_w: float = 1.0
     switch_l: float = 0.5
@@ -107,13 +108,13 @@ def test_buf(sizes=SIZES):
     # Input pairs. Only the p pair has a tail of its own. Once the common mode rises past
     # vref the switch hands its current to the n pair, so the two pairs never add their gm.
     d += [_mos("tail_p", "pfet", "tp", "pb", "vdd_test", s.tail_p_w, bias_l, "inputs"),
-          _mos("in_p1", "pfet", "b1", "out", "tp", s.input_p_w, short, "inputs"),
-          _mos("in_p2", "pfet", "b2", "in", "tp", s.input_p_w, short, "inputs"),
+          _mos("in_p1", "pfet", "b1", "out", "tp", s.input_p_w, s.input_l, "inputs"),
+          _mos("in_p2", "pfet", "b2", "in", "tp", s.input_p_w, s.input_l, "inputs"),
           _mos("tail_sw", "pfet", "sw", "vref", "tp", s.tail_switch_w, short, "inputs"),
           _mos("tail_sd", "nfet", "sw", "sw", "vss", s.tail_n_w, bias_l, "inputs"),
           _mos("tail_n", "nfet", "tn", "sw", "vss", s.tail_n_w, bias_l, "inputs"),
-          _mos("in_n1", "nfet", "a1", "out", "tn", s.input_n_w, short, "inputs"),
-          _mos("in_n2", "nfet", "a2", "in", "tn", s.input_n_w, short, "inputs")]
+          _mos("in_n1", "nfet", "a1", "out", "tn", s.input_n_w, s.input_l, "inputs"),
+          _mos("in_n2", "nfet", "a2", "in", "tn", s.input_n_w, s.input_l, "inputs")]
 
     # summing stage, gp and gn at the end of the second branch
     d += [_mos("top1", "pfet", "a1", "pb", "vdd_test", s.top_w, bias_l, "summing"),

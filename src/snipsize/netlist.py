@@ -335,7 +335,9 @@ def write_all(sizes, root=Path(".")):
         root / "benches" / "kickback.sp": kickback_deck(sizes),
         root / "benches" / "sampling.sp": sampling_deck(sizes),
     }
-    from . import noise
+    from . import bufbench, noise
+    generated = GENERATED.format(source="design/sizes.toml")
+    outputs.update({root / "benches" / f"{name}.sp": text for name, text in bufbench.decks(sizes, generated).items()})
     outputs.update({root / "benches" / f"{name}.sp": text for name, text in noise.written(sizes).items()})
     for path, text in outputs.items():
         path.parent.mkdir(parents=True, exist_ok=True)
