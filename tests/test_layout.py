@@ -8,9 +8,9 @@ import pytest
 
 from snipsize import comparator, layout, ppf, sizes
 from snipsize.layout.canvas import PAD_SPACE, Canvas, pack_tracks
-from snipsize.layout.comparator import MIDDLE, Pin, Wires, draw_comparator, find_roles, finger_count, lowest, \
-    shield_outputs, shield_tie
+from snipsize.layout.comparator import MIDDLE, Pin, draw_comparator, find_roles, lowest, shield_outputs, shield_tie
 from snipsize.layout.filter import OUT_RISER, draw_filter
+from snipsize.layout.mos import Wires, finger_count
 
 ROOT = Path(__file__).resolve().parents[1]
 
