@@ -47,7 +47,7 @@ def cmd_netlist(args):
 
 def cmd_layout(args):
     from . import layout
-    for path in layout.build(sizes.load(args.sizes), Path(args.out)):
+    for path in layout.build_all(sizes.load(args.sizes), Path(args.out)):
         print(f"wrote {path}")
 
 

@@ -1,6 +1,16 @@
-"""Layout of ppf_core, drawn by a Magic script that the tool writes and runs."""
+"""Layout of ppf_core and test_buf, drawn by Magic scripts that the tool writes and runs."""
 
-from .core import CELL, build, draw, script
+from . import buffer, core
+from .core import CELL, draw, script
 from .session import MagicError
 
-__all__ = ["CELL", "MagicError", "build", "draw", "script"]
+__all__ = ["CELL", "MagicError", "build", "build_all", "draw", "script"]
+
+
+def build(sizes, out_dir, rcfile=None, timeout=600):
+    return core.build(sizes, out_dir, rcfile, timeout)
+
+
+def build_all(sizes, out_dir, rcfile=None, timeout=600):
+    """Every layout cell of the tool, ppf_core first, with the script and GDS path of each."""
+    return build(sizes, out_dir, rcfile, timeout) + buffer.build(out_dir, rcfile, timeout)

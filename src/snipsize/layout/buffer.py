@@ -1,0 +1,613 @@
+"""Test buffer test_buf: rows of transistors with metal3 channels between them, the Miller
+capacitors in a gap between the summing stage and the output devices."""
+
+from dataclasses import dataclass
+
+from .. import buffer
+from . import session
+from .canvas import HV_MARGIN, PTAP_TO_NTAP, RING_SPACE, RING_WIDTH, WELL_OVER_TAP, Canvas, pack_tracks
+from .filter import HV_GAP, RES_HEAD, RES_TO_RING
+from .mos import TRACK_END, Mos, Wires, track_extent
+
+CELL = "test_buf"
+
+# placement, west to east: the main rows in columns of an nfet under a pfet, then the output
+MAIN_COLUMNS = (("min_n2", "min_p2"), ("min_n1", "min_p1"), ("mtail_n", "mtail_p"), ("mtail_sd", "mtail_sw"),
+                ("mbot1", "mtop1"), ("mbot2", "mtop2"), ("mcasn1", "mcasp1"), ("mcasn2", "mcasp2"),
+                ("mfn1", "mfp1"), ("mfn2", "mfp2"), ("mgn_off", "mgp_off"))
+OUTPUT = ("mout_n", "mout_p")
+BIAS_PFETS = ("men_p", "mpb_off", "mref3", "mref4", "mst_p", "mpcas", "mncas_p", "mabn_p", "mabp_off", "mabp1",
+              "mabp2", "mvref_p")
+BIAS_NFETS = ("men_n", "mnb_off", "mst_off", "mst", "mst_n", "mref1", "mpcas_n", "mabp_n", "mncas", "mvref",
+              "mabn_off", "mabn2", "mabn1", "mref2")
+RESISTOR = "rref"
+CAPACITORS = ("ccp", "ccn")
+# The output devices take wider fingers than the rest, so that they stay about as wide as the
+# summing stage. The widths are drawing choices only.
+FINGER = {"mout_p": 7500, "mout_n": 6000}
+
+# nets that carry the output current
+WIDE = ("out", "vss", "vdd_test")
+WIDE_TRACK = 1000
+# Nets of the output devices leave their channel on a spine to this channel, which runs the full width.
+HUB = {"out": 2, "vss": 0, "vdd_test": 2}
+# port: channel, region and edge
+PORT_PLACES = {"in": (1, "w", "west"), "en": (3, "", "west"), "out": (1, "e", "east"),
+               "vss": (1, "e", "east"), "vdd_test": (1, "e", "east")}
+
+# res_high_po_0p35, l = 5 um, turned by 90 degrees: its heads lie along x
+RES_HALF = 4580  # poly end from the centre
+RES_PIN = 3500  # via on each head's metal1, from the centre
+
+# cap_mim_m3_1, 12.5 um, from its origin
+CAP_M3 = (7180, 6450)  # bottom plate metal3, half width and half height
+CAP_PLATE = (-6980, 5520, 6250)  # capm left and right edge, half height
+CAP_TOP = (-6785, 5325, 6055)  # top-plate metal4
+CAP_STRIP = (6680, 7160, 6390)  # metal4 over the bottom plate's contacts
+CAP_TOP_X = -730  # centre of the top plate
+CAP_TOP_REACH = 5855  # top-plate metal4 that a strap may start from
+CAP_BOTTOM_X = 7180  # out strap, its west edge on the metal4 strip over the bottom contacts
+CAP_PITCH = 15500  # plate of one to the metal3 of the other, 1.34 um (capm.11)
+CAP_CLEAR = 2000  # metal3 of the capacitors to the rings beside them
+CAP_M3_CLEAR = 1340  # capm.11
+CAP_STRAP = 400
+
+# our own spacings (nm)
+COLUMN_GAP = 600
+TRACK = 300
+TRACK_SPACE = 400
+RING_TO_TRACK = 150  # ring centre to the edge of the nearest track
+STUB = 260
+STRIP_VIA = 180
+SPINE = 300
+SPINE_PAD = 330
+SPINE_SPACE = 300
+WIDE_VIA = 250  # the two vias of a wide spine, either side of its centre
+NWELL_SPACE = 2000
+PORT_MARGIN = 600
+PORT_LABEL = 600
+
+NFET, PFET = "nfet", "pfet"
+LOWER, MEETING, UPPER = range(3)
+
+
+class Resistor:
+    """The reference resistor lying along its row, inside a p-tap ring of its own."""
+    kind = "res"
+
+    def __init__(self, device):
+        self.device = device
+        self.x = self.y = 0
+
+    @property
+    def half(self):
+        return RES_HALF
+
+    def heads(self):
+        return [(self.x - RES_PIN, self.device.nodes[0]), (self.x + RES_PIN, self.device.nodes[1])]
+
+
+@dataclass
+class Segment:
+    items: list
+    diffusion: str
+    x0: int = 0  # ring centre lines
+    x1: int = 0
+
+
+@dataclass
+class Row:
+    kind: str
+    segments: list
+    y0: int = 0  # ring centre lines
+    y1: int = 0
+
+    def mos(self):
+        return [item for segment in self.segments for item in segment.items if isinstance(item, Mos)]
+
+
+@dataclass
+class Pin:
+    net: str
+    x: int
+    y: int  # start of the stub
+    channel: int
+    below: bool  # the stub comes up from the row under the channel
+    row: int
+
+
+@dataclass
+class Spine:
+    net: str
+    x: int
+    channels: tuple  # lowest and highest
+    region: str
+    width: int
+
+
+@dataclass(frozen=True)
+class BufferDrawing:
+    """test_buf as drawn: the wires by net, the device positions, each port's box, the
+    capacitor plates and the box of the whole cell."""
+    wires: dict
+    placed: dict
+    ports: dict
+    plates: dict
+    bbox: tuple
+
+
+def width_of(net):
+    return WIDE_TRACK if net in WIDE else TRACK
+
+
+def region_of(channel, x, gap):
+    if channel != 1:
+        return ""
+    return "w" if x < (gap[0] + gap[1]) // 2 else "e"
+
+
+def build_rows(cell):
+    devices = {device.name: device for device in cell.devices}
+    missing = set(devices) - {name for pair in MAIN_COLUMNS for name in pair} - set(OUTPUT) - set(BIAS_PFETS) \
+        - set(BIAS_NFETS) - {RESISTOR, *CAPACITORS}
+    if missing:
+        raise ValueError(f"test_buf devices with no place in the layout: {sorted(missing)}")
+
+    def mos(name, gate):
+        return Mos(devices[name], gate, 0, most=FINGER.get(name, 4000))
+
+    columns = [(mos(n, "top"), mos(p, "bottom")) for n, p in MAIN_COLUMNS]
+    rows = [Row(NFET, [Segment([n for n, _ in columns], "mvpsd"), Segment([mos(OUTPUT[0], "bottom")], "mvpsd")]),
+            Row(PFET, [Segment([p for _, p in columns], "mvnsd"), Segment([mos(OUTPUT[1], "top")], "mvnsd")]),
+            Row(PFET, [Segment([mos(name, "top") for name in BIAS_PFETS], "mvnsd")]),
+            Row(NFET, [Segment([mos(name, "bottom") for name in BIAS_NFETS], "mvpsd"),
+                       Segment([Resistor(devices[RESISTOR])], "psd")])]
+    for row in rows:
+        for item in row.mos():
+            if item.kind != row.kind:
+                raise ValueError(f"{item.device.name} is a {item.kind} in a row of {row.kind}s")
+    return rows, columns, [devices[name] for name in CAPACITORS]
+
+
+def place_across(rows, columns):
+    """x of every device, ring and capacitor. Returns the capacitor centres and the gap they stand in."""
+    half_ring = RING_WIDTH["mvpsd"] // 2
+    inset = half_ring + RING_SPACE
+
+    # main rows, column by column from x = 0
+    cursor = inset
+    for column in columns:
+        half = max(mos.half for mos in column)
+        for mos in column:
+            mos.x = cursor + half
+        cursor += 2 * half + COLUMN_GAP
+    west_x1 = cursor - COLUMN_GAP + inset
+    for row in rows[:2]:
+        row.segments[0].x0, row.segments[0].x1 = 0, west_x1
+
+    # capacitors, then the output devices centred on one line
+    left = west_x1 + half_ring + WELL_OVER_TAP + CAP_CLEAR
+    caps = [left + CAP_M3[0], left + CAP_M3[0] + CAP_PITCH]
+    gap = (west_x1 + half_ring + WELL_OVER_TAP, caps[1] + CAP_M3[0] + CAP_CLEAR)
+    east_x0 = gap[1] + WELL_OVER_TAP + half_ring
+    half = max(row.segments[1].items[0].half for row in rows[:2])
+    for row in rows[:2]:
+        segment = row.segments[1]
+        segment.items[0].x = east_x0 + inset + half
+        segment.x0, segment.x1 = east_x0, east_x0 + 2 * (inset + half)
+
+    # bias rows packed from x = 0, the resistor past the nfets' ring
+    for row in rows[2:]:
+        segment = row.segments[0]
+        cursor = inset
+        for mos in segment.items:
+            mos.x = cursor + mos.half
+            cursor += 2 * mos.half + COLUMN_GAP
+        segment.x0, segment.x1 = 0, cursor - COLUMN_GAP + inset
+    resistor = rows[3].segments[1]
+    res_ring = RES_HALF + RES_TO_RING + RING_WIDTH["psd"] // 2
+    resistor.x0 = rows[3].segments[0].x1 + half_ring + WELL_OVER_TAP + HV_GAP + RING_WIDTH["psd"] // 2
+    resistor.x1 = resistor.x0 + 2 * res_ring
+    resistor.items[0].x = resistor.x0 + res_ring
+    return caps, gap
+
+
+def row_height(row):
+    half_ring = RING_WIDTH["mvpsd"] // 2
+    fingers = [mos.finger for mos in row.mos()]
+    return 2 * (half_ring + HV_MARGIN) + max(fingers)
+
+
+def least_gap(below, above):
+    """Least distance between the ring centre lines of two rows across a channel."""
+    half_ring = RING_WIDTH["mvpsd"] // 2
+    if any(segment.diffusion == "psd" for row in (below, above) for segment in row.segments):
+        return half_ring + WELL_OVER_TAP + HV_GAP + RING_WIDTH["psd"] // 2
+    if below.kind == above.kind == PFET:
+        return 2 * (half_ring + WELL_OVER_TAP) + NWELL_SPACE
+    return 2 * half_ring + PTAP_TO_NTAP
+
+
+def pins_of(rows):
+    pins = []
+    for index, row in enumerate(rows):
+        for segment in row.segments:
+            for item in segment.items:
+                if isinstance(item, Resistor):
+                    centre = (row.y0 + row.y1) // 2
+                    pins += [Pin(net, x, centre, index + 1, True, index) for x, net in item.heads()]
+                    continue
+                low, high = item.gate_pad()
+                gate = item.device.nodes[1]
+                if item.gate == "top":
+                    pins.append(Pin(gate, item.gate_finger(), (low + high) // 2, index + 1, True, index))
+                    pins += [Pin(net, x, item.y0 + STRIP_VIA, index, False, index) for x, net in item.strips()]
+                else:
+                    pins.append(Pin(gate, item.gate_finger(), (low + high) // 2, index, False, index))
+                    pins += [Pin(net, x, item.y1 - STRIP_VIA, index + 1, True, index) for x, net in item.strips()]
+    return pins
+
+
+def halves_of(pins, gap):
+    """Half of each net's track in each channel piece: under the others, between or over them.
+
+    A net reached from both rows takes the one track between the halves, where no stub of
+    another net crosses it. Nets that do not fit on that track are split into a lower and an
+    upper track, which a spine joins.
+    """
+    sides = {}
+    for pin in pins:
+        piece = (pin.channel, region_of(pin.channel, pin.x, gap))
+        sides.setdefault(piece, {}).setdefault(pin.net, set()).add(pin.below)
+    halves = {}
+    for piece, nets in sides.items():
+        taken = []
+        # the input first, so that it keeps the meeting track
+        for net in sorted(nets, key=lambda name: (name != "in", name)):
+            xs = [pin.x for pin in pins if pin.net == net and (pin.channel, region_of(pin.channel, pin.x, gap)) == piece]
+            if len(nets[net]) == 2:
+                low, high = min(xs) - 1000, max(xs) + 1000
+                if all(high < a or b < low for a, b in taken):
+                    taken.append((low, high))
+                    halves[piece, net] = {MEETING}
+                else:
+                    halves[piece, net] = {LOWER, UPPER}
+            else:
+                halves[piece, net] = {LOWER if True in nets[net] else UPPER}
+    return halves
+
+
+def choose_x(preferred, low, high, levels, width, taken):
+    """Nearest x to preferred in [low, high] where a spine of width clears every taken one."""
+    half = max(width, SPINE_PAD) // 2
+
+    def clear(x):
+        for other_x, (a, b), other_half in taken:
+            if a <= levels[1] and levels[0] <= b and abs(x - other_x) < half + other_half + SPINE_SPACE:
+                return False
+        return True
+
+    preferred = min(max(preferred, low), high) // 10 * 10
+    for step in range(0, high - low + 10, 10):
+        for x in (preferred - step, preferred + step):
+            if low <= x <= high and clear(x):
+                return x
+    raise ValueError(f"no room for a metal4 spine between {low} and {high}")
+
+
+def plan_spines(pins, halves, straps, gap, ranges, band):
+    """Spines that join each net's tracks: one over the output devices for the nets there, down
+    or up to their full-width hub, and one elsewhere that joins the rest."""
+    keys = {}
+    for (piece, net), chosen in halves.items():
+        for half in chosen:
+            keys.setdefault(net, set()).add((*piece, half))
+    for net, x, channel, _ in straps:
+        keys.setdefault(net, set())
+        if not any(key[0] == channel for key in keys[net]):
+            keys[net].add((channel, "", MEETING))
+
+    taken = [(x, levels, width // 2) for x, levels, width in band]
+    for net, x, channel, levels in straps:
+        taken.append((x, levels, (WIDE_TRACK if net in WIDE else CAP_STRAP) // 2))
+    spines = []
+    for net in sorted(keys, key=lambda name: (name not in WIDE, name)):
+        own = keys[net]
+        xs = [pin.x for pin in pins if pin.net == net]
+        east = {key for key in own if key[1] == "e"}
+        if east:
+            hub = HUB.get(net)
+            if hub is None:
+                raise ValueError(f"{net} reaches the output devices' channel but has no hub channel")
+            if not any(key[0] == hub for key in own):
+                own.add((hub, "", MEETING))
+            channels = [key[0] for key in east] + [hub]
+            spines.append(place_spine(net, channels, "e", xs, ranges["e"], taken))
+        rest = own - east
+        if len(rest) > 1:
+            region = "w" if any(key[1] == "w" for key in rest) else ""
+            spines.append(place_spine(net, [key[0] for key in rest], region, xs, ranges[region], taken))
+    return spines, keys
+
+
+def place_spine(net, channels, region, xs, limits, taken):
+    levels = (2 * min(channels), 2 * max(channels))
+    width = WIDE_TRACK if net in WIDE else SPINE
+    inside = [x for x in xs if limits[0] <= x <= limits[1]] or [sum(limits) // 2]
+    x = choose_x(sum(inside) // len(inside), *limits, levels, width, taken)
+    taken.append((x, levels, max(width, SPINE_PAD) // 2))
+    return Spine(net, x, (min(channels), max(channels)), region, width)
+
+
+def spine_vias(spine):
+    if spine.width == WIDE_TRACK:
+        return [spine.x - WIDE_VIA, spine.x + WIDE_VIA]
+    return [spine.x]
+
+
+def draw_buffer(canvas, cell):
+    rows, columns, caps = build_rows(cell)
+    cap_x, gap = place_across(rows, columns)
+    half_ring = RING_WIDTH["mvpsd"] // 2
+    outer = [segment.x0 - half_ring - WELL_OVER_TAP for row in rows for segment in row.segments] + \
+            [segment.x1 + half_ring + WELL_OVER_TAP for row in rows for segment in row.segments]
+    edges = {"west": min(outer) - PORT_MARGIN, "east": max(outer) + PORT_MARGIN}
+    ranges = {"w": (rows[0].segments[0].x0 + 600, rows[0].segments[0].x1 - 600),
+              "e": (rows[1].segments[1].x0 + 600, rows[1].segments[1].x1 - 600),
+              "": (min(outer) + 600, max(outer) - 600)}
+
+    # rows need their heights before the pins exist, and the pins only need x to plan the tracks
+    for row in rows:
+        row.y0, row.y1 = 0, row_height(row)
+    place_in_row(rows)
+    pins = pins_of(rows)
+    halves = halves_of(pins, gap)
+    for net, (channel, region, _) in PORT_PLACES.items():
+        if not any(piece == (channel, region) and name == net for piece, name in halves):
+            raise ValueError(f"port {net} has no track in channel {channel}{region}")
+
+    # capacitor straps: net, x, channel, levels
+    straps = [("gp", cap_x[0] + CAP_TOP_X, 2, (1, 4)), ("gn", cap_x[1] + CAP_TOP_X, 0, (0, 3)),
+              ("out", cap_x[0] + CAP_BOTTOM_X, 2, (1, 4)), ("out", cap_x[1] + CAP_BOTTOM_X, 2, (1, 4))]
+    for device, top in zip(caps, ("gp", "gn")):
+        if device.nodes != (top, "out"):
+            raise ValueError(f"{device.name} should join {top} to out")
+    band = [((gap[0] + gap[1]) // 2, (1, 3), gap[1] - gap[0])]
+    spines, keys = plan_spines(pins, halves, straps, gap, ranges, band)
+
+    # tracks of each channel piece
+    extent = {}
+    for net, own in keys.items():
+        for channel, region, half in own:
+            xs = [pin.x for pin in pins if pin.net == net and pin.channel == channel
+                  and region_of(channel, pin.x, gap) == region and half in halves.get(((channel, region), net), {half})
+                  and (half == MEETING or (half == LOWER) == pin.below)]
+            for spine in spines:
+                if spine.net == net and spine.channels[0] <= channel <= spine.channels[1] \
+                        and (not region or spine.region == region):
+                    xs += spine_vias(spine)
+            xs += [x for name, x, target, _ in straps if name == net and target == channel]
+            if not xs:
+                raise ValueError(f"{net} has an empty track in channel {channel}{region}")
+            low, high = track_extent(xs)
+            place = PORT_PLACES.get(net)
+            if place and place[:2] == (channel, region):
+                if place[2] == "west":
+                    low = edges["west"]
+                else:
+                    high = edges["east"]
+            extent[channel, region, half, net] = (low, high)
+    tracks = {}
+    for channel in range(len(rows) + 1):
+        for region in ("", "w", "e"):
+            for half in (LOWER, MEETING, UPPER):
+                spans = {net: span for (c, r, h, net), span in extent.items() if (c, r, h) == (channel, region, half)}
+                assigned, count = pack_tracks(spans)
+                for slot in range(count):
+                    nets = [net for net, index in assigned.items() if index == slot]
+                    tracks.setdefault((channel, region), []).append(
+                        (max(width_of(net) for net in nets), [(half, net) for net in nets]))
+    track_y, channel_span = place_upward(rows, tracks)
+    y_at = {}
+    for piece, items in tracks.items():
+        for (_, members), y in zip(items, track_y[piece]):
+            for half, net in members:
+                y_at[(*piece, half, net)] = y
+    pins = pins_of(rows)
+
+    return draw_all(canvas, cell, rows, caps, cap_x, gap, pins, halves, spines, straps, extent, tracks, y_at,
+                    channel_span, edges)
+
+
+def place_in_row(rows):
+    """y of every device inside its row, with its sources and drains toward their channel."""
+    half_ring = RING_WIDTH["mvpsd"] // 2
+    for row in rows:
+        for mos in row.mos():
+            if mos.gate == "top":
+                mos.y0 = row.y0 + half_ring + HV_MARGIN
+            else:
+                mos.y0 = row.y1 - half_ring - HV_MARGIN - mos.finger
+        for segment in row.segments:
+            for item in segment.items:
+                if isinstance(item, Resistor):
+                    item.y = (row.y0 + row.y1) // 2
+
+
+def place_upward(rows, tracks):
+    """y of every row and track, from channel 0 at the bottom. The capacitors stand between
+    channels 0 and 2, so channel 1 grows until they fit with capm.11 to every track."""
+    heights = [row_height(row) for row in rows]
+    extra = 0
+    while True:
+        cursor = 0
+        track_y = {}
+        span = {}
+        for channel in range(len(rows) + 1):
+            stacks = {piece: items for piece, items in tracks.items() if piece[0] == channel}
+            height = max([sum(width for width, _ in items) + TRACK_SPACE * (len(items) - 1)
+                          for items in stacks.values() if items] + [0])
+            if channel == 0:
+                start = cursor
+                top = start + height
+            else:
+                below = rows[channel - 1]
+                room = height + 2 * RING_TO_TRACK + (extra if channel == 1 else 0)
+                if channel < len(rows):
+                    room = max(room, least_gap(below, rows[channel]))
+                start = cursor + (room - height) // 2 // 10 * 10
+                top = cursor + room
+            for piece, items in stacks.items():
+                y = start
+                track_y[piece] = []
+                for width, _ in items:
+                    track_y[piece].append(y + width // 2)
+                    y += width + TRACK_SPACE
+            span[channel] = (start, start + height)
+            if channel < len(rows):
+                row = rows[channel]
+                shift = (top + (RING_TO_TRACK if channel == 0 else 0)) - row.y0
+                row.y0 += shift
+                row.y1 += shift
+                cursor = row.y1
+        band = span[2][0] - span[0][1]
+        need = 2 * CAP_PLATE[2] + 2 * CAP_M3_CLEAR + 2 * TRACK_SPACE
+        if band >= need:
+            break
+        extra += need - band
+    place_in_row(rows)
+    return track_y, span
+
+
+def draw_all(canvas, cell, rows, caps, cap_x, gap, pins, halves, spines, straps, extent, tracks, y_at, span, edges):
+    wires = Wires(canvas, "test_buf")
+    half_ring = RING_WIDTH["mvpsd"] // 2
+    placed = {}
+
+    # devices, rings and wells
+    for row in rows:
+        for segment in row.segments:
+            for item in segment.items:
+                if isinstance(item, Resistor):
+                    canvas.device(item.device, item.x, item.y, 90)
+                    placed[item.device.name] = (item.x, item.y)
+                else:
+                    canvas.device(item.device, item.x, item.origin_y())
+                    placed[item.device.name] = (item.x, item.origin_y())
+            canvas.ring(segment.diffusion, segment.x0, row.y0, segment.x1, row.y1)
+            if segment.diffusion == "mvnsd":
+                well = half_ring + WELL_OVER_TAP
+                canvas.rect("nwell", segment.x0 - well, row.y0 - well, segment.x1 + well, row.y1 + well)
+    band = (span[0][1], span[2][0])
+    cap_y = (band[0] + band[1]) // 2 // 10 * 10
+    plates = {}
+    for device, x in zip(caps, cap_x):
+        canvas.device(device, x, cap_y)
+        placed[device.name] = (x, cap_y)
+        wires.note("out", "m3", x - CAP_M3[0], cap_y - CAP_M3[1], x + CAP_M3[0], cap_y + CAP_M3[1])
+        plates[device.name] = (x + CAP_PLATE[0], cap_y - CAP_PLATE[2], x + CAP_PLATE[1], cap_y + CAP_PLATE[2])
+        wires.note(device.nodes[0], "m4", x + CAP_TOP[0], cap_y - CAP_TOP[2], x + CAP_TOP[1], cap_y + CAP_TOP[2])
+        wires.note("out", "m4", x + CAP_STRIP[0], cap_y - CAP_STRIP[2], x + CAP_STRIP[1], cap_y + CAP_STRIP[2])
+
+    # gate bars
+    for row in rows:
+        for mos in row.mos():
+            if mos.count > 1:
+                low, high = mos.gate_pad()
+                reach = mos.length // 2 - 20
+                wires.rect(mos.device.nodes[1], "m1", mos.fingers()[0] - reach, low, mos.fingers()[-1] + reach, high)
+
+    # stubs, tying each ring to its supply where a supply stub crosses it
+    ties = {}
+    for pin in pins:
+        region = region_of(pin.channel, pin.x, gap)
+        chosen = halves[(pin.channel, region), pin.net]
+        half = MEETING if MEETING in chosen else (LOWER if pin.below else UPPER)
+        end = y_at[pin.channel, region, half, pin.net]
+        wires.via1(pin.net, pin.x, pin.y)
+        wires.vline(pin.net, "m2", pin.x, pin.y, end, STUB)
+        wires.via2(pin.net, pin.x, end)
+        row = rows[pin.row]
+        for segment in row.segments:
+            if not segment.x0 < pin.x < segment.x1:
+                continue
+            supply = "vdd_test" if segment.diffusion == "mvnsd" else "vss"
+            for ring_y in (row.y0, row.y1):
+                if pin.net == supply and min(pin.y, end) < ring_y < max(pin.y, end):
+                    wires.mcon(supply, pin.x, ring_y)
+                    wires.via1(supply, pin.x, ring_y)
+                    ties[id(segment)] = True
+    for row in rows:
+        for segment in row.segments:
+            if id(segment) not in ties:
+                raise ValueError(f"the {segment.diffusion} ring at x = {segment.x0} to {segment.x1}, y = {row.y0} to {row.y1} has no supply stub to tie it")
+
+    # tracks
+    for (channel, region, half, net), (low, high) in extent.items():
+        wires.hline(net, "m3", low, high, y_at[channel, region, half, net], width_of(net))
+
+    # spines
+    for spine in spines:
+        stops = [y for (channel, region, half, net), y in y_at.items()
+                 if net == spine.net and spine.channels[0] <= channel <= spine.channels[1]
+                 and (not region or region == spine.region)]
+        for y in stops:
+            for x in spine_vias(spine):
+                wires.via3(spine.net, x, y)
+        pad = SPINE_PAD // 2
+        wires.vline(spine.net, "m4", spine.x, min(stops) - pad, max(stops) + pad, spine.width)
+
+    # capacitor straps, from the top plate and from the bottom plate's metal4 strip
+    for net, x, channel, _ in straps:
+        y = y_at[channel, "", MEETING, net] if (channel, "", MEETING, net) in y_at else \
+            next(y for (c, r, h, n), y in y_at.items() if (c, r, n) == (channel, "", net))
+        start = cap_y + (CAP_TOP_REACH if y > cap_y else -CAP_TOP_REACH)
+        if net == "out":
+            start = cap_y
+        width = WIDE_TRACK if net in WIDE else CAP_STRAP
+        wires.via3(net, x, y)
+        pad = SPINE_PAD // 2
+        wires.vline(net, "m4", x, start, y + (pad if y > cap_y else -pad), width)
+
+    # ports on the ends of their tracks
+    ports = {}
+    for net, (channel, region, edge) in PORT_PLACES.items():
+        (half, y), = [(h, y) for (c, r, h, n), y in y_at.items() if (c, r, n) == (channel, region, net)][:1]
+        x0 = edges[edge] if edge == "west" else edges[edge] - PORT_LABEL
+        width = width_of(net)
+        canvas.port(net, "m3", x0 + PORT_LABEL // 2, y, PORT_LABEL, width)
+        ports[net] = (x0, y - width // 2, x0 + PORT_LABEL, y + width // 2)
+
+    wires.check()
+    check_capacitors(wires.by_net, plates)
+    bbox = canvas.bbox()
+    return BufferDrawing(wires.by_net, placed, ports, plates, bbox)
+
+
+def check_capacitors(by_net, plates):
+    """Refuse metal3 closer to a capacitor plate than capm.11 allows, other than the plate's own."""
+    for name, (x0, y0, x1, y1) in plates.items():
+        for net, shapes in by_net.items():
+            for layer, a0, b0, a1, b1 in shapes:
+                if layer != "m3" or (a0 <= x0 and x1 <= a1 and b0 <= y0 and y1 <= b1):
+                    continue
+                dx = max(a0 - x1, x0 - a1, 0)
+                dy = max(b0 - y1, y0 - b1, 0)
+                if dx * dx + dy * dy < CAP_M3_CLEAR * CAP_M3_CLEAR:
+                    raise ValueError(f"metal3 of {net} at {(a0, b0, a1, b1)} is too close to the plate of {name}")
+
+
+def draw(cell):
+    canvas = Canvas()
+    draw_buffer(canvas, cell)
+    return canvas
+
+
+def script(cell, gds_path):
+    return session.script(draw(cell), CELL, cell.ports, gds_path)
+
+
+def build(out_dir, rcfile=None, timeout=600):
+    """Draw test_buf, run its Magic script, and return the script and GDS paths."""
+    cell = buffer.test_buf()
+    return session.build(CELL, draw(cell), cell.ports, out_dir, rcfile, timeout)
