@@ -54,7 +54,12 @@ CAP_STRAP = 400
 
 # our own spacings (nm)
 COLUMN_GAP = 600
-TRACK = 300
+# Beside a finger narrower than this the thick-oxide regions of two devices leave a notch
+# under 0.7 um (hvi.2a) instead of merging, so we keep them apart.
+NARROW = 1000
+NARROW_GAP = 1100
+VIA_MERGE = 700  # stubs of one net closer than this on one track share a via
+TRACK = 340  # holds the metal3 of both via pads, which leave notches on a narrower track
 TRACK_SPACE = 400
 RING_TO_TRACK = 150  # ring centre to the edge of the nearest track
 STUB = 260
@@ -200,9 +205,11 @@ def place_across(rows, columns):
     for row in rows[2:]:
         segment = row.segments[0]
         cursor = inset
-        for mos in segment.items:
+        for index, mos in enumerate(segment.items):
             mos.x = cursor + mos.half
-            cursor += 2 * mos.half + COLUMN_GAP
+            after = segment.items[index + 1:index + 2]
+            narrow = any(item.finger < NARROW for item in [mos, *after])
+            cursor += 2 * mos.half + (NARROW_GAP if narrow and after else COLUMN_GAP)
         segment.x0, segment.x1 = 0, cursor - COLUMN_GAP + inset
     resistor = rows[3].segments[1]
     res_ring = RES_HALF + RES_TO_RING + RING_WIDTH["psd"] // 2
@@ -519,6 +526,7 @@ def draw_all(canvas, cell, rows, caps, cap_x, gap, pins, halves, spines, straps,
 
     # stubs, tying each ring to its supply where a supply stub crosses it
     ties = {}
+    landings = {}
     for pin in pins:
         region = region_of(pin.channel, pin.x, gap)
         chosen = halves[(pin.channel, region), pin.net]
@@ -526,7 +534,7 @@ def draw_all(canvas, cell, rows, caps, cap_x, gap, pins, halves, spines, straps,
         end = y_at[pin.channel, region, half, pin.net]
         wires.via1(pin.net, pin.x, pin.y)
         wires.vline(pin.net, "m2", pin.x, pin.y, end, STUB)
-        wires.via2(pin.net, pin.x, end)
+        landings.setdefault((pin.net, end), []).append(pin.x)
         row = rows[pin.row]
         for segment in row.segments:
             if not segment.x0 < pin.x < segment.x1:
@@ -537,6 +545,17 @@ def draw_all(canvas, cell, rows, caps, cap_x, gap, pins, halves, spines, straps,
                     wires.mcon(supply, pin.x, ring_y)
                     wires.via1(supply, pin.x, ring_y)
                     ties[id(segment)] = True
+    for (net, y), xs in landings.items():
+        vias = []
+        for x in sorted(set(xs)):
+            if vias and x - vias[-1][-1] < VIA_MERGE:
+                vias[-1].append(x)
+            else:
+                vias.append([x])
+        for group in vias:
+            wires.via2(net, group[0], y)
+            if len(group) > 1:
+                wires.hline(net, "m2", group[0] - 140, group[-1] + 140, y, 380)
     for row in rows:
         for segment in row.segments:
             if id(segment) not in ties:
