@@ -153,10 +153,12 @@ def region_of(channel, x, gap):
 
 def build_rows(cell):
     devices = {device.name: device for device in cell.devices}
-    missing = set(devices) - {name for pair in MAIN_COLUMNS for name in pair} - set(OUTPUT) - set(BIAS_PFETS) \
-        - set(BIAS_NFETS) - {RESISTOR, *CAPACITORS}
-    if missing:
-        raise ValueError(f"test_buf devices with no place in the layout: {sorted(missing)}")
+    planned = {name for pair in MAIN_COLUMNS for name in pair} | set(OUTPUT) | set(BIAS_PFETS) | set(BIAS_NFETS) \
+        | {RESISTOR, *CAPACITORS}
+    if set(devices) - planned:
+        raise ValueError(f"test_buf devices with no place in the layout: {sorted(set(devices) - planned)}")
+    if planned - set(devices):
+        raise ValueError(f"the layout places devices that test_buf lacks: {sorted(planned - set(devices))}")
 
     def mos(name, gate):
         return Mos(devices[name], gate, 0, most=FINGER.get(name, 4000))
