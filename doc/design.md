@@ -523,6 +523,22 @@ Every capacitance of the extraction that involves a comparator net now matches i
 
 On the extracted netlist the offset at tt without mismatch is -0.09 mV (`signoff sim signoff/ppf_frontend.toml offset --corner tt --samples 0`). Over 40 mismatch samples it lies between -15.5 and 10.8 mV, with a mean of -0.56 mV and σ = 6.19 mV, which is 18.0 mV at 3σ about the mean (`--samples 40`). A second set of 40 with `--seed 1000` gave -11.0 to 8.2 mV, σ = 4.84 mV and 13.4 mV at 3σ. The extracted netlist numbers its devices in another order and splits each input into three fingers, so its samples draw other mismatch than the schematic's, and the two sets show how far σ moves between sets of 40. Before the shields the 40 samples lay between 6.7 and 27.4 mV (σ = 4.63 mV). The `decision` bench on the extracted netlist (`signoff sim signoff/ppf_frontend.toml decision`) now finds no decision against the input at any corner or temperature. It decides with 1 mV in 1.56 to 3.11 ns and resets in 1.04 to 1.96 ns, against 0.82 to 1.59 ns and 0.65 to 1.16 ns on the schematic. All these runs are from 2026-12-20, on the layout that passed our `signoff run signoff/ppf_frontend.toml --only drc,lvs,pex` the same day.
 
+### Test buffer
+
+`snipsize layout` also draws `test_buf` (`snipsize.layout.buffer`) and writes `build/gds/test_buf.gds`. It reuses the comparator's multi-finger transistors and net-tagged wires (`snipsize.layout.mos`) but plans its own channels, because it has four rows of devices. From the bottom they are the main nfets, the main pfets, the bias pfets and the bias nfets with the reference resistor, with a channel of metal 3 tracks under, between and over them. The main rows stand in columns of an nfet under a pfet: the two input pairs at the west end, then the tails, the summing stage (`bot`/`top`, `casn`/`casp`) and the class AB pairs, each pair side by side. The Miller capacitors stand side by side in a gap east of the class AB pairs, and the output devices stand east of them, `out_p` as 40 fingers of 7.5 µm over `out_n` as 20 fingers of 6 µm. The resistor lies along its row in a p-tap ring of its own, 1.5 µm from the thick-oxide regions.
+
+A channel takes the stubs from the row under it on its lower tracks and the stubs from the row over it on its upper tracks, so stubs of two nets never cross. A net reached from both rows, such as `in`, takes the single track between the two halves. Metal 4 spines join the tracks of a net in different channels. Nets of the output devices (`out`, `vss`, `vdd_test`) reach the west part through channel 0 or 2, since channel 1 stops at the capacitors. Those three nets are drawn 1 µm wide on metal 3 and metal 4.
+
+| Port | Place |
+|---|---|
+| `vdd_test` | metal 3, east edge |
+| `vss` | metal 3, east edge |
+| `en` | metal 3, west edge, between the bias rows |
+| `in` | metal 3, west edge, between the input pairs |
+| `out` | metal 3, east edge, between the output devices |
+
+The cell is 133.2 µm by 58.2 µm (7751 µm², the `test_buf.area_um2` figure of `signoff run signoff/ppf_frontend.toml --only drc,lvs` on 2026-12-20), which passed DRC and LVS with device sizes. `signoff extract signoff/ppf_frontend.toml test_buf` of the same day gives 747.5 fF of wiring (`test_buf.wiring_fF`). Of that, 3.1 fF lies on `in`, 0.4 fF of it to `out`. `gp` carries 69.5 fF and `gn` 53.0 fF, mostly to `out` and the supplies along their spines and tracks.
+
 ### Extraction
 
 Sign-off's extraction (`signoff extract`, 2026-12-20) puts 53.5 fF of wiring on `ppf_outp` and 53.6 fF on `ppf_outn`, counting the 7 fF between the two outputs twice because they move in opposite directions. The filter alone had 51 fF.
