@@ -1,5 +1,8 @@
+import os
 import re
 import shutil
+import subprocess
+import sys
 from collections import Counter
 from dataclasses import replace
 from pathlib import Path
@@ -147,3 +150,15 @@ def test_build_raises_when_magic_fails(tmp_path):
     with pytest.raises(MagicError, match="magic failed"):
         layout.build(tmp_path, rcfile=tmp_path / "missing.magicrc", timeout=60)
     assert not (tmp_path / "gds" / "test_buf.gds").exists()
+
+
+def test_script_does_not_depend_on_the_hash_seed():
+    code = "import hashlib; from pathlib import Path; from snipsize import buffer; " \
+           "from snipsize.layout import buffer as b; " \
+           "print(hashlib.md5(b.script(buffer.test_buf(), Path('test_buf.gds')).encode()).hexdigest())"
+    digests = set()
+    for seed in ("1", "2"):
+        env = {**os.environ, "PYTHONHASHSEED": seed}
+        run = subprocess.run([sys.executable, "-c", code], env=env, capture_output=True, text=True, check=True)
+        digests.add(run.stdout)
+    assert len(digests) == 1

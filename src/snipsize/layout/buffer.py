@@ -6,8 +6,8 @@ from dataclasses import dataclass
 from .. import buffer
 from . import session
 from .canvas import HV_MARGIN, PTAP_TO_NTAP, RING_SPACE, RING_WIDTH, WELL_OVER_TAP, Canvas, pack_tracks
-from .filter import HV_GAP, RES_HEAD, RES_TO_RING
-from .mos import TRACK_END, Mos, Wires, track_extent
+from .filter import HV_GAP, RES_TO_RING
+from .mos import Mos, Wires, track_extent
 
 CELL = "test_buf"
 
@@ -304,7 +304,7 @@ def choose_x(preferred, low, high, levels, width, taken):
     raise ValueError(f"no room for a metal4 spine between {low} and {high}")
 
 
-def plan_spines(pins, halves, straps, gap, ranges, band):
+def plan_spines(pins, halves, straps, ranges, band):
     """Spines that join each net's tracks: one over the output devices for the nets there, down
     or up to their full-width hub, and one elsewhere that joins the rest."""
     keys = {}
@@ -382,12 +382,12 @@ def draw_buffer(canvas, cell):
         if device.nodes != (top, "out"):
             raise ValueError(f"{device.name} should join {top} to out")
     band = [((gap[0] + gap[1]) // 2, (1, 3), gap[1] - gap[0])]
-    spines, keys = plan_spines(pins, halves, straps, gap, ranges, band)
+    spines, keys = plan_spines(pins, halves, straps, ranges, band)
 
     # tracks of each channel piece
     extent = {}
     for net, own in keys.items():
-        for channel, region, half in own:
+        for channel, region, half in sorted(own):
             xs = [pin.x for pin in pins if pin.net == net and pin.channel == channel
                   and region_of(channel, pin.x, gap) == region and half in halves.get(((channel, region), net), {half})
                   and (half == MEETING or (half == LOWER) == pin.below)]
@@ -424,7 +424,7 @@ def draw_buffer(canvas, cell):
                 y_at[(*piece, half, net)] = y
     pins = pins_of(rows)
 
-    return draw_all(canvas, cell, rows, caps, cap_x, gap, pins, halves, spines, straps, extent, tracks, y_at,
+    return draw_all(canvas, rows, caps, cap_x, gap, pins, halves, spines, straps, extent, y_at,
                     channel_span, edges)
 
 
@@ -488,7 +488,7 @@ def place_upward(rows, tracks):
     return track_y, span
 
 
-def draw_all(canvas, cell, rows, caps, cap_x, gap, pins, halves, spines, straps, extent, tracks, y_at, span, edges):
+def draw_all(canvas, rows, caps, cap_x, gap, pins, halves, spines, straps, extent, y_at, span, edges):
     wires = Wires(canvas, "test_buf")
     half_ring = RING_WIDTH["mvpsd"] // 2
     placed = {}
