@@ -42,7 +42,7 @@ fresh:
 	git diff --exit-code --stat -- $(GENERATED)
 
 extract:
-	signoff extract $(CONFIG) ppf_core
+	signoff extract $(CONFIG) ppf_core test_buf
 
 test: venv
 	$(PYTHON) -m pytest -q

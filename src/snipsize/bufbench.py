@@ -1,6 +1,7 @@
 """Testbenches of test_buf and the hand calculations they are held against."""
 
 import math
+import re
 
 # The kit's analog pad netlist gives its diodes area=5e+13, which the diode models read
 # as um2, so the benches use the kit's diode and metal5 resistor devices at the size
@@ -29,6 +30,7 @@ RAIL_MARGIN_V = 0.24
 
 # levels of the ac bench, evenly over the input range; the middle one is VDD/2
 AC_LEVELS = 9
+FOLLOW_STEPS = 24
 AC_FREQUENCY = "1.8e6"
 
 # The pad's diodes have a supply of their own, so that vtest carries the buffer's current alone.
@@ -59,8 +61,14 @@ let temp_c = v(temp_c)
 let idd_ua = -1e6*i(vtest)
 print temp_c idd_ua
 let high = v(vdd_test) - {margin}
+let step = (high - {margin})/{follow_steps}
 set high = "$&high"
-dc vin {margin} $high 5m
+set step = "$&step"
+
+* On the extracted netlist every point of this sweep needs gmin stepping, which makes a
+* point cost about half a second, so the sweep takes few steps. The error is smooth
+* over the range, and the steps include both ends.
+dc vin {margin} $high $step
 let error = abs(v(out) - v(in))
 let follow_error_mv = 1000*vecmax(error)
 print follow_error_mv
@@ -225,7 +233,7 @@ def decks(sizes, generated):
     """Text of every test_buf bench, by name."""
     common = {"load": LOAD, "standin": PAD_STANDIN, "margin": RAIL_MARGIN_V}
     bodies = {
-        "buf_dc": DC_DECK.format(**common),
+        "buf_dc": DC_DECK.format(follow_steps=FOLLOW_STEPS, **common),
         "buf_vos": VOS_DECK.format(**common),
         "buf_ac": AC_DECK.format(intervals=AC_LEVELS - 1, middle=(AC_LEVELS - 1) // 2, frequency=AC_FREQUENCY,
                                  indices=" ".join(str(index) for index in range(AC_LEVELS)),
@@ -273,3 +281,98 @@ def closed_loop(unity_hz, pole_hz):
 
 def delay_deg(delay_s, f_drive_hz):
     return 360 * f_drive_hz * delay_s
+
+
+# operating point of the hand calculation, in test mode at VDD/2
+OP_DECK = """\
+* buf_op: gm of test_buf's input pairs and output devices at VDD/2
+xdut vdd_test vss en in out test_buf
+vtest vdd_test 0 {vdd}
+vvss vss 0 0
+ven en 0 {vdd}
+vin in 0 dc {vdd/2}
+cload out vss 10p
+.control
+op
+print @m.xdut.xmin_n2.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xdut.xmin_p2.msky130_fd_pr__pfet_g5v0d10v5[gm]
+print @m.xdut.xmout_n.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xdut.xmout_p.msky130_fd_pr__pfet_g5v0d10v5[gm]
+.endc
+.end
+"""
+OP_FIGURES = {"gm_input": ("xmin_n2", "xmin_p2"), "gm_output": ("xmout_n", "xmout_p")}
+# ten kit diodes of area 50 um2 at VDD/2 (38 fF each) and the probe
+LOAD_F = 10e-12 + 10 * 38e-15
+
+
+def read_op(log):
+    """Summed gm of the input pairs and of the output devices, from the op deck's log."""
+    values = {}
+    for name, pattern in (("xmin_n2", "xmin_n2"), ("xmin_p2", "xmin_p2"), ("xmout_n", "xmout_n"),
+                          ("xmout_p", "xmout_p")):
+        found = re.findall(rf"^@m\.xdut\.{pattern}\.\S+\[gm\] = (\S+)$", log, re.MULTILINE)
+        if len(found) != 1:
+            raise ValueError(f"the op log holds {len(found)} gm of {name}, not one")
+        values[name] = float(found[0])
+    return {figure: sum(values[name] for name in names) for figure, names in OP_FIGURES.items()}
+
+
+def miller_f(side_um, per_um2=2e-15, edge_um=0.15):
+    """One Miller capacitor, C = c (side + edge)^2 with the kit figures of design/kit.toml."""
+    return per_um2 * (side_um + edge_um) ** 2
+
+
+# Hand figures against simulation at tt, 25 C and VDD/2. The delay reads low because the
+# output devices' gate-drain overlap adds to the Miller capacitors, which the hand figure
+# leaves out. Either tolerance fails a factor of two.
+BANDWIDTH_TOLERANCE = 0.30
+DELAY_TOLERANCE = 0.30
+
+
+def within(predicted, simulated, tolerance):
+    """True when predicted differs from simulated by at most tolerance of simulated."""
+    for value in (predicted, simulated, tolerance):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ValueError(f"a comparison needs positive, finite figures, not {value!r}")
+    return abs(predicted / simulated - 1) <= tolerance
+
+
+def hand_figures(op, side_um):
+    """Bandwidth (Hz), phase margin (deg) and crossing delay (s) from the operating point."""
+    unity, pole = loop_model(op["gm_input"], 2 * miller_f(side_um), op["gm_output"], LOAD_F)
+    return closed_loop(unity, pole)
+
+
+# The stand-in alone at 1.65 V: its leakage from both rails and its capacitance at the
+# drive frequency.
+STANDIN_DECK = """\
+* pad_standin: leakage and capacitance of the pad stand-in at 1.65 V
+xpad core pad vddio 0 pad_standin
+vddio vddio 0 3.3
+vcore core 0 dc 1.65 ac 1
+rpad pad 0 1e15
+{standin}
+.control
+op
+let leak_na = 1e9*abs(i(vcore))
+print leak_na
+ac lin 1 {frequency} {frequency}
+let standin_pf = -imag(i(vcore))/(2*pi*{frequency})*1e12
+print standin_pf
+.endc
+.end
+""".format(standin=PAD_STANDIN, frequency=AC_FREQUENCY)
+STANDIN_LEAK_NA = 1.0
+STANDIN_PF = 5.0
+
+
+def standin_verdict(leak_na, capacitance_pf):
+    """Reasons the stand-in is not a fair pad, empty when it is."""
+    for value in (leak_na, capacitance_pf):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+            raise ValueError(f"the stand-in figures must be finite and not negative, not {value!r}")
+    reasons = []
+    if leak_na > STANDIN_LEAK_NA:
+        reasons.append(f"leaks {leak_na:.3g} nA at 1.65 V (at most {STANDIN_LEAK_NA:g})")
+    if capacitance_pf > STANDIN_PF:
+        reasons.append(f"shows {capacitance_pf:.3g} pF at 1.65 V (at most {STANDIN_PF:g})")
+    return reasons
