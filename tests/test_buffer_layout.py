@@ -84,11 +84,58 @@ def test_pairs_stand_side_by_side(drawing):
         assert not between, (left, right, between)
 
 
+# Listed miss: the capacitors now stand over the output devices, east of the bias rows.
+@pytest.mark.xfail(strict=True, reason="listed miss snipsize:miss:buffer_capacitors_between")
 def test_capacitors_stand_between_the_summing_stage_and_the_output(drawing):
     placed = drawing.placed
     summing = max(placed[name][0] for name in ("mtop2", "mbot2", "mfp2", "mfn2"))
     output = min(placed[name][0] for name in ("mout_p", "mout_n"))
     assert all(summing < placed[name][0] < output for name in ("ccp", "ccn"))
+
+
+def test_capacitors_stand_over_the_output_east_of_the_bias_rows(drawing):
+    placed = drawing.placed
+    bias = max(placed[name][0] for name in (*layout.BIAS_PFETS, *layout.BIAS_NFETS, layout.RESISTOR))
+    plates = drawing.plates.values()
+    for name in layout.OUTPUT:
+        x, y = placed[name]
+        assert min(plate[0] for plate in plates) < x < max(plate[2] for plate in plates)
+        assert all(y < plate[1] for plate in plates)
+    assert all(bias < plate[0] for plate in plates)
+
+
+# corners of the sizes that the layout must take, and one side off the 10 nm half grid
+SWEEP = [(12.0, 4.0, 8.0), (12.0, 8.0, 16.0), (16.0, 4.0, 16.0), (16.0, 8.0, 8.0), (14.0, 6.0, 12.0),
+         (15.01, 7.0, 14.0)]
+
+
+@pytest.mark.parametrize("side, n_width, p_width", SWEEP)
+def test_sizes_only_move_the_drawing(side, n_width, p_width):
+    sizes = replace(buffer.SIZES, miller_side=side, input_n_w=n_width, input_p_w=p_width)
+    drawing = layout.draw_buffer(Canvas(), buffer.test_buf(sizes))
+    x0, y0, x1, y1 = drawing.bbox
+    for name, (a0, b0, a1, b1) in drawing.plates.items():
+        assert (a1 - a0, b1 - b0) == (round(side * 1000), round(side * 1000)), name
+        assert x0 < a0 and a1 < x1 and y0 < b0 and b1 < y1, name
+    for shape in drawing.wires["out"]:
+        assert x0 <= shape[1] and shape[3] <= x1 and y0 <= shape[2] and shape[4] <= y1
+    assert drawing.ports["in"][0] == x0
+
+
+def test_capacitor_off_the_grid_is_refused():
+    sizes = replace(buffer.SIZES, miller_side=13.335)
+    with pytest.raises(ValueError, match="off the 10 nm grid"):
+        layout.draw_buffer(Canvas(), buffer.test_buf(sizes))
+
+
+# 12.5 um as in the layout that passed sign-off at that size, 14 um as read back from Magic's GDS
+@pytest.mark.parametrize("side, plate, top, strip", [
+    (12.5, (-6980, -6250, 5520, 6250), (-6785, -6055, 5325, 6055), (6680, -6390, 7160, 6390)),
+    (14.0, (-7730, -7000, 6270, 7000), (-7535, -6805, 6075, 6805), (7430, -7140, 7910, 7140))])
+def test_capacitor_shapes_follow_the_generator(side, plate, top, strip):
+    cap = layout.Capacitor(replace(buffer.test_buf().devices[-1], params={"w": side, "l": side}))
+    assert (cap.plate(), cap.top_metal(), cap.bottom_strip()) == (plate, top, strip)
+    assert cap.m3() == (plate[0] - 200, plate[1] - 200, strip[2] + 20, plate[3] + 200)
 
 
 @pytest.mark.parametrize("gap, fails", [(290, True), (300, False)])
@@ -162,3 +209,39 @@ def test_script_does_not_depend_on_the_hash_seed():
         run = subprocess.run([sys.executable, "-c", code], env=env, capture_output=True, text=True, check=True)
         digests.add(run.stdout)
     assert len(digests) == 1
+
+
+@pytest.mark.parametrize("gap, fails", [(-320, True), (130, True), (140, False)])
+def test_capacitor_check_keeps_via3_off_the_plate(drawing, gap, fails):
+    x0, y0, x1, y1 = drawing.plates["ccn"]
+    by_net = {"planted": [("via3", x0 - gap - 320, y0 + 2000, x0 - gap, y0 + 2320)]}
+    if fails:
+        with pytest.raises(ValueError, match="via3 of planted .* too close to the plate of ccn"):
+            layout.check_capacitors(by_net, drawing.plates)
+    else:
+        layout.check_capacitors(by_net, drawing.plates)
+
+
+@pytest.mark.parametrize("clear, fails", [(-10, True), (0, False)])
+def test_capacitors_must_clear_the_bias_rows(cell, monkeypatch, clear, fails):
+    monkeypatch.setattr(layout, "CAP_CLEAR", clear)
+    if fails:
+        with pytest.raises(ValueError, match="ccp reaches into the ring"):
+            layout.draw_buffer(Canvas(), cell)
+    else:
+        layout.draw_buffer(Canvas(), cell)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("width, gap, fails", [(3000, 390, True), (3000, 400, False), (2990, 390, False),
+                                                (2990, 290, True)])
+def test_wire_check_keeps_wide_metal4_apart(order, width, gap, fails):
+    wires = Wires(Canvas(), "test_buf")
+    shapes = [("wide", "m4", 0, 0, width, 5000), ("narrow", "m4", width + gap, 0, width + gap + 330, 330)]
+    for net, layer, *box in shapes[::order]:
+        wires.rect(net, layer, *box)
+    if fails:
+        with pytest.raises(ValueError, match="m4 of .* too close"):
+            wires.check()
+    else:
+        wires.check()

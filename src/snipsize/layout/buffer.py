@@ -1,11 +1,11 @@
 """Test buffer test_buf: rows of transistors with metal3 channels between them, the Miller
-capacitors in a gap between the summing stage and the output devices."""
+capacitors over the output devices beside the bias rows."""
 
 from dataclasses import dataclass
 
 from .. import buffer
 from . import session
-from .canvas import HV_MARGIN, PTAP_TO_NTAP, RING_SPACE, RING_WIDTH, WELL_OVER_TAP, Canvas, pack_tracks
+from .canvas import HV_MARGIN, PTAP_TO_NTAP, RING_SPACE, RING_WIDTH, WELL_OVER_TAP, Canvas, nm, pack_tracks
 from .filter import HV_GAP, RES_TO_RING
 from .mos import Mos, Wires, track_extent
 
@@ -39,18 +39,13 @@ PORT_PLACES = {"in": (1, "w", "west"), "en": (3, "", "west"), "out": (1, "e", "e
 RES_HALF = 4580  # poly end from the centre
 RES_PIN = 3500  # via on each head's metal1, from the centre
 
-# cap_mim_m3_1, 12.5 um, from its origin
-CAP_M3 = (7180, 6450)  # bottom plate metal3, half width and half height
-CAP_PLATE = (-6980, 5520, 6250)  # capm left and right edge, half height
-CAP_TOP = (-6785, 5325, 6055)  # top-plate metal4
-CAP_STRIP = (6680, 7160, 6390)  # metal4 over the bottom plate's contacts
-CAP_TOP_X = -730  # centre of the top plate
-CAP_TOP_REACH = 5855  # top-plate metal4 that a strap may start from
-CAP_BOTTOM_X = 7180  # out strap, its west edge on the metal4 strip over the bottom contacts
-CAP_PITCH = 15500  # plate of one to the metal3 of the other, 1.34 um (capm.11)
-CAP_CLEAR = 2000  # metal3 of the capacitors to the rings beside them
+# Miller capacitors
+CAP_SHIFT = 730  # capm centre west of the generator's origin
 CAP_M3_CLEAR = 1340  # capm.11
+CAP_VIA3_CLEAR = 140  # capm.5, the wider of KLayout's and Magic's figures
+CAP_CLEAR = 600  # metal3 of the capacitors to the bias rows' wells
 CAP_STRAP = 400
+CAP_CHANNEL = 2  # over the main pfets, under the capacitors
 
 # our own spacings (nm)
 COLUMN_GAP = 600
@@ -90,6 +85,50 @@ class Resistor:
 
     def heads(self):
         return [(self.x - RES_PIN, self.device.nodes[0]), (self.x + RES_PIN, self.device.nodes[1])]
+
+
+class Capacitor:
+    """cap_mim_m3_1 as the generator draws it, with its origin at (x, y).
+
+    The generator centres the cell on its bottom-plate metal3, which reaches 1.46 um further
+    east than west of the capm to hold the bottom plate's via3 column, so the capm sits
+    0.73 um west of the origin at every size.
+    """
+
+    def __init__(self, device):
+        self.device = device
+        self.half_x = nm(device.params["w"]) // 2
+        self.half_y = nm(device.params["l"]) // 2
+        self.x = self.y = 0
+
+    @property
+    def m3_half(self):
+        return self.half_x + 930, self.half_y + 200
+
+    @property
+    def top_x(self):
+        return self.x - CAP_SHIFT
+
+    def plate(self):
+        return (self.top_x - self.half_x, self.y - self.half_y, self.top_x + self.half_x, self.y + self.half_y)
+
+    def top_metal(self):
+        x0, y0, x1, y1 = self.plate()
+        return x0 + 195, y0 + 195, x1 - 195, y1 - 195
+
+    def bottom_strip(self):
+        """metal4 over the column of via3 on the bottom plate"""
+        x = self.x + self.half_x
+        return x + 430, self.y - self.half_y - 140, x + 910, self.y + self.half_y + 140
+
+    def m3(self):
+        half_x, half_y = self.m3_half
+        return self.x - half_x, self.y - half_y, self.x + half_x, self.y + half_y
+
+    @property
+    def bottom_x(self):
+        """centre of the 1 um out strap, which overlaps the bottom strip"""
+        return self.x + self.m3_half[0]
 
 
 @dataclass
@@ -173,13 +212,14 @@ def build_rows(cell):
         for item in row.mos():
             if item.kind != row.kind:
                 raise ValueError(f"{item.device.name} is a {item.kind} in a row of {row.kind}s")
-    return rows, columns, [devices[name] for name in CAPACITORS]
+    return rows, columns, [Capacitor(devices[name]) for name in CAPACITORS]
 
 
-def place_across(rows, columns):
-    """x of every device, ring and capacitor. Returns the capacitor centres and the gap they stand in."""
+def place_across(rows, columns, caps):
+    """x of every device, ring and capacitor. Returns the gap between the main columns and the output devices."""
     half_ring = RING_WIDTH["mvpsd"] // 2
     inset = half_ring + RING_SPACE
+    well = half_ring + WELL_OVER_TAP
 
     # main rows, column by column from x = 0
     cursor = inset
@@ -192,11 +232,9 @@ def place_across(rows, columns):
     for row in rows[:2]:
         row.segments[0].x0, row.segments[0].x1 = 0, west_x1
 
-    # capacitors, then the output devices centred on one line
-    left = west_x1 + half_ring + WELL_OVER_TAP + CAP_CLEAR
-    caps = [left + CAP_M3[0], left + CAP_M3[0] + CAP_PITCH]
-    gap = (west_x1 + half_ring + WELL_OVER_TAP, caps[1] + CAP_M3[0] + CAP_CLEAR)
-    east_x0 = gap[1] + WELL_OVER_TAP + half_ring
+    # output devices centred on one line, an n-well spacing east of the main columns
+    gap = (west_x1 + well, west_x1 + well + NWELL_SPACE)
+    east_x0 = gap[1] + well
     half = max(row.segments[1].items[0].half for row in rows[:2])
     for row in rows[:2]:
         segment = row.segments[1]
@@ -215,10 +253,20 @@ def place_across(rows, columns):
         segment.x0, segment.x1 = 0, cursor - COLUMN_GAP + inset
     resistor = rows[3].segments[1]
     res_ring = RES_HALF + RES_TO_RING + RING_WIDTH["psd"] // 2
-    resistor.x0 = rows[3].segments[0].x1 + half_ring + WELL_OVER_TAP + HV_GAP + RING_WIDTH["psd"] // 2
+    resistor.x0 = rows[3].segments[0].x1 + well + HV_GAP + RING_WIDTH["psd"] // 2
     resistor.x1 = resistor.x0 + 2 * res_ring
     resistor.items[0].x = resistor.x0 + res_ring
-    return caps, gap
+
+    # capacitors side by side east of the bias rows, capm.11 between the plate of one and the
+    # metal3 of the other
+    west = max(segment.x1 for row in rows[2:] for segment in row.segments) + well + CAP_CLEAR
+    for index, cap in enumerate(caps):
+        if index == 0:
+            cap.x = west + cap.m3_half[0]
+        else:
+            cap.x = west + CAP_M3_CLEAR + CAP_SHIFT + cap.half_x
+        west = cap.x + cap.m3_half[0]
+    return gap
 
 
 def row_height(row):
@@ -356,10 +404,11 @@ def spine_vias(spine):
 
 def draw_buffer(canvas, cell):
     rows, columns, caps = build_rows(cell)
-    cap_x, gap = place_across(rows, columns)
+    gap = place_across(rows, columns, caps)
     half_ring = RING_WIDTH["mvpsd"] // 2
     outer = [segment.x0 - half_ring - WELL_OVER_TAP for row in rows for segment in row.segments] + \
-            [segment.x1 + half_ring + WELL_OVER_TAP for row in rows for segment in row.segments]
+            [segment.x1 + half_ring + WELL_OVER_TAP for row in rows for segment in row.segments] + \
+            [cap.x + cap.m3_half[0] for cap in caps]
     edges = {"west": min(outer) - PORT_MARGIN, "east": max(outer) + PORT_MARGIN}
     ranges = {"w": (rows[0].segments[0].x0 + 600, rows[0].segments[0].x1 - 600),
               "e": (rows[1].segments[1].x0 + 600, rows[1].segments[1].x1 - 600),
@@ -375,13 +424,19 @@ def draw_buffer(canvas, cell):
         if not any(piece == (channel, region) and name == net for piece, name in halves):
             raise ValueError(f"port {net} has no track in channel {channel}{region}")
 
-    # capacitor straps: net, x, channel, levels
-    straps = [("gp", cap_x[0] + CAP_TOP_X, 2, (1, 4)), ("gn", cap_x[1] + CAP_TOP_X, 0, (0, 3)),
-              ("out", cap_x[0] + CAP_BOTTOM_X, 2, (1, 4)), ("out", cap_x[1] + CAP_BOTTOM_X, 2, (1, 4))]
-    for device, top in zip(caps, ("gp", "gn")):
-        if device.nodes != (top, "out"):
-            raise ValueError(f"{device.name} should join {top} to out")
-    band = [((gap[0] + gap[1]) // 2, (1, 3), gap[1] - gap[0])]
+    # capacitor straps down to the channel under them: net, x, channel, levels
+    levels = (2 * CAP_CHANNEL, 2 * CAP_CHANNEL + 1)
+    straps = []
+    for cap in caps:
+        top, bottom = cap.device.nodes
+        if bottom != "out" or top not in ("gp", "gn"):
+            raise ValueError(f"{cap.device.name} should join gp or gn to out, not {top} to {bottom}")
+        straps += [(top, cap.top_x, CAP_CHANNEL, levels), ("out", cap.bottom_x, CAP_CHANNEL, levels)]
+
+    # no spine above that channel within capm.11 of the capacitors
+    low = min(cap.x - cap.m3_half[0] for cap in caps) - CAP_M3_CLEAR
+    high = max(cap.x + cap.m3_half[0] for cap in caps) + CAP_M3_CLEAR
+    band = [((low + high) // 2, (levels[1], 2 * len(rows)), high - low)]
     spines, keys = plan_spines(pins, halves, straps, ranges, band)
 
     # tracks of each channel piece
@@ -416,7 +471,7 @@ def draw_buffer(canvas, cell):
                     nets = [net for net, index in assigned.items() if index == slot]
                     tracks.setdefault((channel, region), []).append(
                         (max(width_of(net) for net in nets), [(half, net) for net in nets]))
-    track_y, channel_span = place_upward(rows, tracks)
+    track_y, _ = place_upward(rows, tracks, caps)
     y_at = {}
     for piece, items in tracks.items():
         for (_, members), y in zip(items, track_y[piece]):
@@ -424,8 +479,7 @@ def draw_buffer(canvas, cell):
                 y_at[(*piece, half, net)] = y
     pins = pins_of(rows)
 
-    return draw_all(canvas, rows, caps, cap_x, gap, pins, halves, spines, straps, extent, y_at,
-                    channel_span, edges)
+    return draw_all(canvas, rows, caps, gap, pins, halves, spines, straps, extent, y_at, edges)
 
 
 def place_in_row(rows):
@@ -443,10 +497,12 @@ def place_in_row(rows):
                     item.y = (row.y0 + row.y1) // 2
 
 
-def place_upward(rows, tracks):
-    """y of every row and track, from channel 0 at the bottom. The capacitors stand between
-    channels 0 and 2, so channel 1 grows until they fit with capm.11 to every track."""
-    heights = [row_height(row) for row in rows]
+def place_upward(rows, tracks, caps):
+    """y of every row, track and capacitor, from channel 0 at the bottom. The capacitors stand
+    on CAP_CHANNEL with capm.11 to its tracks, and the channel between the bias rows grows
+    until they end under the cell's top edge."""
+    half_ring = RING_WIDTH["mvpsd"] // 2
+    grown = len(rows) - 1
     extra = 0
     while True:
         cursor = 0
@@ -461,7 +517,7 @@ def place_upward(rows, tracks):
                 top = start + height
             else:
                 below = rows[channel - 1]
-                room = height + 2 * RING_TO_TRACK + (extra if channel == 1 else 0)
+                room = height + 2 * RING_TO_TRACK + (extra if channel == grown else 0)
                 if channel < len(rows):
                     room = max(room, least_gap(below, rows[channel]))
                 start = cursor + (room - height) // 2 // 10 * 10
@@ -479,16 +535,19 @@ def place_upward(rows, tracks):
                 row.y0 += shift
                 row.y1 += shift
                 cursor = row.y1
-        band = span[2][0] - span[0][1]
-        need = 2 * CAP_PLATE[2] + 2 * CAP_M3_CLEAR + 2 * TRACK_SPACE
-        if band >= need:
+        top = max(span[len(rows)][1], rows[-1].y1 + half_ring)
+        plate = -(-(span[CAP_CHANNEL][1] + CAP_M3_CLEAR) // 10) * 10
+        for cap in caps:
+            cap.y = plate + cap.half_y
+        short = max(cap.y + cap.m3_half[1] for cap in caps) - top
+        if short <= 0:
             break
-        extra += need - band
+        extra += -(-short // 10) * 10
     place_in_row(rows)
     return track_y, span
 
 
-def draw_all(canvas, rows, caps, cap_x, gap, pins, halves, spines, straps, extent, y_at, span, edges):
+def draw_all(canvas, rows, caps, gap, pins, halves, spines, straps, extent, y_at, edges):
     wires = Wires(canvas, "test_buf")
     half_ring = RING_WIDTH["mvpsd"] // 2
     placed = {}
@@ -507,16 +566,14 @@ def draw_all(canvas, rows, caps, cap_x, gap, pins, halves, spines, straps, exten
             if segment.diffusion == "mvnsd":
                 well = half_ring + WELL_OVER_TAP
                 canvas.rect("nwell", segment.x0 - well, row.y0 - well, segment.x1 + well, row.y1 + well)
-    band = (span[0][1], span[2][0])
-    cap_y = (band[0] + band[1]) // 2 // 10 * 10
     plates = {}
-    for device, x in zip(caps, cap_x):
-        canvas.device(device, x, cap_y)
-        placed[device.name] = (x, cap_y)
-        wires.note("out", "m3", x - CAP_M3[0], cap_y - CAP_M3[1], x + CAP_M3[0], cap_y + CAP_M3[1])
-        plates[device.name] = (x + CAP_PLATE[0], cap_y - CAP_PLATE[2], x + CAP_PLATE[1], cap_y + CAP_PLATE[2])
-        wires.note(device.nodes[0], "m4", x + CAP_TOP[0], cap_y - CAP_TOP[2], x + CAP_TOP[1], cap_y + CAP_TOP[2])
-        wires.note("out", "m4", x + CAP_STRIP[0], cap_y - CAP_STRIP[2], x + CAP_STRIP[1], cap_y + CAP_STRIP[2])
+    for cap in caps:
+        canvas.device(cap.device, cap.x, cap.y)
+        placed[cap.device.name] = (cap.x, cap.y)
+        plates[cap.device.name] = cap.plate()
+        wires.note("out", "m3", *cap.m3())
+        wires.note(cap.device.nodes[0], "m4", *cap.top_metal())
+        wires.note("out", "m4", *cap.bottom_strip())
 
     # gate bars
     for row in rows:
@@ -578,17 +635,14 @@ def draw_all(canvas, rows, caps, cap_x, gap, pins, halves, spines, straps, exten
         pad = SPINE_PAD // 2
         wires.vline(spine.net, "m4", spine.x, min(stops) - pad, max(stops) + pad, spine.width)
 
-    # capacitor straps, from the top plate and from the bottom plate's metal4 strip
-    for net, x, channel, _ in straps:
-        y = y_at[channel, "", MEETING, net] if (channel, "", MEETING, net) in y_at else \
-            next(y for (c, r, h, n), y in y_at.items() if (c, r, n) == (channel, "", net))
-        start = cap_y + (CAP_TOP_REACH if y > cap_y else -CAP_TOP_REACH)
-        if net == "out":
-            start = cap_y
-        width = WIDE_TRACK if net in WIDE else CAP_STRAP
-        wires.via3(net, x, y)
-        pad = SPINE_PAD // 2
-        wires.vline(net, "m4", x, start, y + (pad if y > cap_y else -pad), width)
+    # capacitor straps, down from the top plate and from the bottom plate's metal4 strip
+    for cap in caps:
+        top = cap.device.nodes[0]
+        for net, x, start in ((top, cap.top_x, cap.top_metal()[1] + 200), ("out", cap.bottom_x, cap.y)):
+            y = max(y for (c, r, h, n), y in y_at.items() if (c, r, n) == (CAP_CHANNEL, "", net))
+            width = WIDE_TRACK if net in WIDE else CAP_STRAP
+            wires.via3(net, x, y)
+            wires.vline(net, "m4", x, y - SPINE_PAD // 2, start, width)
 
     # ports on the ends of their tracks
     ports = {}
@@ -601,21 +655,36 @@ def draw_all(canvas, rows, caps, cap_x, gap, pins, halves, spines, straps, exten
 
     wires.check()
     check_capacitors(wires.by_net, plates)
+    check_rows_clear(rows, caps)
     bbox = canvas.bbox()
     return BufferDrawing(wires.by_net, placed, ports, plates, bbox)
 
 
 def check_capacitors(by_net, plates):
-    """Refuse metal3 closer to a capacitor plate than capm.11 allows, other than the plate's own."""
+    """Refuse metal3 closer to a capacitor plate than capm.11 allows, other than the plate's own,
+    and any via3 of ours closer than capm.5."""
+    clear = {"m3": CAP_M3_CLEAR, "via3": CAP_VIA3_CLEAR}
     for name, (x0, y0, x1, y1) in plates.items():
         for net, shapes in by_net.items():
             for layer, a0, b0, a1, b1 in shapes:
-                if layer != "m3" or (a0 <= x0 and x1 <= a1 and b0 <= y0 and y1 <= b1):
+                if layer not in clear or (layer == "m3" and a0 <= x0 and x1 <= a1 and b0 <= y0 and y1 <= b1):
                     continue
                 dx = max(a0 - x1, x0 - a1, 0)
                 dy = max(b0 - y1, y0 - b1, 0)
-                if dx * dx + dy * dy < CAP_M3_CLEAR * CAP_M3_CLEAR:
-                    raise ValueError(f"metal3 of {net} at {(a0, b0, a1, b1)} is too close to the plate of {name}")
+                if dx * dx + dy * dy < clear[layer] * clear[layer]:
+                    raise ValueError(f"{layer} of {net} at {(a0, b0, a1, b1)} is too close to the plate of {name}")
+
+
+def check_rows_clear(rows, caps):
+    """Refuse a capacitor whose metal3 reaches into the well or ring of a row."""
+    well = RING_WIDTH["mvpsd"] // 2 + WELL_OVER_TAP
+    for cap in caps:
+        x0, y0, x1, y1 = cap.m3()
+        for row in rows:
+            for segment in row.segments:
+                if x0 < segment.x1 + well and segment.x0 - well < x1 and y0 < row.y1 + well and row.y0 - well < y1:
+                    raise ValueError(f"{cap.device.name} reaches into the ring at x = {segment.x0} to {segment.x1}, "
+                                     f"y = {row.y0} to {row.y1}")
 
 
 def draw(cell):

@@ -17,6 +17,8 @@ FINGER_MIN = 420
 TRACK_END = 210  # beyond the last via on a track
 TRACK_MIN = 900  # metal3 area of at least 0.24 um2
 SPACING = {"m2": 140, "m3": 300, "m4": 300}
+# Metal 4 at least 3 um wide needs 0.4 um to other metal 4 (m4.5ab, met4.5b), such as a MIM top plate.
+WIDE_SPACING = {"m4": (3000, 400)}
 
 
 def finger_count(device, most=FINGER_MAX):
@@ -134,12 +136,16 @@ class Wires:
 
     def check(self):
         """Refuse metal of two nets closer than the spacing rule, which a change of sizes could bring."""
-        for layer, space in SPACING.items():
+        for layer, narrow in SPACING.items():
+            wide, wide_space = WIDE_SPACING.get(layer, (None, narrow))
             shapes = [(net, shape) for net, items in self.by_net.items() for shape in items if shape[0] == layer]
             for index, (net, a) in enumerate(shapes):
                 for other, b in shapes[index + 1:]:
                     if other == net:
                         continue
+                    space = narrow
+                    if wide is not None and any(min(s[3] - s[1], s[4] - s[2]) >= wide for s in (a, b)):
+                        space = wide_space
                     dx = max(a[1], b[1]) - min(a[3], b[3])
                     dy = max(a[2], b[2]) - min(a[4], b[4])
                     if (dx < 0 and dy < space) or (dy < 0 and dx < space) or \
