@@ -226,7 +226,7 @@ def test_capacitor_check_keeps_via3_off_the_plate(drawing, gap, fails):
 def test_capacitors_must_clear_the_bias_rows(cell, monkeypatch, clear, fails):
     monkeypatch.setattr(layout, "CAP_CLEAR", clear)
     if fails:
-        with pytest.raises(ValueError, match="ccp reaches into the ring"):
+        with pytest.raises(ValueError, match="ccn reaches into the ring"):
             layout.draw_buffer(Canvas(), cell)
     else:
         layout.draw_buffer(Canvas(), cell)

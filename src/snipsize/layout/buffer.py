@@ -21,7 +21,9 @@ BIAS_PFETS = ("men_p", "mpb_off", "mref3", "mref4", "mst_p", "mpcas", "mncas_p",
 BIAS_NFETS = ("men_n", "mnb_off", "mst_off", "mst", "mst_n", "mref1", "mpcas_n", "mabp_n", "mncas", "mvref",
               "mabn_off", "mabn2", "mabn1", "mref2")
 RESISTOR = "rref"
-CAPACITORS = ("ccp", "ccn")
+# West to east. The gp track reaches the output pfet's gate anyway, so ccn takes the place
+# nearer the summing stage.
+CAPACITORS = ("ccn", "ccp")
 # The output devices take wider fingers than the rest, so that they stay about as wide as the
 # summing stage. The widths are drawing choices only.
 FINGER = {"mout_p": 7500, "mout_n": 6000}

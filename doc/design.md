@@ -525,9 +525,9 @@ On the extracted netlist the offset at tt without mismatch is -0.09 mV (`signoff
 
 ### Test buffer
 
-`snipsize layout` also draws `test_buf` (`snipsize.layout.buffer`) and writes `build/gds/test_buf.gds`. It reuses the comparator's multi-finger transistors and net-tagged wires (`snipsize.layout.mos`) but plans its own channels, because it has four rows of devices. From the bottom they are the main nfets, the main pfets, the bias pfets and the bias nfets with the reference resistor, with a channel of metal 3 tracks under, between and over them. The main rows stand in columns of an nfet under a pfet: the two input pairs at the west end, then the tails, the summing stage (`bot`/`top`, `casn`/`casp`) and the class AB pairs, each pair side by side. The Miller capacitors stand side by side in a gap east of the class AB pairs, and the output devices stand east of them, `out_p` as 40 fingers of 7.5 µm over `out_n` as 20 fingers of 6 µm. The resistor lies along its row in a p-tap ring of its own, 1.5 µm from the thick-oxide regions.
+`snipsize layout` also draws `test_buf` (`snipsize.layout.buffer`) and writes `build/gds/test_buf.gds`. It reuses the comparator's multi-finger transistors and net-tagged wires (`snipsize.layout.mos`) but plans its own channels, because it has four rows of devices. From the bottom they are the main nfets, the main pfets, the bias pfets and the bias nfets with the reference resistor, with a channel of metal 3 tracks under, between and over them. The main rows stand in columns of an nfet under a pfet: the two input pairs at the west end, then the tails, the summing stage (`bot`/`top`, `casn`/`casp`) and the class AB pairs, each pair side by side. The output devices stand east of these columns, 2 µm from well to well, `out_p` as 40 fingers of 7.5 µm over `out_n` as 20 fingers of 6 µm. The bias rows are shorter, and the Miller capacitors stand side by side east of them, over the output devices, `ccn` to the west. The resistor lies along its row in a p-tap ring of its own, 1.5 µm from the thick-oxide regions.
 
-A channel takes the stubs from the row under it on its lower tracks and the stubs from the row over it on its upper tracks, so stubs of two nets never cross. A net reached from both rows, such as `in`, takes the single track between the two halves. Metal 4 spines join the tracks of a net in different channels. Nets of the output devices (`out`, `vss`, `vdd_test`) reach the west part through channel 0 or 2, since channel 1 stops at the capacitors. Those three nets are drawn 1 µm wide on metal 3 and metal 4.
+A channel takes the stubs from the row under it on its lower tracks and the stubs from the row over it on its upper tracks, so stubs of two nets never cross. A net reached from both rows, such as `in`, takes the single track between the two halves. Metal 4 spines join the tracks of a net in different channels. Nets of the output devices (`out`, `vss`, `vdd_test`) reach the west part through channel 0 or 2, since channel 1 is split at the output devices. Those three nets are drawn 1 µm wide on metal 3 and metal 4. Each capacitor is strapped on metal 4 straight down to the channel over the main pfets, from its top plate to `gp` or `gn` and from its bottom-plate contacts to `out`.
 
 | Port | Place |
 |---|---|
@@ -537,7 +537,18 @@ A channel takes the stubs from the row under it on its lower tracks and the stub
 | `in` | metal 3, west edge, between the input pairs |
 | `out` | metal 3, east edge, between the output devices |
 
-The cell is 133.2 µm by 58.2 µm (7751 µm², the `test_buf.area_um2` figure of `signoff run signoff/ppf_frontend.toml --only drc,lvs` on 2026-12-20), which passed DRC and LVS with device sizes. `signoff extract signoff/ppf_frontend.toml test_buf` of the same day gives 747.5 fF of wiring (`test_buf.wiring_fF`). Of that, 3.1 fF lies on `in`, 0.4 fF of it to `out`. `gp` carries 69.5 fF and `gn` 53.0 fF, mostly to `out` and the supplies along their spines and tracks.
+Every position comes from the device sizes, and the capacitor shapes follow the generator's drawing for the side given. The layout refuses its own drawing if metal 3 comes within 1.34 µm of a plate (capm.11), a via3 within 0.14 µm of one (capm.5), metal 4 of two nets within 0.4 µm where either is at least 3 µm wide (m4.5ab), or a capacitor reaches into a row's well. A test draws the cell with sides from 12 to 16 µm, n inputs from 4 to 8 µm and p inputs from 8 to 16 µm. The capacitors used to stand in a gap between the class AB pairs and the output devices, and the test that held them there is kept as a listed miss (`snipsize:miss:buffer_capacitors_between`).
+
+The cell is 103.8 µm by 58.9 µm (6116 µm², the `test_buf.area_um2` figure of `signoff run signoff/ppf_frontend.toml --only drc,lvs,pex` on 2026-12-20), where it passed DRC and LVS with device sizes. With the defaults of `BufferSizes` set to the other sizes below, the same run of 2026-12-20 passed as well.
+
+| Capacitor side (µm) | n input (µm) | p input (µm) | `test_buf.area_um2` | `test_buf.wiring_fF` | `in`, `gp`, `gn` (fF) |
+|---|---|---|---|---|---|
+| 12 | 4 | 8 | 5897 | 730.1 | 3.1, 65.7, 49.3 |
+| 14 (present) | 6 | 12 | 6116 | 749.3 | 4.1, 70.4, 53.9 |
+| 15.01 | 4 | 16 | 6235 | 760.1 | 4.2, 73.2, 56.4 |
+| 16 | 8 | 16 | 6352 | 770.5 | 4.6, 76.0, 59.3 |
+
+The last column sums the wiring capacitors on each net in the netlist of `signoff extract signoff/ppf_frontend.toml test_buf` (2026-12-20, at each size). At the present sizes 0.3 fF of the 4.1 fF on `in` goes to `out`. The wider input devices add 1 fF to `in` over the 4/8 µm pairs. `gp` and `gn` lie mostly on `out` (31.2 and 23.0 fF) and on the supplies along their tracks and straps.
 
 ### Extraction
 
