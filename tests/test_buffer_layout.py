@@ -104,7 +104,7 @@ def test_capacitors_stand_over_the_output_east_of_the_bias_rows(drawing):
     assert all(bias < plate[0] for plate in plates)
 
 
-# corners of the sizes that the layout must take, and one side off the 10 nm half grid
+# corners of the sizes that the layout must take, and a side whose half is off the 10 nm grid
 SWEEP = [(12.0, 4.0, 8.0), (12.0, 8.0, 16.0), (16.0, 4.0, 16.0), (16.0, 8.0, 8.0), (14.0, 6.0, 12.0),
          (15.01, 7.0, 14.0)]
 
@@ -133,7 +133,8 @@ def test_capacitor_off_the_grid_is_refused():
     (12.5, (-6980, -6250, 5520, 6250), (-6785, -6055, 5325, 6055), (6680, -6390, 7160, 6390)),
     (14.0, (-7730, -7000, 6270, 7000), (-7535, -6805, 6075, 6805), (7430, -7140, 7910, 7140))])
 def test_capacitor_shapes_follow_the_generator(side, plate, top, strip):
-    cap = layout.Capacitor(replace(buffer.test_buf().devices[-1], params={"w": side, "l": side}))
+    device, = [device for device in buffer.test_buf().devices if device.name == "ccn"]
+    cap = layout.Capacitor(replace(device, params={"w": side, "l": side}))
     assert (cap.plate(), cap.top_metal(), cap.bottom_strip()) == (plate, top, strip)
     assert cap.m3() == (plate[0] - 200, plate[1] - 200, strip[2] + 20, plate[3] + 200)
 
