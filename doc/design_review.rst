@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed once before design work began (findings R1 to R10), a
 second review of the plan, made by reading alone, added cases S1 to S4, and a
-review of the revised plan added V1 to V5. Each row gives the failing case,
+review of the revised plan added V1 to V5, and a review after step 3 added W1
+to W4. Each row gives the failing case,
 its severity, the fix in the design, and the test or run that covers it. A row
 whose part does not exist yet says "not built yet" and has a row in
 ``signoff/pending``.
@@ -26,8 +27,11 @@ First review
      - high
      - Benches load the mux with a stand-in of the kit's own diodes at 50 um2 and
        102 um, five to each rail, and its m5 resistor.
-     - Not built yet (step 5, the load of every ``test_buf`` bench,
-       ``snipsize:cell:test_buf``).
+     - Every ``test_buf`` bench loads its output with the stand-in and 10 pF of
+       probe. ``test_pad_standin_is_a_fair_pad`` runs the stand-in alone at
+       1.65 V: 0.010 nA at 25 C and 0.061 nA at 125 C, and 0.357 pF, against
+       1 nA and 5 pF. ``test_kit_sized_diodes_fail_the_standin_check`` shows
+       that the kit's own diode sizes fail the same check.
    * - R2
      - A deselected mux channel's 9.3 fF stretches tau and shrinks the capacitive
        step, moving the crossing by 0.27 C at tt and 0.65 C at ff.
@@ -55,9 +59,10 @@ First review
    * - R4
      - Sign-off did not fit its time on two cores.
      - high
-     - Budget of 40 core-minutes for ``signoff run``. Each bench takes its step from
-       the resolution of its row and starts from the analytic steady state.
-     - ``.ci/run`` prints the core-minutes of ``signoff run``. The phase bench starts
+     - Budget of 50 core-minutes for ``signoff run`` (40 at first, see W4). Each
+       bench takes its step from the resolution of its row and starts from the
+       analytic steady state.
+     - ``.ci/run`` prints the core-minutes of ``signoff run`` and of each bench. The phase bench starts
        from the analytic steady state (``test_steady_state_start_matches_the_node_formula``).
    * - R5
      - A change of maximum step alone moved a phase by 0.007 deg (0.14 C).
@@ -173,8 +178,13 @@ Second review
        crossed VDD/2 at 153.4 deg and swung 1.564 to 1.734 V, where the unloaded
        filter crosses at 91.6 deg and swings 0.34 to 2.95 V. At the step 2 sizes
        the pad crosses at 143.1 deg and swings 1.558 to 1.740 V, against 79.9 deg
-       for the unloaded filter. The case holds. Not built yet
-       (``snipsize:spec:pad_phase``).
+       for the unloaded filter. The case holds. ``test_buf`` is built, and
+       its own rows hold on the extracted netlist (step 5). Its
+       ``buffer_crossing_delay`` row times a filter node's crossing through
+       the buffer to the pad with the stand-in and 10 pF: 2.2 to 4.7 ns on
+       the extracted netlist (1.4 to 3.0 deg). The ``pad_phase`` row itself
+       needs the mux and the whole front end (step 6,
+       ``snipsize:spec:pad_phase``).
    * - S3
      - The drive edge was not defined, so a bench could time the crossing from
        ``drv_p`` and leave the drivers' delay drift out of the trim error.
@@ -219,7 +229,9 @@ Review of the revision
      - high
      - One transmission gate per channel and a shunt that holds ``mux_out`` at
        ``vss`` while ``en`` is low.
-     - Not built yet (step 6, ``ppf_frontend:spec:mux_on_resistance``).
+     - ``test_buf`` keeps the pad off the mux (step 5). The single-gate
+       channels and the shunt are not built yet (step 6,
+       ``ppf_frontend:spec:mux_on_resistance``).
    * - V2
      - The selected channel, the buffer's input and its delay move the pad's
        crossing 4.5 to 6.0 deg from the unloaded node's, so a 5 deg row fails
@@ -227,7 +239,13 @@ Review of the revision
      - high
      - The ``pad_phase`` row is at most 10 deg, and the tool predicts the figure
        for the datasheet.
-     - Not built yet (steps 5 and 6, ``snipsize:spec:pad_phase``).
+     - The buffer's part is built. On the extracted netlist its input reads
+       17.6 to 18.7 fF over the input range (``buffer_input_capacitance``,
+       at most 20 fF) and its crossing delay 2.2 to 4.7 ns, 1.4 to 3.0 deg
+       (``buffer_crossing_delay``, at most 5 ns). The
+       delay is held against a hand figure from the gm and the load
+       (``test_crossing_delay_from_the_bandwidth``). The row itself is not
+       built yet (step 6, ``snipsize:spec:pad_phase``).
    * - V3
      - The revised benches cost 48 to 59 core-minutes against 40.
      - medium
@@ -261,3 +279,54 @@ Review of the revision
        (93 mV extracted) from VDD/2 after an edge (``snipsize study
        driver_delay``, ``test_both_skews_within_the_limit_at_ss_and_cold``).
        The phase bench times the differential crossing only.
+
+Review after step 3
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - With ``en`` high the pad and probe cost about 41 uA and the buffer's bias
+       more, so a buffer on ``vdd`` breaks the 50 uA row, which the plan only
+       measured with ``en`` low.
+     - high
+     - ``test_buf`` draws from its own supply ``vdd_test`` in the pad's domain,
+       and the ``current`` bench measures ``vdd`` with ``en`` low and with
+       ``en`` high.
+     - ``test_buf`` has no ``vdd`` net: every pfet sits on ``vdd_test`` and
+       every nfet on ``vss`` (``test_ports_and_no_vdd``). Its own current from
+       ``vdd_test`` in test mode is the ``buffer_current`` row, 0.40 to 1.58 mA on the extracted netlist.
+       The ``current`` bench with ``en`` high and a channel selected needs
+       ``ppf_frontend`` (step 6, ``snipsize:integration:test_buf``).
+   * - W2
+     - The phase moves 237 ps from 3.0 to 3.6 V through the drivers' delay,
+       and the plan put the readout's edge at the crossing plus the sampling
+       delay, which would read about 10.6 C/V instead of 3.6 C/V.
+     - medium
+     - The edge lies at the crossing minus the sampling delay, and a
+       comparator-in-the-loop run at both supplies checks the supply bench.
+     - The plan states the sign. The supply bench is not built yet (step 9,
+       ``snipsize:review:supply_bench``).
+   * - W3
+     - The comparator-in-the-loop check ran on the extracted ``ppf_core``
+       while the trim bench composes its phase on ``ppf_frontend``, whose
+       deselected mux alone moves the crossing by 0.37 deg.
+     - medium
+     - The check runs on the same extracted ``ppf_frontend`` with ``en`` low
+       as the trim bench, in one deck with the same pinned step.
+     - Not built yet (step 7, ``snipsize:review:loop_check_frontend``).
+   * - W4
+     - ``ppf_core`` alone took 9.7 to 12.8 core-minutes of ``signoff run``
+       against 12 for all but three benches, before the mux, the buffer and
+       their benches.
+     - medium
+     - ``signoff run`` is allowed 50 core-minutes, split from measured costs,
+       and ``.ci/run`` prints the core-minutes of each bench.
+     - @W4_RUN@

@@ -42,7 +42,7 @@ def test_every_bias_and_output_gate_is_held_off(cell):
     held = {device.nodes[0]: device.nodes[2] for device in cell.devices
             if ("pfet" in device.model and device.nodes[1] == "en")
             or ("nfet" in device.model and device.nodes[1] == "en_b")}
-    assert held == {"en_b": "vdd_test", "nb": "vss", "pb": "vdd_test", "st": "vss", "abp": "vdd_test", "abn": "vss",
+    assert held == {"en_b": "vdd_test", "nb": "vss", "pb": "vdd_test", "st": "vss", "abp": "vdd_test", "abn": "vss", "pcas": "vdd_test",
                     "gp": "vdd_test", "gn": "vss"}
 
 

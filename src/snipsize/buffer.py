@@ -37,15 +37,15 @@ class BufferSizes:
     cascode_bias_p_w: float = 4.0
     cascode_bias_n_w: float = 2.0
     # class AB control and output
-    ab_n_w: float = 7.5
+    ab_n_w: float = 15.0
     ab_p_w: float = 18.0
-    ab_ref_n_w: float = 12.0
+    ab_ref_n_w: float = 24.0
     ab_ref_p_w: float = 30.0
     out_ref_n_w: float = 7.4
     out_ref_p_w: float = 18.5
     out_n_w: float = 120.0
     out_p_w: float = 300.0
-    miller_side: float = 14.0
+    miller_side: float = 14.2
     # switches that hold the bias and output gates off while en is low
     switch_w: float = 1.0
     switch_l: float = 0.5
@@ -92,10 +92,11 @@ def test_buf(sizes=SIZES):
     # cascode, class AB and tail switch references
     d += [_mos("pcas_n", "nfet", "pcas", "nb", "vss", s.ref_n_w, bias_l, "bias"),
           _mos("pcas", "pfet", "pcas", "pcas", "vdd_test", s.cascode_bias_p_w, bias_l, "bias"),
+          _mos("pcas_off", "pfet", "pcas", "en", "vdd_test", s.switch_w, s.switch_l, "bias"),
           _mos("ncas_p", "pfet", "ncas", "pb", "vdd_test", s.ref_p_w, bias_l, "bias"),
           _mos("ncas", "nfet", "ncas", "ncas", "vss", s.cascode_bias_n_w, bias_l, "bias"),
           _mos("abn_p", "pfet", "abn", "pb", "vdd_test", s.ref_p_w, bias_l, "bias"),
-          _mos("abn1", "nfet", "abn", "abn", "abn2", s.ab_ref_n_w, short, "bias"),
+          _mos("abn1", "nfet", "abn", "abn", "abn2", s.ab_ref_n_w, bias_l, "bias"),
           _mos("abn2", "nfet", "abn2", "abn2", "vss", s.out_ref_n_w, short, "bias"),
           _mos("abp_n", "nfet", "abp", "nb", "vss", s.ref_n_w, bias_l, "bias"),
           _mos("abp1", "pfet", "abp", "abp", "abp2", s.ab_ref_p_w, short, "bias"),
@@ -127,9 +128,11 @@ def test_buf(sizes=SIZES):
           _mos("bot2", "nfet", "b2", "d1", "vss", s.bottom_w, bias_l, "summing")]
 
     # floating source of the first branch, and the class AB pair of the second
-    d += [_mos("fn1", "nfet", "c1", "abn", "d1", s.ab_n_w, short, "class_ab"),
+    # The class AB nfets stand across the whole supply while the buffer is off, and at
+    # 0.5 um they leaked a third of the off current at ff and 125 C.
+    d += [_mos("fn1", "nfet", "c1", "abn", "d1", s.ab_n_w, bias_l, "class_ab"),
           _mos("fp1", "pfet", "d1", "abp", "c1", s.ab_p_w, short, "class_ab"),
-          _mos("fn2", "nfet", "gp", "abn", "gn", s.ab_n_w, short, "class_ab"),
+          _mos("fn2", "nfet", "gp", "abn", "gn", s.ab_n_w, bias_l, "class_ab"),
           _mos("fp2", "pfet", "gn", "abp", "gp", s.ab_p_w, short, "class_ab")]
 
     d += [_mos("out_p", "pfet", "out", "gp", "vdd_test", s.out_p_w, short, "output"),

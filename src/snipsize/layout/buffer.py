@@ -16,8 +16,8 @@ MAIN_COLUMNS = (("min_n2", "min_p2"), ("min_n1", "min_p1"), ("mtail_n", "mtail_p
                 ("mbot1", "mtop1"), ("mbot2", "mtop2"), ("mcasn1", "mcasp1"), ("mcasn2", "mcasp2"),
                 ("mfn1", "mfp1"), ("mfn2", "mfp2"), ("mgn_off", "mgp_off"))
 OUTPUT = ("mout_n", "mout_p")
-BIAS_PFETS = ("men_p", "mpb_off", "mref3", "mref4", "mst_p", "mpcas", "mncas_p", "mabn_p", "mabp_off", "mabp1",
-              "mabp2", "mvref_p")
+BIAS_PFETS = ("men_p", "mpb_off", "mref3", "mref4", "mst_p", "mpcas", "mpcas_off", "mncas_p", "mabn_p",
+              "mabp_off", "mabp1", "mabp2", "mvref_p")
 BIAS_NFETS = ("men_n", "mnb_off", "mst_off", "mst", "mst_n", "mref1", "mpcas_n", "mabp_n", "mncas", "mvref",
               "mabn_off", "mabn2", "mabn1", "mref2")
 RESISTOR = "rref"
@@ -26,7 +26,7 @@ RESISTOR = "rref"
 CAPACITORS = ("ccn", "ccp")
 # The output devices take wider fingers than the rest, so that they stay about as wide as the
 # summing stage. The widths are drawing choices only.
-FINGER = {"mout_p": 7500, "mout_n": 6000}
+FINGER = {"mout_p": 7500, "mout_n": 10000, "mfn1": 7500, "mfn2": 7500}
 
 # nets that carry the output current
 WIDE = ("out", "vss", "vdd_test")

@@ -2,7 +2,7 @@
 
 snipsize sizes the front end of a poly-phase-filter (PPF) temperature sensor and its 4:1 analog test mux on SKY130, from the sensor's own equations. It writes every netlist, testbench and layout script itself, and proves the result in ngspice before and after layout.
 
-The front end so far is `ppf_core`: the split-element PPF, its two drivers and the double-tail comparator that decides at each zero crossing. The test buffer, the test mux and the top cell `ppf_frontend` follow in later steps, and `signoff/pending` lists everything that is not built or not met yet.
+The front end so far has two cells. `ppf_core` holds the split-element PPF, its two drivers and the double-tail comparator that decides at each zero crossing. `test_buf` is the rail-to-rail test buffer that will carry the selected filter node to the pad, on its own supply `vdd_test`. The test mux and the top cell `ppf_frontend` follow in later steps, and `signoff/pending` lists everything that is not built or not met yet.
 
 ## Commands
 
@@ -10,6 +10,8 @@ The front end so far is `ppf_core`: the split-element PPF, its two drivers and t
 |---|---|
 | `make` | the main job on the default specification (`specs/default.toml`): measures the kit figures into `design/kit.toml`, solves the sizes into `design/sizes.toml`, and writes the netlists in `cells/`, the bench decks in `benches/` and the layout (`build/layout/*.tcl`, `build/gds/*.gds`) |
 | `make check` | builds every netlist and layout from source, checks that the committed generated files are current, runs pytest, runs `signoff run signoff/ppf_frontend.toml` whole and prints `signoff/pending` |
+
+`.ci/run` also prints the core-minutes of each bench of that sign-off run (`tools/bench_times.py`, from the times of its run folders) and of the run and CI as a whole.
 
 Both create what they need on a fresh machine of this kind: a virtual environment in `.venv` with the Python packages named in `pyproject.toml`. `.ci/run` installs the system packages and calls `make check`.
 
@@ -37,7 +39,8 @@ The SKY130 kit must be installed under `$PDK_ROOT` (`sky130A`). Only a last line
 | `design/sizes.toml` | sizes written by the tool (generated, committed) |
 | `design/noise.toml` | the noise bench's figures at every point of its row, written by `snipsize noise --record` (generated, committed) |
 | `cells/` | schematic netlists written by the tool (generated, committed) |
-| `benches/` | testbench decks and their post-processing; `phase.sp`, `kickback.sp`, `sampling.sp` and the `noise_*.sp` decks are written by `snipsize netlist` |
+| `benches/` | testbench decks and their post-processing; `phase.sp`, `kickback.sp`, `sampling.sp`, the `noise_*.sp` and the `buf_*.sp` decks are written by `snipsize netlist` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design document and review table |
 | `tests/` | pytest; `tests/cases/` own inputs, `tests/faults/` fault patches |
+| `tools/` | CI helpers: the timer of the sign-off run and the per-bench times |

@@ -479,6 +479,91 @@ The readout, which is next-release work, must therefore provide:
 - the first conversion after a start or a mode change discarded,
 - an edge generator whose jitter is counted in σ_t.
 
+## Test buffer
+
+`test_buf` carries the selected filter node from the mux's common node to the pad. It is a two-stage amplifier with its output tied back to its inverting input, powered from `vdd_test` in the pad's domain and only while `en` is high. The netlist comes from `snipsize.buffer` and the benches from `snipsize.bufbench`.
+
+| Port | Function |
+|---|---|
+| `vdd_test` | 3.3 V supply of the buffer, in the pad's domain |
+| `vss` | ground |
+| `en` | high powers the buffer, from the front end's logic at `vdd` |
+| `in` | the mux's common node, gates only |
+| `out` | to the pad (`amux`) |
+
+### Topology
+
+The load is the pad stand-in and 10 pF of probe, 10.36 pF in all, and the input must be followed within 20 mV from 0.24 V above `vss` to 0.24 V under `vdd_test`, the reach of the filter nodes in the driver table. The choices below follow from that.
+
+- **Two stages.** A cascoded single stage cannot swing to 0.24 V from a rail with gain left, so the output is a pair of common-source devices (`out_p` 300/0.5 µm, `out_n` 120/0.5 µm) and the gain comes from a folded cascode in front of them.
+- **Class AB output.** At each drive edge the node steps by about 2 V within a nanosecond. A class A output would slew 10.36 pF at its bias current and could still be on its way when the crossing arrives, 100 ns after the edge at ff. The floating pair `fn2`/`fp2` between `gp` and `gn` holds the quiescent current of the output devices at a ratio of the replicas `abn1`/`abn2` and `abp1`/`abp2`, and lets either device carry many times that current on a step.
+- **Complementary input pairs with a tail switch.** Neither pair covers the range alone. At ss, 3.0 V and -40 °C the n pair needs about 1.35 V of common mode and the p pair stops near 1.5 V. With both pairs on, their gm adds in the middle of the range and the unity-gain frequency doubles there, which costs phase margin. Only the p pair has a tail of its own. Once the common mode rises past `vref` (the gate voltage of an nfet diode, which tracks the n pair's own threshold), `tail_sw` hands that current through the mirror `tail_sd`/`tail_n` to the n pair. The loop's unity-gain frequency then moves by about 1.7 times over the input range at tt and 25 °C, where the sum of both pairs moved it by about 2.2 times in our first sizing runs.
+- **Beta multiplier.** The reference sets the gm of `ref1` to about 1/`rref`, and every bias current is a mirror of it, so each gm follows 1/R and the bandwidth holds over temperature. With a plain resistor reference in the first sizing runs the bandwidth fell by about 40 % from -40 to 125 °C. The price is a current that rises with temperature, because the mobility falls.
+- **Miller capacitors from `out` to `gp` and `gn`.** Two 14.2 µm MIM squares, 412 fF each by the kit figures. Their size sets the trade between the phase margin, least at ff, and the crossing delay, largest at ss, where high R and high C both slow the loop. Capacitors to the cascode sources (cascode compensation) gave more margin at first, but the margin collapsed below about 0.45 pF, so we kept plain Miller capacitors.
+
+The input pair is a trade. Its gate capacitance loads the selected filter node, and its mismatch sets the offset. At 4/8 µm the input read 10 fF and the offset 26 mV at 3σ in the sizing runs. At 6/12 µm it reads 14.3 fF and 21.5 mV at 3σ over 120 samples of our own, and 28.2 mV over sign-off's 40 samples on the schematic. A 20 fF input costs about 1.8° of the pad's 10°, and 30 mV of offset about 2.9° at the slowest slope, so the rows stop there.
+
+| Device | Type | W/L (µm) | Role |
+|---|---|---|---|
+| `in_n1`, `in_n2` | nfet | 6/0.5 | n input pair, tail `tail_n` 12/1 |
+| `in_p1`, `in_p2` | pfet | 12/0.5 | p input pair, tail `tail_p` 30/1 |
+| `tail_sw` | pfet | 16/0.5 | hands the p tail to the n pair above `vref` |
+| `top1`, `top2` | pfet | 30/1 | summing stage sources |
+| `casp1`, `casp2`, `casn1`, `casn2` | pfet, nfet | 15/0.5, 7.5/0.5 | cascodes |
+| `bot1`, `bot2` | nfet | 24/1 | summing stage mirror |
+| `fn1`, `fp1`, `fn2`, `fp2` | nfet, pfet | 15/1, 18/0.5 | floating source and class AB pair |
+| `out_p`, `out_n` | pfet, nfet | 300/0.5, 120/0.5 | output |
+| `ccp`, `ccn` | MIM | 14.2 × 14.2 | Miller capacitors |
+| `ref1` to `ref4`, `rref` | | 4/1 and 16/1, 10/1, 5 µm `res_high_po_0p35` | beta multiplier |
+
+### Off and start-up
+
+With `en` low, `en_b` is high and switches hold `nb` and `abn` at `vss`, `pb`, `pcas` and `abp` at `vdd_test`, `gp` at `vdd_test` and `gn` at `vss`. Every path from `vdd_test` to `vss` then holds an off device. At 125 °C and 3.6 V an off nfet of L = 0.5 µm leaks 0.27 nA per µm at ff when drawn wide and 0.43 nA per µm as 6 µm fingers, so the devices that stand across the whole supply while off are narrow or long (`en_n` and `st` at 0.42/1 µm, the class AB nfets at L = 1 µm), and `out_n` is drawn as fingers of 10 µm. A first drawing left `abp` floating, and the class AB pfet then drew 38 nA at 25 °C through the two gate switches. The extraction splits the devices into the fingers that are drawn, which the schematic's single devices do not, so at ff and 125 °C the extracted buffer leaks 7.4 nA against 4.0 nA on the schematic.
+
+A beta multiplier also rests with no current. While `en` is high, the 0.5/16 µm pfet `st_p` pulls `st` up until `nb` rises and `st_n` wins, and `st` pulls `pb` down through `st` meanwhile. `st_p` draws about 2 µA for as long as the buffer is on. Every transient bench starts with `en` low and raises it at 10 ns, so each run shows the start-up too.
+
+### Benches
+
+Every bench loads `out` with the pad stand-in and 10 pF of probe on the pad side of its resistor. The stand-in is the kit's `sky130_fd_pr__diode_pw2nd_11v0` and `sky130_fd_pr__diode_pd2nw_11v0` at area 50 µm² and perimeter 102 µm, five to each rail, and its `sky130_fd_pr__res_generic_m5`, all from the models that sign-off loads. The diodes have a supply of their own, so `vtest` measures the buffer alone. `test_pad_standin_is_a_fair_pad` runs it alone at 1.65 V: it leaks 0.010 nA at 25 °C and 0.061 nA at 125 °C and shows 0.357 pF, within the 1 nA and 5 pF it is allowed, while the kit's own diode sizes fail the same check.
+
+| Row | Bench | Limit | Why this limit |
+|---|---|---|---|
+| `buffer_input_range` | `buf_dc`, dc sweep in 5 mV steps | 20 mV | the step's specification |
+| `buffer_offset` | `buf_vos`, 40 mismatch samples at tt | 30 mV at 3σ | 2.9° at the pad at the slowest slope, 6.6 mV/ns |
+| `buffer_current` | `buf_dc`, in at VDD/2 | 2000 µA | from `vdd_test`, stated in the datasheet |
+| `buffer_phase_margin` | `buf_ac`, nine inputs over the range | at least 45° | the step's specification |
+| `buffer_bandwidth` | `buf_ac`, in at VDD/2 | at least 50 MHz | the step's specification, at the level where crossings are timed |
+| `buffer_input_capacitance` | `buf_ac`, nine inputs, at 1.8 MHz | 20 fF | about 1.8° of the pad's 10° at ss |
+| `buffer_crossing_delay` | `buf_tran`, an ideal split filter half into `in` | 5 ns | 3.2° at 1.794 MHz |
+| `buffer_off_current` | `buf_off`, `en` low, in and out from `vss` to `vdd_test` | 10 nA | the step's specification |
+| `buffer_off_output` | `buf_off`, a second buffer with `out` forced | 50 nA | at least 72 MΩ off at 3.6 V |
+
+The phase margin is read from the closed-loop response H = v(out)/v(in) as the loop gain T = H/(1 − H), which holds because the feedback is a wire from `out` to the input pair. The crossing bench drives `in` from an ideal split filter half with the design's R1, R2, C1 and C2, and times the third period after the first 10° of each half period, against the node itself.
+
+### Results
+
+On the extracted netlist every row holds at every corner and temperature (`signoff sim signoff/ppf_frontend.toml BENCH` for each of the five benches, 2026-12-20, on the layout that passed DRC and LVS that day):
+
+| Corner | T (°C) | Follow error (mV) | Current (µA) | Phase margin (°) | Bandwidth (MHz) | Input (fF) | Crossing delay (ns) | Off current (nA) | Output off leakage (nA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 3.3 V | -40 | 1.8 | 567 | 50.1 | 77.3 | 18.1 | 3.40 | 0.31 | 0.1 |
+| tt, 3.3 V | 25 | 3.2 | 796 | 50.8 | 77.7 | 17.9 | 3.38 | 0.35 | 0.1 |
+| tt, 3.3 V | 125 | 8.3 | 1104 | 52.0 | 86.6 | 18.5 | 2.82 | 2.99 | 18.0 |
+| ss, 3.0 V | -40 | 1.9 | 403 | 53.8 | 56.1 | 17.6 | 4.70 | 0.27 | 0.1 |
+| ss, 3.0 V | 25 | 3.2 | 564 | 54.7 | 61.0 | 18.3 | 4.15 | 0.30 | 0.1 |
+| ss, 3.0 V | 125 | 7.1 | 782 | 53.0 | 66.8 | 18.2 | 3.62 | 1.63 | 8.0 |
+| ff, 3.6 V | -40 | 2.0 | 823 | 48.1 | 108.1 | 18.4 | 2.41 | 0.09 | 0.1 |
+| ff, 3.6 V | 25 | 4.3 | 1141 | 47.2 | 104.5 | 18.2 | 2.51 | 0.41 | 0.3 |
+| ff, 3.6 V | 125 | 14.5 | 1582 | 50.1 | 110.9 | 18.7 | 2.20 | 7.42 | 41.2 |
+
+The offset at tt over sign-off's 40 mismatch samples lies between -23.7 and 22.2 mV, 22.2 mV at 3σ against the 30 mV allowed. The thinnest margins are the phase margin at ff and 25 °C (2.2°) and the crossing delay at ss and -40 °C (0.3 ns). A larger Miller capacitor buys one at the cost of the other, and a larger output current bought little margin and drove the current at ff and 125 °C to 1.9 mA. The crossing delay of 2.2 to 4.7 ns is 1.4° to 3.0° at the drive frequency, and the datasheet will state it for correction. The input capacitance rises from about 14.5 fF on the schematic to 18.7 fF extracted, of which about 4 fF is the wiring of `in`.
+
+The pad current is not in these figures. Every bench feeds the stand-in's diodes from a supply of their own, and the charge that the pad and probe take each period (about 41 µA at 3.3 V) comes from `vdd_test` through the output devices on top of the quiescent current.
+
+### Hand figures
+
+At tt, 25 °C and VDD/2 on the schematic the input pairs' gm is 0.348 mS and the output devices' 10.77 mS (`bufbench.OP_DECK`). With both Miller capacitors as one 0.82 pF capacitor and the 10.38 pF load, the two-pole loop has its unity-gain frequency at 67.2 MHz and its second pole at 165.2 MHz. The follower then has a bandwidth of 94.0 MHz and delays a slow ramp by 1/ω_u = 2.37 ns. The `buf_ac` bench reads 84.2 MHz and the crossing bench 3.06 ns (our runs of the generated decks on `cells/test_buf.spice`, 2026-12-20). At the earlier 14 µm capacitors the small-signal phase of H at the drive frequency gave 3.00 ns against 2.99 ns from the crossing bench, so the crossing is timed after the slew from the edge has settled. `test_bandwidth_by_hand` and `test_crossing_delay_from_the_bandwidth` hold each within 30 %, which fails a factor of two. The delay reads 23 % long against the hand figure, most likely because the output devices' gate-drain overlap adds to the Miller capacitors, which the hand figure leaves out. That cause was not isolated.
+
 ## Layout
 
 `snipsize layout` writes a Magic Tcl script (`build/layout/ppf_core.tcl`) that draws every device with Magic's SKY130 generators, places and wires them, and writes `build/gds/ppf_core.gds` from the same Magic session. The cell is 49.27 µm by 106.72 µm (5258 µm², the `ppf_core.area_um2` figure of our `signoff run signoff/ppf_frontend.toml` on 2026-12-20). The filter takes the lower 84.64 µm and the comparator the rest.
@@ -525,7 +610,7 @@ On the extracted netlist the offset at tt without mismatch is -0.09 mV (`signoff
 
 ### Test buffer
 
-`snipsize layout` also draws `test_buf` (`snipsize.layout.buffer`) and writes `build/gds/test_buf.gds`. It reuses the comparator's multi-finger transistors and net-tagged wires (`snipsize.layout.mos`) but plans its own channels, because it has four rows of devices. From the bottom they are the main nfets, the main pfets, the bias pfets and the bias nfets with the reference resistor, with a channel of metal 3 tracks under, between and over them. The main rows stand in columns of an nfet under a pfet: the two input pairs at the west end, then the tails, the summing stage (`bot`/`top`, `casn`/`casp`) and the class AB pairs, each pair side by side. The output devices stand east of these columns, 2 µm from well to well, `out_p` as 40 fingers of 7.5 µm over `out_n` as 20 fingers of 6 µm. The bias rows are shorter, and the Miller capacitors stand side by side east of them, over the output devices, `ccn` to the west. The resistor lies along its row in a p-tap ring of its own, 1.5 µm from the thick-oxide regions.
+`snipsize layout` also draws `test_buf` (`snipsize.layout.buffer`) and writes `build/gds/test_buf.gds`. It reuses the comparator's multi-finger transistors and net-tagged wires (`snipsize.layout.mos`) but plans its own channels, because it has four rows of devices. From the bottom they are the main nfets, the main pfets, the bias pfets and the bias nfets with the reference resistor, with a channel of metal 3 tracks under, between and over them. The main rows stand in columns of an nfet under a pfet: the two input pairs at the west end, then the tails, the summing stage (`bot`/`top`, `casn`/`casp`) and the class AB pairs, each pair side by side. The output devices stand east of these columns, 2 µm from well to well, `out_p` as 40 fingers of 7.5 µm over `out_n` as 12 fingers of 10 µm. The class AB nfets take fingers of 7.5 µm. An off nfet leaks more per µm in narrow fingers, and these devices set the off current and the output's leakage at 125 °C. The bias rows are shorter, and the Miller capacitors stand side by side east of them, over the output devices, `ccn` to the west. The resistor lies along its row in a p-tap ring of its own, 1.5 µm from the thick-oxide regions.
 
 A channel takes the stubs from the row under it on its lower tracks and the stubs from the row over it on its upper tracks, so stubs of two nets never cross. A net reached from both rows, such as `in`, takes the single track between the two halves. Metal 4 spines join the tracks of a net in different channels. Nets of the output devices (`out`, `vss`, `vdd_test`) reach the west part through channel 0 or 2, since channel 1 is split at the output devices. Those three nets are drawn 1 µm wide on metal 3 and metal 4. Each capacitor is strapped on metal 4 straight down to the channel over the main pfets, from its top plate to `gp` or `gn` and from its bottom-plate contacts to `out`.
 
@@ -539,16 +624,17 @@ A channel takes the stubs from the row under it on its lower tracks and the stub
 
 Every position comes from the device sizes, and the capacitor shapes follow the generator's drawing for the side given. The layout refuses its own drawing if metal 3 comes within 1.34 µm of a plate (capm.11), a via3 within 0.14 µm of one (capm.5), metal 4 of two nets within 0.4 µm where either is at least 3 µm wide (m4.5ab), or a capacitor reaches into a row's well. A test draws the cell with sides from 12 to 16 µm, n inputs from 4 to 8 µm and p inputs from 8 to 16 µm. The capacitors used to stand in a gap between the class AB pairs and the output devices, and the test that held them there is kept as a listed miss (`snipsize:miss:buffer_capacitors_between`).
 
-The cell is 103.8 µm by 58.9 µm (6116 µm², the `test_buf.area_um2` figure of `signoff run signoff/ppf_frontend.toml --only drc,lvs,pex` on 2026-12-20), where it passed DRC and LVS with device sizes. With the defaults of `BufferSizes` set to the other sizes below, the same run of 2026-12-20 passed as well.
+The cell is 105.9 µm by 62.9 µm (6662 µm², the `test_buf.area_um2` figure of `signoff run signoff/ppf_frontend.toml --only drc,lvs,pex` on 2026-12-20), where it passed DRC and LVS with device sizes. The 10 µm fingers of `out_n` made it 4 µm taller. With the defaults of `BufferSizes` set to the other sizes below, the same run passed as well, with `out_n` still in 6 µm fingers.
 
 | Capacitor side (µm) | n input (µm) | p input (µm) | `test_buf.area_um2` | `test_buf.wiring_fF` | `in`, `gp`, `gn` (fF) |
 |---|---|---|---|---|---|
 | 12 | 4 | 8 | 5897 | 730.1 | 3.1, 65.7, 49.3 |
-| 14 (present) | 6 | 12 | 6116 | 749.3 | 4.1, 70.4, 53.9 |
+| 14 | 6 | 12 | 6116 | 749.3 | 4.1, 70.4, 53.9 |
+| 14.2 (present) | 6 | 12 | 6662 | 768.4 | 4.4, 72.2, 54.1 |
 | 15.01 | 4 | 16 | 6235 | 760.1 | 4.2, 73.2, 56.4 |
 | 16 | 8 | 16 | 6352 | 770.5 | 4.6, 76.0, 59.3 |
 
-The last column sums the wiring capacitors on each net in the netlist of `signoff extract signoff/ppf_frontend.toml test_buf` (2026-12-20, at each size). At the present sizes 0.3 fF of the 4.1 fF on `in` goes to `out`. The wider input devices add 1 fF to `in` over the 4/8 µm pairs. `gp` and `gn` lie mostly on `out` (31.2 and 23.0 fF) and on the supplies along their tracks and straps.
+The last two columns sum the wiring capacitors in the netlist of `signoff extract signoff/ppf_frontend.toml test_buf` (2026-12-20, at each size). At 14 µm 0.3 fF of the 4.1 fF on `in` goes to `out`. The wider input devices add 1 fF to `in` over the 4/8 µm pairs. `gp` and `gn` lie mostly on `out` (31.2 and 23.0 fF) and on the supplies along their tracks and straps.
 
 ### Extraction
 
