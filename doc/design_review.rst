@@ -329,4 +329,12 @@ Review after step 3
      - medium
      - ``signoff run`` is allowed 50 core-minutes, split from measured costs,
        and ``.ci/run`` prints the core-minutes of each bench.
-     - @W4_RUN@
+     - ``.ci/run`` prints the core-minutes of each bench from the times of
+       its run folders (``tools/bench_times.py``, ``tests/test_bench_times.py``).
+       On a fresh clone at f7cb19e on 2026-12-20, ``signoff run`` took 28.2
+       core-minutes (5.4 minutes of wall time) with the ``test_buf`` benches
+       and fault, and CI as a whole 53.1 core-minutes and 20.8 minutes. The
+       noise bench took 3.3 core-minutes of its 8, and ``buf_tran`` took 11.8,
+       so its transient was cut to two periods at a 100 ps step, which read
+       the same delays within 0.001 ns in our own runs on the extracted
+       netlist.

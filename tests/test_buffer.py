@@ -89,7 +89,7 @@ def test_decks_sweep_the_filter_node_range(decks):
 def test_tran_deck_times_crossings_after_ten_degrees(decks):
     period = 1 / sizes.load(ROOT / "design" / "sizes.toml").f_drive_hz
     starts = [float(value) for value in re.findall(r"from=(\S+)", decks["buf_tran"])]
-    assert starts == pytest.approx([2 * period + period / 36] * 2 + [2.5 * period + period / 36] * 2, rel=1e-5)
+    assert starts == pytest.approx([period + period / 36] * 2 + [1.5 * period + period / 36] * 2, rel=1e-5)
 
 
 # hand calculations

@@ -31,6 +31,8 @@ RAIL_MARGIN_V = 0.24
 # levels of the ac bench, evenly over the input range; the middle one is VDD/2
 AC_LEVELS = 9
 FOLLOW_STEPS = 24
+# A 100 ps step moved the extracted delay by less than 0.02 ns against 50 ps.
+TRAN_STEP = "100p"
 AC_FREQUENCY = "1.8e6"
 
 # The pad's diodes have a supply of their own, so that vtest carries the buffer's current alone.
@@ -184,8 +186,8 @@ print ioff_na out_leak_na
 """
 
 # An ideal split filter half driven from rail to rail stands in for the selected node, so
-# the buffer sees the node's own waveform. The buffer is enabled at ten, and the crossings
-# are timed in the third period, at least ten degrees after each edge.
+# the buffer sees the node's own waveform. The buffer is enabled at 10 ns, and the crossings
+# are timed in the second period, at least ten degrees after each edge.
 TRAN_DECK = """\
 .param fdrv={fdrv} tper={{1/fdrv}} tedge=200p
 vdrive drive 0 pulse(0 {{vdd}} 0 {{tedge}} {{tedge}} {{tper/2-tedge}} {{tper}})
@@ -198,7 +200,7 @@ ven en 0 pulse(0 {{vdd}} 10n {{tedge}} {{tedge}} 1 2)
 {load}
 {standin}
 .option reltol=1e-4
-.tran 50p {{3*tper}} 0 50p
+.tran {step} {{2*tper}} 0 {step}
 .control
 run
 meas tran temp_c find v(temp_c) at=10n
@@ -239,8 +241,8 @@ def decks(sizes, generated):
                                  indices=" ".join(str(index) for index in range(AC_LEVELS)),
                                  **common),
         "buf_off": OFF_DECK.format(**common),
-        "buf_tran": TRAN_DECK.format(fdrv=f"{sizes.f_drive_hz:.6g}", rise_from=_at(2 + 1 / 36, sizes),
-                                     fall_from=_at(2.5 + 1 / 36, sizes), r1=f"{sizes.r1_ohm:.6g}",
+        "buf_tran": TRAN_DECK.format(fdrv=f"{sizes.f_drive_hz:.6g}", rise_from=_at(1 + 1 / 36, sizes),
+                                     fall_from=_at(1.5 + 1 / 36, sizes), step=TRAN_STEP, r1=f"{sizes.r1_ohm:.6g}",
                                      r2=f"{sizes.r2_ohm:.6g}", c1=f"{sizes.c1_f:.6g}", c2=f"{sizes.c2_f:.6g}",
                                      **common),
     }

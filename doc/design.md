@@ -655,7 +655,7 @@ At the step 1 sizes about 26 fF of the filter's part came with the generator's M
 
 ### Sign-off results
 
-`make check` runs `signoff run signoff/ppf_frontend.toml`. DRC (the kit's KLayout deck and Magic's full rules), LVS with device sizes and extraction pass, and the five faults are caught: `inphase_drive` by the `zc_phase` row, `comparator_inputs_swapped` by the `comparator_sign` row, and `corner_min_for_max`, `noise_comparator_dropped` and `noise_source_density_doubled` by their own tests. On the extracted netlist, with the comparator clocked at every crossing, the `phase` bench gives:
+`make check` runs `signoff run signoff/ppf_frontend.toml`. DRC (the kit's KLayout deck and Magic's full rules), LVS with device sizes and extraction pass for `ppf_core` and `test_buf`, and the six faults are caught: `inphase_drive` by the `zc_phase` row, `comparator_inputs_swapped` by the `comparator_sign` row, `buffer_feedback_inverted` by the `buffer_input_range` row, and `corner_min_for_max`, `noise_comparator_dropped` and `noise_source_density_doubled` by their own tests. The rows of `test_buf` are in its own section above. On the extracted netlist, with the comparator clocked at every crossing, the `phase` bench gives:
 
 | Corner | -40 °C | 25 °C | 125 °C | Nodes, lowest to highest | Core current at the corner's supply (µA) |
 |---|---|---|---|---|---|
@@ -663,4 +663,4 @@ At the step 1 sizes about 26 fF of the filter's part came with the generator's M
 | ss, 3.0 V, high R and C | 106.01° | 108.39° | 113.67° | 0.46 to 2.55 V | 17.0 to 17.1 |
 | ff, 3.6 V, low R and C | 67.44° | 69.15° | 72.96° | 0.43 to 3.19 V | 21.0 to 21.2 |
 
-The phase stays between 67.4° and 113.7°, inside the 20° to 160° of the row, and the nodes stay at least 0.41 V inside the rails. The `supply_current` row reads 18.80 to 19.15 µA at 3.3 V over every corner and temperature. The comparator rows read 1.56 to 3.11 ns for a decision with 1 mV, 1.04 to 1.96 ns for the reset and no decision against its input, and the stretch row `comparator_offset` reads 19.29 mV at 3σ (σ = 6.5 mV, mean -0.43 mV over 40 samples) against its 10 mV. The `temperature_noise` row reads 12.8 to 22.6 mK over its six points, the worst at ss and -40 °C. These come from the `signoff run signoff/ppf_frontend.toml` of `.ci/run` on a fresh clone on 2026-12-20, which ended in SIGNOFF OPEN with every failing row on the pending list and took 16.8 core-minutes (the noise bench and its two faults added about 7).
+The phase stays between 67.4° and 113.7°, inside the 20° to 160° of the row, and the nodes stay at least 0.41 V inside the rails. The `supply_current` row reads 18.80 to 19.15 µA at 3.3 V over every corner and temperature. The comparator rows read 1.56 to 3.11 ns for a decision with 1 mV, 1.04 to 1.96 ns for the reset and no decision against its input, and the stretch row `comparator_offset` reads 19.29 mV at 3σ (σ = 6.5 mV, mean -0.43 mV over 40 samples) against its 10 mV. The `temperature_noise` row reads 12.8 to 22.6 mK over its six points, the worst at ss and -40 °C. These come from the `signoff run signoff/ppf_frontend.toml` of `.ci/run` on a fresh clone on 2026-12-20, which ended in SIGNOFF OPEN with every failing row on the pending list and took 16.8 core-minutes (the noise bench and its two faults added about 7). With `test_buf`, its five benches and its fault, the run of `.ci/run` at f7cb19e took 28.2 core-minutes, and `.ci/run` now prints each bench's share.
