@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed once before design work began (findings R1 to R10), a
 second review of the plan, made by reading alone, added cases S1 to S4, and a
-review of the revised plan added V1 to V5, and a review after step 3 added W1
-to W4. Each row gives the failing case,
+review of the revised plan added V1 to V5, a review after step 3 added W1 to
+W4, and a review of the test buffer added T1 to T7. Each row gives the failing case,
 its severity, the fix in the design, and the test or run that covers it. A row
 whose part does not exist yet says "not built yet" and has a row in
 ``signoff/pending``.
@@ -338,3 +338,93 @@ Review after step 3
        so its transient was cut to two periods at a 100 ps step, which read
        the same delays within 0.001 ns in our own runs on the extracted
        netlist.
+
+Review of the test buffer
+-------------------------
+
+One fresh reviewer was given the step's requirements, the plan's test mux
+section and the built ``test_buf`` (circuit, benches, rows, design document
+and extracted netlist), and ran its own decks on the schematic and the
+extracted netlist. It ran no ``signoff`` command and did not inspect the
+layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The offset row's reason took 6.6 mV/ns, a differential slope, for the
+       pad's single-ended slope, which is half of it: 30 mV is about 9 ns or
+       5.9 deg at ss and 125 C, not 2.9 deg, and the pad-phase budget does
+       not close for a 3 sigma part.
+     - medium
+     - The limit stays at 30 mV and gains its lower bound (-30 mV), and the
+       reason now says what it is: 1.3 % of the smallest node swing. The
+       pad-phase figure must take the mean of the rising and falling
+       crossings, in which a fixed offset cancels.
+     - The row now bounds both signs: mean - 3 sigma and mean + 3 sigma
+       read -23.7 and 22.2 mV over sign-off's 40 samples of the extracted
+       netlist (``signoff sim signoff/ppf_frontend.toml buf_vos``,
+       2026-12-20). The mean of the two crossings is a duty of the
+       ``pad_phase`` bench (step 6, ``snipsize:spec:pad_phase``).
+   * - T2
+     - The follow error is judged without mismatch. Over 100 samples of the
+       schematic, 12 at ff and 125 C, 6 at ss and 125 C and 4 at tt and 25 C
+       went past 20 mV at 0.24 V, VDD/2 or VDD - 0.24 V.
+     - medium
+     - None yet. The offset row bounds the mismatch at VDD/2 only.
+     - Not built yet (``snipsize:review:buffer_follow_mismatch``).
+   * - T3
+     - The phase margin at ff and 25 C is 47.25 deg with the 10 pF probe and
+       falls about 1.4 deg per added pF, under 45 deg at 12 pF.
+     - medium
+     - The datasheet states 11 pF of probe and pad as the largest load.
+       More margin costs crossing delay at ss and -40 C (4.7 ns of 5) or
+       current.
+     - Not built yet (``snipsize:review:buffer_load_margin``, with
+       ``snipsize:view:datasheet``).
+   * - T4
+     - The nine levels of ``buf_ac`` step over the dip of the margin where
+       the tail switch hands the current from one pair to the other: 47.5
+       deg at 1.566 V against 50.1 deg read at ff and 125 C.
+     - low
+     - The bench adds 12 levels 50 mV apart from 1.15 to 1.70 V.
+     - ``test_ac_deck_covers_the_hand_over_of_the_pairs``. With them the
+       bench reads 47.4 deg at ff and 125 C on the extracted netlist.
+   * - T5
+     - ``buf_off`` left the forced copy's supply out of ``ioff_na``, so the
+       row did not see the off current with the pad driven.
+     - low
+     - ``ioff_na`` takes the larger of the two supplies at each level.
+     - ``test_off_deck_counts_both_supplies``. The reviewer measured at most
+       7.29 nA in the forced copy (extracted, ff, 125 C).
+   * - T6
+     - Stale figures: the W4 placeholder, the crossing delay and the area in
+       the pending list, and an offset range quoted as if it were 3 sigma.
+     - low
+     - Mended.
+     - This table, ``signoff/pending`` and the design document.
+   * - T7
+     - ``buffer_current`` had no written reason and was read at VDD/2 only,
+       3.4 % under its largest value over the input range.
+     - low
+     - The row takes the largest current over the dc sweep and states its
+       reason.
+     - ``buf_dc`` (``idd_ua``, the largest over the sweep).
+
+The reviewer found sound: the loop gain read as H/(1 - H), which agreed with a
+true loop break within 0.6 deg at 14 levels; start-up from supply ramps of
+1 and 100 us at three inputs, three corners and two temperatures; ``en`` at
+3.0 V with ``vdd_test`` at 3.6 V (0.6 mV more follow error); the off
+current; a monotonic dc transfer with no phase reversal; the crossing delay
+and bandwidth at tt; the input's load during the node's real steps (within
+0.01 ns of a fixed 14.5 fF); the settling of a 2.8 V step (40 to 96 ns, before
+any crossing); the extracted device sizes; the pad stand-in; and σ of the
+offset over 100 samples (7.2 to 8.3 mV). It did not check PSRR, noise,
+ESD, glitches on ``en``, ``vdd_test`` falling with ``en`` high, a pad driven
+past the rails, or the step 6 integration.

@@ -86,6 +86,21 @@ def test_decks_sweep_the_filter_node_range(decks):
     assert bufbench.RAIL_MARGIN_V <= 0.240
 
 
+def test_ac_deck_covers_the_hand_over_of_the_pairs(decks):
+    start, step, count = bufbench.DENSE_LEVELS
+    levels = [round(start + index * step, 6) for index in range(count)]
+    assert levels[0] <= 1.25 and levels[-1] >= 1.57
+    indices = re.search(r"^foreach index (.*)$", decks["buf_ac"], re.MULTILINE)[1].split()
+    assert indices == [str(index) for index in range(bufbench.AC_LEVELS + count)]
+    # the bandwidth is read at the middle of the nine even levels, which is VDD/2
+    assert f"if $index = {(bufbench.AC_LEVELS - 1) // 2}" in decks["buf_ac"]
+
+
+def test_off_deck_counts_both_supplies(decks):
+    assert "let forced_drawn = abs(1e9*i(vforced_supply))" in decks["buf_off"]
+    assert "alter vforce dc = $&level" in decks["buf_off"]
+
+
 def test_tran_deck_times_crossings_after_ten_degrees(decks):
     period = 1 / sizes.load(ROOT / "design" / "sizes.toml").f_drive_hz
     starts = [float(value) for value in re.findall(r"from=(\S+)", decks["buf_tran"])]

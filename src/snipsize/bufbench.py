@@ -30,6 +30,10 @@ RAIL_MARGIN_V = 0.24
 
 # levels of the ac bench, evenly over the input range; the middle one is VDD/2
 AC_LEVELS = 9
+# The least margin lies where the tail switch hands the current from one pair to the other,
+# between about 1.25 and 1.57 V over the corners, in a dip narrower than the step between
+# the nine levels, so the bench adds levels 50 mV apart over that region.
+DENSE_LEVELS = (1.15, 0.05, 12)
 FOLLOW_STEPS = 24
 # A 100 ps step moved the extracted delay by less than 0.02 ns against 50 ps.
 TRAN_STEP = "100p"
@@ -60,8 +64,7 @@ vin in 0 dc {{vdd/2}}
 .control
 op
 let temp_c = v(temp_c)
-let idd_ua = -1e6*i(vtest)
-print temp_c idd_ua
+print temp_c
 let high = v(vdd_test) - {margin}
 let step = (high - {margin})/{follow_steps}
 set high = "$&high"
@@ -73,7 +76,9 @@ set step = "$&step"
 dc vin {margin} $high $step
 let error = abs(v(out) - v(in))
 let follow_error_mv = 1000*vecmax(error)
-print follow_error_mv
+let supply = -1e6*i(vtest)
+let idd_ua = vecmax(supply)
+print follow_error_mv idd_ua
 .endc
 .end
 """
@@ -112,6 +117,9 @@ set cin_max = 0
 set bw = 0
 foreach index {indices}
   let level = {margin} + $index*$step
+  if $index >= {intervals} + 1
+    let level = {dense_start} + ($index - {intervals} - 1)*{dense_step}
+  end
   alter vin dc = $&level
   ac lin 1 {frequency} {frequency}
   let cin = -imag(i(vin))/(2*pi*{frequency})*1e15
@@ -148,7 +156,7 @@ OFF_DECK = """\
 ven en 0 0
 vin in 0 dc {{vdd/2}}
 {load}
-* a second buffer, off, with its output forced through a current sense
+* a second buffer, off, with its output forced through a current sense; both supplies count
 xforced vdd_forced vss en in forced_out test_buf
 vforced_supply vdd_forced 0 {{vdd}}
 vsense forced_out forced 0
@@ -170,6 +178,10 @@ foreach fraction 0 0.25 0.5 0.75 1
   alter vforce dc = $&level
   op
   let drawn = abs(1e9*i(vtest))
+  let forced_drawn = abs(1e9*i(vforced_supply))
+  if forced_drawn > drawn
+    let drawn = forced_drawn
+  end
   let leak = abs(1e9*i(vsense))
   if drawn > $drawn_max
     set drawn_max = "$&drawn"
@@ -238,7 +250,8 @@ def decks(sizes, generated):
         "buf_dc": DC_DECK.format(follow_steps=FOLLOW_STEPS, **common),
         "buf_vos": VOS_DECK.format(**common),
         "buf_ac": AC_DECK.format(intervals=AC_LEVELS - 1, middle=(AC_LEVELS - 1) // 2, frequency=AC_FREQUENCY,
-                                 indices=" ".join(str(index) for index in range(AC_LEVELS)),
+                                 indices=" ".join(str(index) for index in range(AC_LEVELS + DENSE_LEVELS[2])),
+                                 dense_start=DENSE_LEVELS[0], dense_step=DENSE_LEVELS[1],
                                  **common),
         "buf_off": OFF_DECK.format(**common),
         "buf_tran": TRAN_DECK.format(fdrv=f"{sizes.f_drive_hz:.6g}", rise_from=_at(1 + 1 / 36, sizes),

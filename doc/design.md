@@ -529,16 +529,16 @@ Every bench loads `out` with the pad stand-in and 10 pF of probe on the pad side
 | Row | Bench | Limit | Why this limit |
 |---|---|---|---|
 | `buffer_input_range` | `buf_dc`, dc sweep in 5 mV steps | 20 mV | the step's specification |
-| `buffer_offset` | `buf_vos`, 40 mismatch samples at tt | 30 mV at 3σ | 2.9° at the pad at the slowest slope, 6.6 mV/ns |
-| `buffer_current` | `buf_dc`, in at VDD/2 | 2000 µA | from `vdd_test`, stated in the datasheet |
-| `buffer_phase_margin` | `buf_ac`, nine inputs over the range | at least 45° | the step's specification |
+| `buffer_offset` | `buf_vos`, 40 mismatch samples at tt | ±30 mV at 3σ about the mean | 1.3 % of the smallest node swing (2.34 V at ss); the pad-phase figure takes the mean of rising and falling crossings, where it cancels |
+| `buffer_current` | `buf_dc`, largest over the sweep | 2000 µA | from `vdd_test`, stated in the datasheet, a fifth over the worst case |
+| `buffer_phase_margin` | `buf_ac`, nine inputs over the range and 12 from 1.15 to 1.70 V | at least 45° | the step's specification |
 | `buffer_bandwidth` | `buf_ac`, in at VDD/2 | at least 50 MHz | the step's specification, at the level where crossings are timed |
 | `buffer_input_capacitance` | `buf_ac`, nine inputs, at 1.8 MHz | 20 fF | about 1.8° of the pad's 10° at ss |
 | `buffer_crossing_delay` | `buf_tran`, an ideal split filter half into `in` | 5 ns | 3.2° at 1.794 MHz |
-| `buffer_off_current` | `buf_off`, `en` low, in and out from `vss` to `vdd_test` | 10 nA | the step's specification |
+| `buffer_off_current` | `buf_off`, `en` low, in and a forced output from `vss` to `vdd_test`, and the output on the pad | 10 nA | the step's specification |
 | `buffer_off_output` | `buf_off`, a second buffer with `out` forced | 50 nA | at least 72 MΩ off at 3.6 V |
 
-The phase margin is read from the closed-loop response H = v(out)/v(in) as the loop gain T = H/(1 − H), which holds because the feedback is a wire from `out` to the input pair. The crossing bench drives `in` from an ideal split filter half with the design's R1, R2, C1 and C2, and times the third period after the first 10° of each half period, against the node itself.
+The least phase margin lies where the tail switch hands the current from one pair to the other, in a dip about 0.3 V wide between 1.25 and 1.57 V over the corners, so the ac bench adds levels 50 mV apart there. The phase margin is read from the closed-loop response H = v(out)/v(in) as the loop gain T = H/(1 − H), which holds because the feedback is a wire from `out` to the input pair. The crossing bench drives `in` from an ideal split filter half with the design's R1, R2, C1 and C2, and times the third period after the first 10° of each half period, against the node itself.
 
 ### Results
 
@@ -556,7 +556,7 @@ On the extracted netlist every row holds at every corner and temperature (`signo
 | ff, 3.6 V | 25 | 4.3 | 1141 | 47.2 | 104.5 | 18.2 | 2.51 | 0.41 | 0.3 |
 | ff, 3.6 V | 125 | 14.5 | 1582 | 50.1 | 110.9 | 18.7 | 2.20 | 7.42 | 41.2 |
 
-The offset at tt over sign-off's 40 mismatch samples lies between -23.7 and 22.2 mV, 22.2 mV at 3σ against the 30 mV allowed. The thinnest margins are the phase margin at ff and 25 °C (2.2°) and the crossing delay at ss and -40 °C (0.3 ns). A larger Miller capacitor buys one at the cost of the other, and a larger output current bought little margin and drove the current at ff and 125 °C to 1.9 mA. The crossing delay of 2.2 to 4.7 ns is 1.4° to 3.0° at the drive frequency, and the datasheet will state it for correction. The input capacitance rises from about 14.5 fF on the schematic to 18.7 fF extracted, of which about 4 fF is the wiring of `in`.
+Over sign-off's 40 mismatch samples at tt the offset has a mean of -0.77 mV and σ = 7.65 mV, so the mean ± 3σ spans -23.7 to 22.2 mV against ±30 mV. The samples themselves lie between -21.8 and 15.0 mV. The thinnest margins are the phase margin at ff and 25 °C (2.2°) and the crossing delay at ss and -40 °C (0.3 ns). The margin falls about 1.4° for each pF added to the probe, so the buffer is specified for at most 11 pF of probe and pad. A larger Miller capacitor buys one at the cost of the other, and a larger output current bought little margin and drove the current at ff and 125 °C to 1.9 mA. The crossing delay of 2.2 to 4.7 ns is 1.4° to 3.0° at the drive frequency, and the datasheet will state it for correction. The input capacitance rises from about 14.5 fF on the schematic to 18.7 fF extracted, of which about 4 fF is the wiring of `in`.
 
 The pad current is not in these figures. Every bench feeds the stand-in's diodes from a supply of their own, and the charge that the pad and probe take each period (about 41 µA at 3.3 V) comes from `vdd_test` through the output devices on top of the quiescent current.
 
