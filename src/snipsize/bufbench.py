@@ -56,7 +56,8 @@ vvss vss 0 0
 btemp temp_c 0 v=temper
 """
 
-DC_DECK = """\
+# test mode, input at VDD/2
+ENABLED = """\
 ven en 0 {{vdd}}
 vin in 0 dc {{vdd/2}}
 {load}
@@ -64,6 +65,9 @@ vin in 0 dc {{vdd/2}}
 .control
 op
 let temp_c = v(temp_c)
+"""
+
+DC_DECK = ENABLED + """\
 print temp_c
 let high = v(vdd_test) - {margin}
 let step = (high - {margin})/{follow_steps}
@@ -84,14 +88,7 @@ print follow_error_mv idd_ua
 """
 
 # Mismatch samples run this deck alone: a dc sweep with the mismatch models on costs tens of seconds.
-VOS_DECK = """\
-ven en 0 {{vdd}}
-vin in 0 dc {{vdd/2}}
-{load}
-{standin}
-.control
-op
-let temp_c = v(temp_c)
+VOS_DECK = ENABLED + """\
 let vos_mv = 1000*(v(out) - v(in))
 print temp_c vos_mv
 .endc
