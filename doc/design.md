@@ -542,21 +542,21 @@ The least phase margin lies where the tail switch hands the current from one pai
 
 ### Results
 
-On the extracted netlist every row holds at every corner and temperature (`signoff sim signoff/ppf_frontend.toml BENCH` for each of the five benches, 2026-12-20, on the layout that passed DRC and LVS that day):
+On the extracted netlist every row holds at every corner and temperature. The figures come from the `signoff run signoff/ppf_frontend.toml` of `.ci/run` on a fresh clone at 108fef9 (2026-12-20):
 
-| Corner | T (°C) | Follow error (mV) | Current (µA) | Phase margin (°) | Bandwidth (MHz) | Input (fF) | Crossing delay (ns) | Off current (nA) | Output off leakage (nA) |
+| Corner | T (°C) | Follow error (mV) | Current, largest (µA) | Phase margin (°) | Bandwidth (MHz) | Input (fF) | Crossing delay (ns) | Off current (nA) | Output off leakage (nA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 3.3 V | -40 | 1.8 | 567 | 50.1 | 77.3 | 18.1 | 3.40 | 0.31 | 0.1 |
-| tt, 3.3 V | 25 | 3.2 | 796 | 50.8 | 77.7 | 17.9 | 3.38 | 0.35 | 0.1 |
-| tt, 3.3 V | 125 | 8.3 | 1104 | 52.0 | 86.6 | 18.5 | 2.82 | 2.99 | 18.0 |
-| ss, 3.0 V | -40 | 1.9 | 403 | 53.8 | 56.1 | 17.6 | 4.70 | 0.27 | 0.1 |
-| ss, 3.0 V | 25 | 3.2 | 564 | 54.7 | 61.0 | 18.3 | 4.15 | 0.30 | 0.1 |
-| ss, 3.0 V | 125 | 7.1 | 782 | 53.0 | 66.8 | 18.2 | 3.62 | 1.63 | 8.0 |
-| ff, 3.6 V | -40 | 2.0 | 823 | 48.1 | 108.1 | 18.4 | 2.41 | 0.09 | 0.1 |
-| ff, 3.6 V | 25 | 4.3 | 1141 | 47.2 | 104.5 | 18.2 | 2.51 | 0.41 | 0.3 |
-| ff, 3.6 V | 125 | 14.5 | 1582 | 50.1 | 110.9 | 18.7 | 2.20 | 7.42 | 41.2 |
+| tt, 3.3 V | -40 | 1.8 | 631 | 50.1 | 77.3 | 18.3 | 3.40 | 0.34 | 0.1 |
+| tt, 3.3 V | 25 | 3.2 | 843 | 50.0 | 77.7 | 18.4 | 3.38 | 0.36 | 0.1 |
+| tt, 3.3 V | 125 | 8.3 | 1195 | 50.1 | 86.6 | 18.6 | 2.82 | 3.00 | 18.0 |
+| ss, 3.0 V | -40 | 1.9 | 458 | 51.7 | 56.1 | 18.2 | 4.70 | 0.30 | 0.1 |
+| ss, 3.0 V | 25 | 3.2 | 623 | 52.0 | 61.0 | 18.3 | 4.15 | 0.32 | 0.1 |
+| ss, 3.0 V | 125 | 7.1 | 888 | 52.7 | 66.8 | 18.6 | 3.62 | 1.63 | 8.0 |
+| ff, 3.6 V | -40 | 2.0 | 892 | 47.5 | 108.1 | 18.4 | 2.41 | 0.37 | 0.1 |
+| ff, 3.6 V | 25 | 4.3 | 1178 | 47.2 | 104.5 | 18.6 | 2.51 | 0.41 | 0.3 |
+| ff, 3.6 V | 125 | 14.5 | 1661 | 47.4 | 110.9 | 18.7 | 2.20 | 7.42 | 41.2 |
 
-Over sign-off's 40 mismatch samples at tt the offset has a mean of -0.77 mV and σ = 7.65 mV, so the mean ± 3σ spans -23.7 to 22.2 mV against ±30 mV. The samples themselves lie between -21.8 and 15.0 mV. The thinnest margins are the phase margin at ff and 25 °C (2.2°) and the crossing delay at ss and -40 °C (0.3 ns). The margin falls about 1.4° for each pF added to the probe, so the buffer is specified for at most 11 pF of probe and pad. A larger Miller capacitor buys one at the cost of the other, and a larger output current bought little margin and drove the current at ff and 125 °C to 1.9 mA. The crossing delay of 2.2 to 4.7 ns is 1.4° to 3.0° at the drive frequency, and the datasheet will state it for correction. The input capacitance rises from about 14.5 fF on the schematic to 18.7 fF extracted, of which about 4 fF is the wiring of `in`.
+Over sign-off's 40 mismatch samples at tt the offset has a mean of -0.77 mV and σ = 7.65 mV, so the mean ± 3σ spans -23.7 to 22.2 mV against ±30 mV. The samples themselves lie between -21.8 and 15.0 mV. The thinnest margins are the phase margin at ff and 25 °C (2.2°) and the crossing delay at ss and -40 °C (0.3 ns). A larger Miller capacitor buys one at the cost of the other, and a larger output current bought little margin and drove the current at ff and 125 °C to 1.9 mA. The margin falls about 1.4° for each pF added to the probe (45.7° at 11 pF and 44.3° at 12 pF at ff and 25 °C, in the runs of the test buffer's review on the extracted netlist), so the datasheet must give 11 pF of probe and pad as the largest load. The crossing delay of 2.2 to 4.7 ns is 1.4° to 3.0° at the drive frequency, and the datasheet will state it for correction. The input capacitance rises from about 14.5 fF on the schematic to 18.7 fF extracted, of which about 4 fF is the wiring of `in`.
 
 The pad current is not in these figures. Every bench feeds the stand-in's diodes from a supply of their own, and the charge that the pad and probe take each period (about 41 µA at 3.3 V) comes from `vdd_test` through the output devices on top of the quiescent current.
 
