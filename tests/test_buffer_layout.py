@@ -246,3 +246,9 @@ def test_wire_check_keeps_wide_metal4_apart(order, width, gap, fails):
             wires.check()
     else:
         wires.check()
+
+
+def test_resistor_of_another_length_is_refused():
+    cell = buffer.test_buf(replace(buffer.SIZES, ref_res_l=6.0))
+    with pytest.raises(ValueError, match="5.0 um resistor"):
+        layout.draw(cell)

@@ -35,7 +35,7 @@ AC_LEVELS = 9
 # the nine levels, so the bench adds levels 50 mV apart over that region.
 DENSE_LEVELS = (1.15, 0.05, 12)
 FOLLOW_STEPS = 24
-# A 100 ps step moved the extracted delay by less than 0.02 ns against 50 ps.
+# Two periods at 100 ps read the extracted delays of three periods at 50 ps within 0.001 ns.
 TRAN_STEP = "100p"
 AC_FREQUENCY = "1.8e6"
 
@@ -291,10 +291,6 @@ def closed_loop(unity_hz, pole_hz):
     return bandwidth, margin, 1 / wu
 
 
-def delay_deg(delay_s, f_drive_hz):
-    return 360 * f_drive_hz * delay_s
-
-
 # operating point of the hand calculation, in test mode at VDD/2
 OP_DECK = """\
 * buf_op: gm of test_buf's input pairs and output devices at VDD/2
@@ -312,16 +308,15 @@ print @m.xdut.xmout_n.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xdut.xmout_p.msky130_
 .end
 """
 OP_FIGURES = {"gm_input": ("xmin_n2", "xmin_p2"), "gm_output": ("xmout_n", "xmout_p")}
-# ten kit diodes of area 50 um2 at VDD/2 (38 fF each) and the probe
-LOAD_F = 10e-12 + 10 * 38e-15
+# the probe and the stand-in's 0.357 pF at 1.65 V (test_pad_standin_is_a_fair_pad)
+LOAD_F = 10e-12 + 0.357e-12
 
 
 def read_op(log):
     """Summed gm of the input pairs and of the output devices, from the op deck's log."""
     values = {}
-    for name, pattern in (("xmin_n2", "xmin_n2"), ("xmin_p2", "xmin_p2"), ("xmout_n", "xmout_n"),
-                          ("xmout_p", "xmout_p")):
-        found = re.findall(rf"^@m\.xdut\.{pattern}\.\S+\[gm\] = (\S+)$", log, re.MULTILINE)
+    for name in (name for names in OP_FIGURES.values() for name in names):
+        found = re.findall(rf"^@m\.xdut\.{name}\.\S+\[gm\] = (\S+)$", log, re.MULTILINE)
         if len(found) != 1:
             raise ValueError(f"the op log holds {len(found)} gm of {name}, not one")
         values[name] = float(found[0])
@@ -333,9 +328,10 @@ def miller_f(side_um, per_um2=2e-15, edge_um=0.15):
     return per_um2 * (side_um + edge_um) ** 2
 
 
-# Hand figures against simulation at tt, 25 C and VDD/2. The delay reads low because the
-# output devices' gate-drain overlap adds to the Miller capacitors, which the hand figure
-# leaves out. Either tolerance fails a factor of two.
+# Hand figures against simulation at tt, 25 C and VDD/2. The hand delay reads about a quarter
+# low, most likely because the output devices' gate-drain overlap adds to the Miller
+# capacitors, which the hand figure leaves out; that was not isolated. Either tolerance fails
+# a factor of two.
 BANDWIDTH_TOLERANCE = 0.30
 DELAY_TOLERANCE = 0.30
 

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from . import kit
-from .circuit import Cell, Device
+from .circuit import Cell, Device, mos
 
 PORTS = ("vdd_test", "vss", "en", "in", "out")
 
@@ -59,8 +59,7 @@ SUPPLY = {"nfet": "vss", "pfet": "vdd_test"}
 
 
 def _mos(name, kind, drain, gate, source, width, length, group):
-    return Device(f"m{name}", kit.model(f"{kind}_g5v0d10v5"), (drain, gate, source, SUPPLY[kind]),
-                  {"w": width, "l": length}, group)
+    return mos(name, kind, drain, gate, source, SUPPLY[kind], width, length, group)
 
 
 def test_buf(sizes=SIZES):

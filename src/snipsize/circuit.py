@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass, field
 
+from . import kit
+
 
 @dataclass(frozen=True)
 class Device:
@@ -20,3 +22,9 @@ class Cell:
 
     def group(self, name):
         return [device for device in self.devices if device.group == name]
+
+
+def mos(name, kind, drain, gate, source, bulk, width, length, group):
+    """A g5v0d10v5 transistor named m<name>."""
+    return Device(f"m{name}", kit.model(f"{kind}_g5v0d10v5"), (drain, gate, source, bulk),
+                  {"w": width, "l": length}, group)

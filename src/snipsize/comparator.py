@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 
 from . import kit
-from .circuit import Device
+from .circuit import mos
 
 BOLTZMANN = 1.380649e-23
 
@@ -40,9 +40,7 @@ SIZES = ComparatorSizes()
 
 
 def _mos(name, kind, drain, gate, source, width, length, group):
-    bulk = "vss" if kind == "nfet" else "vdd"
-    return Device(f"m{name}", kit.model(f"{kind}_g5v0d10v5"), (drain, gate, source, bulk),
-                  {"w": width, "l": length}, group)
+    return mos(name, kind, drain, gate, source, "vss" if kind == "nfet" else "vdd", width, length, group)
 
 
 def devices(sizes=SIZES):

@@ -38,6 +38,7 @@ PORT_PLACES = {"in": (1, "w", "west"), "en": (3, "", "west"), "out": (1, "e", "e
                "vss": (1, "e", "east"), "vdd_test": (1, "e", "east")}
 
 # res_high_po_0p35, l = 5 um, turned by 90 degrees: its heads lie along x
+RES_LENGTH_UM = 5.0
 RES_HALF = 4580  # poly end from the centre
 RES_PIN = 3500  # via on each head's metal1, from the centre
 
@@ -78,6 +79,10 @@ class Resistor:
     kind = "res"
 
     def __init__(self, device):
+        # the head positions below are read from the generator's cell at this length only
+        if device.params["l"] != RES_LENGTH_UM:
+            raise ValueError(f"{device.name}: the layout draws a {RES_LENGTH_UM} um resistor, "
+                             f"not l = {device.params['l']} um")
         self.device = device
         self.x = self.y = 0
 

@@ -562,7 +562,7 @@ The pad current is not in these figures. Every bench feeds the stand-in's diodes
 
 ### Hand figures
 
-At tt, 25 °C and VDD/2 on the schematic the input pairs' gm is 0.348 mS and the output devices' 10.77 mS (`bufbench.OP_DECK`). With both Miller capacitors as one 0.82 pF capacitor and the 10.38 pF load, the two-pole loop has its unity-gain frequency at 67.2 MHz and its second pole at 165.2 MHz. The follower then has a bandwidth of 94.0 MHz and delays a slow ramp by 1/ω_u = 2.37 ns. The `buf_ac` bench reads 84.2 MHz and the crossing bench 3.06 ns (our runs of the generated decks on `cells/test_buf.spice`, 2026-12-20). At the earlier 14 µm capacitors the small-signal phase of H at the drive frequency gave 3.00 ns against 2.99 ns from the crossing bench, so the crossing is timed after the slew from the edge has settled. `test_bandwidth_by_hand` and `test_crossing_delay_from_the_bandwidth` hold each within 30 %, which fails a factor of two. The delay reads 23 % long against the hand figure, most likely because the output devices' gate-drain overlap adds to the Miller capacitors, which the hand figure leaves out. That cause was not isolated.
+At tt, 25 °C and VDD/2 on the schematic the input pairs' gm is 0.348 mS and the output devices' 10.77 mS (`bufbench.OP_DECK`). With both Miller capacitors as one 0.82 pF capacitor and the 10.36 pF load, the two-pole loop has its unity-gain frequency at 67.2 MHz and its second pole at 165.6 MHz. The follower then has a bandwidth of 94.0 MHz and delays a slow ramp by 1/ω_u = 2.37 ns. The `buf_ac` bench reads 84.2 MHz and the crossing bench 3.06 ns (our runs of the generated decks on `cells/test_buf.spice`, 2026-12-20). At the earlier 14 µm capacitors the small-signal phase of H at the drive frequency gave 3.00 ns against 2.99 ns from the crossing bench, so the crossing is timed after the slew from the edge has settled. `test_bandwidth_by_hand` and `test_crossing_delay_from_the_bandwidth` hold each within 30 %, which fails a factor of two. The delay reads 23 % long against the hand figure, most likely because the output devices' gate-drain overlap adds to the Miller capacitors, which the hand figure leaves out. That cause was not isolated.
 
 ## Layout
 
