@@ -8,7 +8,8 @@ TOOL    := PYTHONPATH=src $(PYTHON) -m snipsize.cli
 WRITER  := PYTHONPATH=src python3 -m snipsize.cli
 GENERATED := design/kit.toml design/sizes.toml cells benches/phase.sp benches/kickback.sp benches/sampling.sp \
              benches/noise_sizing.sp benches/noise_jitter.sp benches/noise_phase.sp benches/noise_static.sp \
-             benches/buf_dc.sp benches/buf_vos.sp benches/buf_ac.sp benches/buf_off.sp benches/buf_tran.sp
+             benches/buf_dc.sp benches/buf_vos.sp benches/buf_ac.sp benches/buf_off.sp benches/buf_tran.sp \
+             benches/frontend_phase.sp benches/current.sp benches/mux_ron.sp benches/mux_leak.sp benches/pad_phase.sp
 
 .PHONY: all kit sizes theory cells layout venv fresh extract test signoff pending check clean
 

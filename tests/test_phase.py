@@ -220,26 +220,47 @@ def test_post_counts_late_decisions(tmp_path):
     assert figures["cmp_late"] == "4"
 
 
-def test_current_post_prints_the_average(tmp_path):
-    write_dat(tmp_path, supply=15e-6)
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "current.py")],
-                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="3.3", SIGNOFF_TEMP="25"),
-                            capture_output=True, text=True)
+def write_current(folder, sense=15e-6, selected=16e-6, test=800e-6, clocked=True, modes=("sense", "test")):
+    time, clock, diff, _ = ppf_wave(tau=100e-9, f=deck_frequency())
+    cmp_clock, outp, outn = comparator_waves(time, diff)
+    if not clocked:
+        cmp_clock = outp = outn = [0.0] * len(time)
+    for mode, supply, test_supply in (("sense", sense, 1e-12), ("test", selected, test)):
+        if mode not in modes:
+            continue
+        rows = [" ".join(f"{t:.6e} {value:.6e}" for value in (c, supply, test_supply, 25.0, k, p, n))
+                for t, c, k, p, n in zip(time, clock, cmp_clock, outp, outn)]
+        (folder / f"{mode}.dat").write_text("\n".join(rows) + "\n")
+
+
+def run_current(folder):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "current.py")],
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="3.3", SIGNOFF_TEMP="25"),
+                          capture_output=True, text=True)
+
+
+def test_current_post_prints_both_modes_under_the_row_figure(tmp_path):
+    write_current(tmp_path)
+    result = run_current(tmp_path)
     assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(figures["idd_avg_ua"]) == pytest.approx(15.0, rel=1e-4)
+    lines = [line.split(" = ") for line in result.stdout.splitlines()]
+    assert [float(value) for name, value in lines if name == "idd_avg_ua"] == pytest.approx([15.0, 16.0], rel=1e-4)
+    figures = dict(lines)
+    assert float(figures["idd_test_ua"]) == pytest.approx(800.0, rel=1e-4)
+    assert float(figures["idd_selected_ua"]) == pytest.approx(16.0, rel=1e-4)
 
 
 def test_current_post_fails_without_comparator_clock(tmp_path):
-    time, clock, diff, _ = ppf_wave(tau=100e-9, f=deck_frequency())
-    rows = [" ".join(f"{t:.6e} {value:.6e}" for value in (c, d, 25.0, 1.65, 1.65, 15e-6, 0.0, 0.0, 0.0))
-            for t, c, d in zip(time, clock, diff)]
-    (tmp_path / "phase.dat").write_text("\n".join(rows) + "\n")
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "current.py")],
-                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="3.3", SIGNOFF_TEMP="25"),
-                            capture_output=True, text=True)
+    write_current(tmp_path, clocked=False)
+    result = run_current(tmp_path)
     assert result.returncode != 0
     assert "idd_avg_ua" not in result.stdout and "clocked 0 times" in result.stderr
+
+
+def test_current_post_fails_without_the_test_mode_run(tmp_path):
+    write_current(tmp_path, modes=("sense",))
+    result = run_current(tmp_path)
+    assert result.returncode != 0 and "idd_avg_ua" not in result.stdout
 
 
 def test_edge_offsets_need_exactly_one_clock_edge_per_half():

@@ -203,6 +203,16 @@ def add_conditions(parser):
                         help="ppf_core netlist to run, the schematic unless given (build/extracted/ppf_core.spice)")
 
 
+def cmd_cosize(args):
+    from . import cosize, kitfigures, sim
+    design, figures = sizes.load(args.sizes), kitfigures.load(args.kit)
+    folder = sim.run_folder(Path("build/cosize"), sim.file_tag(args.sizes))
+    widths = tuple(args.width) if args.width else cosize.WIDTHS_UM
+    rows = cosize.sweep(design, figures, folder, widths, workers=args.jobs)
+    print(cosize.table(rows))
+    print(f"ran in {folder}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="snipsize")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -258,6 +268,13 @@ def main(argv=None):
     tracking.add_argument("--trials", type=int, help="seeded trials of every model (2000 unless given)")
     tracking.add_argument("--seed", type=int, help="seed of the trials (1 unless given)")
     tracking.set_defaults(run=cmd_loop)
+
+    sweep = commands.add_parser("cosize", help="sweep the mux channel width against the mux and pad rows at ss and 125 C")
+    sweep.add_argument("--sizes", default=str(SIZES))
+    sweep.add_argument("--kit", default=str(KIT))
+    sweep.add_argument("--width", type=float, action="append", help="n width in um, the pfet twice it (repeatable)")
+    sweep.add_argument("--jobs", type=int, default=3, help="widths at once, one core each")
+    sweep.set_defaults(run=cmd_cosize)
 
     args = parser.parse_args(argv)
     try:

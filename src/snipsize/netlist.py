@@ -340,9 +340,11 @@ def write_all(sizes, root=Path(".")):
         root / "benches" / "kickback.sp": kickback_deck(sizes),
         root / "benches" / "sampling.sp": sampling_deck(sizes),
     }
-    from . import bufbench, noise
+    from . import bufbench, frontbench, noise
     generated = GENERATED.format(source="design/sizes.toml")
     outputs.update({root / "benches" / f"{name}.sp": text for name, text in bufbench.decks(sizes, generated).items()})
+    outputs.update({root / "benches" / f"{frontbench.FILES.get(name, name)}.sp": text
+                    for name, text in frontbench.decks(sizes, generated).items()})
     outputs.update({root / "benches" / f"{name}.sp": text for name, text in noise.written(sizes).items()})
     for path, text in outputs.items():
         path.parent.mkdir(parents=True, exist_ok=True)
