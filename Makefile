@@ -42,7 +42,7 @@ fresh:
 	git diff --exit-code --stat -- $(GENERATED)
 
 extract:
-	signoff extract $(CONFIG) ppf_core test_buf
+	signoff extract $(CONFIG) ppf_core test_buf test_mux4 ppf_frontend
 
 test: venv
 	$(PYTHON) -m pytest -q

@@ -1,6 +1,6 @@
-"""Layout of ppf_core and test_buf, drawn by Magic scripts that the tool writes and runs."""
+"""Layout of ppf_core, test_buf, test_mux4 and ppf_frontend, drawn by Magic scripts that the tool writes and runs."""
 
-from . import buffer, core
+from . import buffer, core, frontend, mux
 from .core import CELL, draw, script
 from .session import MagicError
 
@@ -12,5 +12,6 @@ def build(sizes, out_dir, rcfile=None, timeout=600):
 
 
 def build_all(sizes, out_dir, rcfile=None, timeout=600):
-    """Every layout cell of the tool, ppf_core first, with the script and GDS path of each."""
-    return build(sizes, out_dir, rcfile, timeout) + buffer.build(out_dir, rcfile, timeout)
+    """Every layout cell of the tool, ppf_core first and ppf_frontend last, with the script and GDS path of each."""
+    return build(sizes, out_dir, rcfile, timeout) + buffer.build(out_dir, rcfile, timeout) + \
+        mux.build(out_dir, rcfile, timeout) + frontend.build(sizes, out_dir, rcfile, timeout)

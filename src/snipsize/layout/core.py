@@ -9,13 +9,18 @@ from .filter import draw_filter
 CELL = "ppf_core"
 
 
-def draw(cell, sizes):
-    """Canvas of ppf_core. The filter sits at the origin, and every further block draws on a
-    shifted view of the same canvas, placed from the filter's box and output risers."""
+def draw_parts(cell, sizes):
+    """Canvas of ppf_core with the drawings of the filter and the comparator. The filter sits at
+    the origin, and every further block draws on a shifted view of the same canvas, placed from
+    the filter's box and output risers."""
     canvas = Canvas()
-    drawing = draw_filter(canvas, cell, sizes)
-    draw_comparator(canvas, cell, drawing)
-    return canvas
+    filter_drawing = draw_filter(canvas, cell, sizes)
+    comparator_drawing = draw_comparator(canvas, cell, filter_drawing)
+    return canvas, filter_drawing, comparator_drawing
+
+
+def draw(cell, sizes):
+    return draw_parts(cell, sizes)[0]
 
 
 def script(cell, sizes, gds_path):

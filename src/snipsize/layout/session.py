@@ -32,22 +32,28 @@ def generator_params(device):
     return f"w {width:g} l {device.params['l']:g} nf {fingers} m 1 guard 0 {contacts}"
 
 
-def script(canvas, name, ports, gds_path):
-    """Tcl that draws the canvas as cell name, labels its ports in the order given and writes the GDS."""
+def tcl_word(text):
+    """text as one Tcl word: bus names such as sel[1] would otherwise be run as commands."""
+    return f"{{{text}}}" if any(char in text for char in "[]$\\;") else text
+
+
+PLACE_DEVICE = [
+    "proc put_device {name x y orient} {",
+    "    set master [instance list celldef $name]",
+    "    select cell $name",
+    "    delete",
+    "    getcell $master $orient child 0 0 parent $x $y",
+    "    identify $name",
+    "}",
+    "",
+]
+
+
+def body(canvas, ports):
+    """Tcl that draws the canvas into the cell being edited and labels its ports in the order given."""
     # Each generator places its cell by the corner of the box, so we move the instance
     # until the generator's own origin lands on the point we planned.
-    lines = [
-        "drc off",
-        f"load {name} -silent",
-        "proc put_device {name x y orient} {",
-        "    set master [instance list celldef $name]",
-        "    select cell $name",
-        "    delete",
-        "    getcell $master $orient child 0 0 parent $x $y",
-        "    identify $name",
-        "}",
-        "",
-    ]
+    lines = []
     for device, x, y, orient in canvas.instances:
         lines += ["box values 0 0 0 0",
                   f"magic::gencell sky130::{device.model} {device.name} {generator_params(device)}",
@@ -63,20 +69,42 @@ def script(canvas, name, ports, gds_path):
     order = {net: index + 1 for index, net in enumerate(ports)}
     for net, layer, (x0, y0, x1, y1) in sorted(canvas.ports, key=lambda port: order[port[0]]):
         lines += [f"box values {um(x0)} {um(y0)} {um(x1)} {um(y1)}",
-                  f"label {net} c {layer}",
+                  f"label {tcl_word(net)} c {layer}",
                   f"port make {order[net]}"]
-    lines += ["", "select top cell", f"gds write {gds_path}", f'puts "{DONE}"', "quit -noprompt", ""]
-    return "\n".join(lines)
+    return lines
 
 
-def magic_command(script_path, rcfile=None):
-    if rcfile is None:
-        rcfile = pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    return ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script_path)]
+def ending(gds_path):
+    return ["", "select top cell", f"gds write {gds_path}", f'puts "{DONE}"', "quit -noprompt", ""]
 
 
-def build(name, canvas, ports, out_dir, rcfile=None, timeout=600):
-    """Write the Magic script of the cell, run it, and return the script and GDS paths."""
+def script(canvas, name, ports, gds_path):
+    """Tcl that draws the canvas as cell name, labels its ports in the order given and writes the GDS."""
+    lines = ["drc off", f"load {name} -silent", *PLACE_DEVICE, *body(canvas, ports)]
+    return "\n".join(lines + ending(gds_path))
+
+
+def hierarchy_script(blocks, name, canvas, ports, placements, gds_path):
+    """Tcl that draws each block as a cell of its own, places them in cell name with the canvas
+    drawn over them, and writes the GDS of the whole.
+
+    blocks maps a cell name to its canvas and ports, and placements are (instance, cell, x, y,
+    orient) with Magic's orientation, in degrees clockwise.
+    """
+    lines = ["drc off", *PLACE_DEVICE]
+    for block, (block_canvas, block_ports) in blocks.items():
+        lines += [f"load {block} -silent", *body(block_canvas, block_ports), ""]
+    lines.append(f"load {name} -silent")
+    for instance, block, x, y, orient in placements:
+        lines += ["box values 0 0 0 0",
+                  f"getcell {block} {orient} child 0 0 parent {um(x)} {um(y)}",
+                  f"identify {instance}"]
+    lines += ["", *body(canvas, ports)]
+    return "\n".join(lines + ending(gds_path))
+
+
+def run_magic(name, text, out_dir, rcfile=None, timeout=600):
+    """Write the script of cell name, run it, and return the script and GDS paths."""
     out_dir = Path(out_dir)
     layout_dir = out_dir / "layout"
     gds_dir = out_dir / "gds"
@@ -84,7 +112,7 @@ def build(name, canvas, ports, out_dir, rcfile=None, timeout=600):
     gds_dir.mkdir(parents=True, exist_ok=True)
     script_path = layout_dir / f"{name}.tcl"
     gds_path = gds_dir / f"{name}.gds"
-    script_path.write_text(script(canvas, name, ports, gds_path.resolve()))
+    script_path.write_text(text(gds_path.resolve()))
     gds_path.unlink(missing_ok=True)
 
     # Magic stops at the first Tcl error and then waits for input, so stdin is closed and
@@ -100,3 +128,14 @@ def build(name, canvas, ports, out_dir, rcfile=None, timeout=600):
     if run.returncode != 0 or DONE not in output or not gds_path.exists():
         raise MagicError(f"magic failed on {script_path} (exit {run.returncode}):\n{output[-4000:]}")
     return [script_path, gds_path]
+
+
+def magic_command(script_path, rcfile=None):
+    if rcfile is None:
+        rcfile = pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    return ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script_path)]
+
+
+def build(name, canvas, ports, out_dir, rcfile=None, timeout=600):
+    """Write the Magic script of the cell, run it, and return the script and GDS paths."""
+    return run_magic(name, lambda gds_path: script(canvas, name, ports, gds_path), out_dir, rcfile, timeout)
