@@ -24,7 +24,9 @@ MUX_OVER_NODE = 750
 BUFFER_GAP = 1200  # the mux's top and the buffer's bottom edge to the wires between them
 WIRE = 300
 WIDE = 1000
-OUTSIDE = 1200  # wires up the core's sides, from its edge, then 1.5 um apart
+# Wires up the core's sides keep 2.5 um from its edge, then 1.5 um apart. At 1.2 um the drive
+# wires put 0.3 fF more on each filter node.
+OUTSIDE = 2500
 OUTSIDE_PITCH = 1500
 EN_OUTSIDE = 800
 PORT = 600

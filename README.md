@@ -2,7 +2,7 @@
 
 snipsize sizes the front end of a poly-phase-filter (PPF) temperature sensor and its 4:1 analog test mux on SKY130, from the sensor's own equations. It writes every netlist, testbench and layout script itself, and proves the result in ngspice before and after layout.
 
-The front end so far has two cells. `ppf_core` holds the split-element PPF, its two drivers and the double-tail comparator that decides at each zero crossing. `test_buf` is the rail-to-rail test buffer that will carry the selected filter node to the pad, on its own supply `vdd_test`. The test mux and the top cell `ppf_frontend` follow in later steps, and `signoff/pending` lists everything that is not built or not met yet.
+The front end so far has two cells. `ppf_core` holds the split-element PPF, its two drivers and the double-tail comparator that decides at each zero crossing. `test_buf` is the rail-to-rail test buffer that will carry the selected filter node to the pad, on its own supply `vdd_test`. `test_mux4` selects one of the two filter nodes or the two drives for the buffer, and the top cell `ppf_frontend` places the three blocks and wires them. The layout step draws all four cells. The mux's benches follow in later steps, and `signoff/pending` lists everything that is not built or not met yet.
 
 ## Commands
 

@@ -566,7 +566,7 @@ At tt, 25 °C and VDD/2 on the schematic the input pairs' gm is 0.348 mS and the
 
 ## Layout
 
-`snipsize layout` writes a Magic Tcl script (`build/layout/ppf_core.tcl`) that draws every device with Magic's SKY130 generators, places and wires them, and writes `build/gds/ppf_core.gds` from the same Magic session. The cell is 49.27 µm by 106.72 µm (5258 µm², the `ppf_core.area_um2` figure of our `signoff run signoff/ppf_frontend.toml` on 2026-12-20). The filter takes the lower 84.64 µm and the comparator the rest.
+`snipsize layout` writes a Magic Tcl script for each cell (`ppf_core`, `test_buf`, `test_mux4` and `ppf_frontend`, in `build/layout/`). The script of `ppf_core` (`build/layout/ppf_core.tcl`) draws every device with Magic's SKY130 generators, places and wires them, and writes `build/gds/ppf_core.gds` from the same Magic session. The cell is 49.27 µm by 106.72 µm (5258 µm², the `ppf_core.area_um2` figure of our `signoff run signoff/ppf_frontend.toml` on 2026-12-20). The filter takes the lower 84.64 µm and the comparator the rest.
 
 - The 40 resistor segments stand in one row inside a p-tap ring on `vss`. Mirrored positions hold the same chain of the two halves, so both halves see the same gradient, and the centroids of R1 and R2 lie within 0.18 µm of the array centre. The segments at the two ends of the row are the output ends of the chains, `ppf_outp` on the left and `ppf_outn` on the right. There are no dummy segments yet.
 - The 40 MIM units sit in 5 rows of 8 above the resistors. Each column's bottom plates belong to one drive, and every unit of the p half has a point image in the n half. The top plates are joined on metal 4 channels that alternate between the two outputs.
@@ -635,6 +635,36 @@ The cell is 105.9 µm by 62.9 µm (6662 µm², the `test_buf.area_um2` figure of
 | 16 | 8 | 16 | 6352 | 770.5 | 4.6, 76.0, 59.3 |
 
 The last two columns sum the wiring capacitors in the netlist of `signoff extract signoff/ppf_frontend.toml test_buf` (2026-12-20, at each size). At 14 µm 0.3 fF of the 4.1 fF on `in` goes to `out`. The wider input devices add 1 fF to `in` over the 4/8 µm pairs. `gp` and `gn` lie mostly on `out` (31.2 and 23.0 fF) and on the supplies along their tracks and straps.
+
+### Test mux
+
+`snipsize layout` draws `test_mux4` (`snipsize.layout.mux`) from the devices of `snipsize.mux.test_mux4()`, so its widths and lengths come from the device list and a change of `MuxSizes` or of a single channel only moves the drawing. It uses the same transistors and net-tagged wires as the buffer, in one row of nfets under one row of pfets with a channel of metal 3 tracks under, between and over them.
+
+The decoder stands at the west end in columns of an nfet under a pfet that share their gate: the three input inverters, then for each channel its NAND3 and its driving inverter. Their gates meet on the tracks between the rows, and their sources and drains leave to the outer channels. The transmission gates and the shunt stand together at the east end, in the order `ppf_outp`, `drv_p`, shunt, `drv_n`, `ppf_outn`. A gate's two devices are turned the other way round, so their sources and drains meet between the rows and their gates (`on` below, `on_b` above) leave outward. Both devices of a gate are drawn with the same finger count (4/8 µm as two fingers of 2 and 4 µm), so every source and drain strip of the nfet lies under the strip of the pfet on the same net and the stubs from the two rows never meet. `mux_out` is one 9.5 µm track over the five drains, just above the short tracks of the channel inputs, so the routes that come up to the inputs never cross it.
+
+| Port | Place |
+|---|---|
+| `vdd` | metal 3, the top track, east edge |
+| `vss` | metal 3, the bottom track, east edge |
+| `en`, `sel[1]`, `sel[0]` | metal 3, west edge, between the rows |
+| `ppf_outp`, `ppf_outn`, `drv_p`, `drv_n` | metal 3, on the input's track over its gate, reached from below |
+| `mux_out` | metal 3, on its track over the shunt's drain, reached from above |
+
+The mux keeps its own metal 4 off the lanes by which the front end reaches these ports. The cell is 46.1 µm by 25.8 µm (1192 µm², `test_mux4.area_um2`). Our `signoff run signoff/ppf_frontend.toml --only drc,lvs,pex` of 2026-12-20 passed DRC and LVS at these sizes, and in copies of the project also with one channel cut to a quarter (1/2 µm) and with gates of 3/6 and 6/12 µm.
+
+### Front end
+
+`ppf_frontend` places the three blocks as cells of their own, so each block in `build/gds/ppf_frontend.gds` is the one signed off alone. `ppf_core` stands at the origin, `test_mux4` 2.8 µm above its top edge and `test_buf` turned by 90° counterclockwise 3.4 µm above the mux, so the buffer's west edge with `in` faces the mux. The filter nodes reach the mux on metal 4. Each output riser of the filter is extended straight up past the comparator's input and turns in over the core's top edge to its gate, and the mux is placed so that the two routes are about equally long (54.4 and 55.2 µm of metal 4 from the tops of the filter's risers). The drives leave their risers at the core's sides, run up 2.5 µm outside the core and come in under the node wires, and `mux_out` rises 18.4 µm from its track to the buffer's input. `vdd` and `vss` are taken from the comparator's supply tracks at the core's sides, and `vss` also goes on a 1 µm wire to the buffer's edge track. `en` leaves the mux at its west edge for the buffer.
+
+| Port | Place |
+|---|---|
+| `vdd` | metal 4, on the supply wire east of the core |
+| `vss`, `vdd_test`, `amux` | metal 3, the buffer's ports at the top edge |
+| `clk_drive` | metal 2, the core's port at its lower west corner |
+| `clk_cmp`, `cmp_outp`, `cmp_outn` | metal 4, the core's ports at its top edge, under the mux |
+| `sel[1]`, `sel[0]`, `en` | metal 3, the mux's ports at its west edge |
+
+The cell is 73.3 µm by 244.6 µm (17920 µm², `ppf_frontend.area_um2`), far over the 10000 µm² of the `frontend_area` stretch row. The comparator's ports now lie under the mux, so a readout must reach them from the side. In our extraction (`signoff extract signoff/ppf_frontend.toml test_mux4 ppf_frontend`, 2026-12-20) the routes of the front end add 4.7 fF to `ppf_outp` and 4.2 fF to `ppf_outn` over the core and the mux alone, mostly to `vss` (1.7 and 2.0 fF) and to the in-phase drive (1.4 fF each). With the drive wires 1.2 µm from the core's edge the coupling to the drive was 0.3 fF more. `mux_out` carries 20.4 fF of wiring, of which 14.2 fF are the mux's own (2.4 to 2.7 fF to each channel input, mostly beside the gates' own strips), 4.4 fF the buffer's input and 1.8 fF the route between them.
 
 ### Extraction
 
