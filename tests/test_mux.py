@@ -169,40 +169,51 @@ def test_on_resistances_need_every_channel():
 
 # mux_leak arithmetic
 
-def test_bracketed_load_by_hand():
-    # the front end leads the light reference by 0.1 deg and trails the heavy one by 0.3 deg
-    load = frontbench.bracketed_load(4e-15, 8e-15, 0.1, -0.3)
-    assert load == pytest.approx(5e-15)
-    assert frontbench.at_load(4e-15, 8e-15, 0.1, -0.3, load) == pytest.approx(0.0, abs=1e-12)
-
-
-def test_bracketed_load_just_past_its_reach():
-    # 0.1 deg per fF: the load lies one span (4 fF) past the heavy reference, then a little more
-    assert frontbench.bracketed_load(4e-15, 8e-15, 0.79, 0.39) == pytest.approx(11.9e-15)
-    with pytest.raises(frontbench.BenchError):
-        frontbench.bracketed_load(4e-15, 8e-15, 0.81, 0.41)
-    assert frontbench.bracketed_load(4e-15, 8e-15, -0.39, -0.79) == pytest.approx(0.1e-15)
-    with pytest.raises(frontbench.BenchError):
-        frontbench.bracketed_load(4e-15, 8e-15, -0.41, -0.81)
-
-
-@pytest.mark.parametrize("arguments", [(8e-15, 4e-15, 0.1, -0.3), (4e-15, 8e-15, -0.3, 0.1),
-                                       (4e-15, 8e-15, 0.1, 0.1), (4e-15, 8e-15, math.nan, -0.3),
-                                       (4e-15, 8e-15, "0.1", -0.3)])
-def test_bracketed_load_refuses_a_garbled_bracket(arguments):
-    with pytest.raises(frontbench.BenchError):
-        frontbench.bracketed_load(*arguments)
-
-
 def test_mux_error_by_hand():
-    # Trimmed alike at 5 fF. Hot, the front end leads the light reference by 0.202 deg and
-    # trails the heavy one by 0.198 deg, so it leads a 5 fF one by 0.102 deg: 2.55 C at 0.04 deg/K.
-    error, load = frontbench.mux_error(4e-15, 8e-15, (0.1, -0.3), (0.202, -0.198), 0.04)
+    # The front end leads the 4 fF reference by 0.09 deg at 25 C and 0.1 deg hot, with
+    # 0.09 deg/fF at 25 C and 0.085 deg/fF hot: matched at 5 fF, it leads by 0.015 deg hot,
+    # which is 0.375 C at 0.04 deg/K.
+    error, load = frontbench.mux_error(4e-15, 0.09, 0.1, 0.09e15, 0.085e15, 0.04)
     assert load == pytest.approx(5e-15)
-    assert error == pytest.approx(2.55)
-    for slope in (0.0, -0.04, math.nan):
-        with pytest.raises(frontbench.BenchError):
-            frontbench.mux_error(4e-15, 8e-15, (0.1, -0.3), (0.202, -0.198), slope)
+    assert error == pytest.approx(0.375)
+    # swapping the two slopes gives another figure, so neither is ignored
+    assert frontbench.mux_error(4e-15, 0.09, 0.1, 0.085e15, 0.09e15, 0.04)[0] != pytest.approx(0.375)
+
+
+def test_mux_error_just_past_its_reach():
+    # 0.09 deg/fF at 25 C, so 0.18 deg is a 2 fF miss
+    assert frontbench.mux_error(4e-15, 0.1799, 0.2, 0.09e15, 0.09e15, 0.04)[1] == pytest.approx(5.999e-15, rel=1e-4)
+    with pytest.raises(frontbench.BenchError):
+        frontbench.mux_error(4e-15, 0.1801, 0.2, 0.09e15, 0.09e15, 0.04)
+    with pytest.raises(frontbench.BenchError):
+        frontbench.mux_error(4e-15, -0.1801, 0.2, 0.09e15, 0.09e15, 0.04)
+
+
+@pytest.mark.parametrize("arguments", [(4e-15, 0.09, 0.1, 0.09e15, 0.085e15, 0.0),
+                                       (4e-15, 0.09, 0.1, 0.09e15, 0.085e15, -0.04),
+                                       (4e-15, 0.09, 0.1, -0.09e15, 0.085e15, 0.04),
+                                       (4e-15, 0.09, 0.1, 0.09e15, 0.0, 0.04),
+                                       (4e-15, math.nan, 0.1, 0.09e15, 0.085e15, 0.04),
+                                       (4e-15, "0.09", 0.1, 0.09e15, 0.085e15, 0.04)])
+def test_mux_error_refuses_garbled_figures(arguments):
+    with pytest.raises(frontbench.BenchError):
+        frontbench.mux_error(*arguments)
+
+
+def test_derivation_slope_by_hand(design, figures):
+    # a load on both nodes moves the phase as the derivation's figures at two loads do
+    from snipsize import solve
+    at = frontbench.derivation_at(design, figures, "tt")
+    sensitivity, slope = at(25.0)
+    base = solve.predict(design, figures, "planned", "tt", 25.0)
+    assert sensitivity == pytest.approx(base["sensitivity"], rel=1e-3)
+    loads = solve.loads_of(design, "planned")
+    loads["ground"] += 10e-15
+    r_scale = figures.segment_ratio(design.res_length_um, 25.0)
+    heavier = solve.figures_at(solve.drawn_point(design), design.vdd, r_scale, 1.0, loads,
+                               tc=figures.segment_alpha(design.res_length_um, 25.0), temp_c=25.0)
+    assert slope * 10e-15 == pytest.approx(heavier["phase"] - base["phase"], rel=0.02)
+    assert 0 < slope
 
 
 def test_worst_magnitude_in_both_orders():
@@ -216,14 +227,82 @@ def test_worst_magnitude_in_both_orders():
         frontbench.worst_magnitude([0.1, math.inf])
 
 
-def test_reference_loads_from_the_deck(design):
-    deck = frontbench.decks(design, "* generated")["mux_leak"]
-    loads = frontbench.reference_loads(deck)
-    estimate = frontbench.off_load_f()
-    assert loads["light"] == pytest.approx(estimate - frontbench.LEAK_BRACKET_F, rel=1e-5)
-    assert loads["heavy"] == pytest.approx(estimate + frontbench.LEAK_BRACKET_F, rel=1e-5)
+def test_reference_load_from_the_load_file():
+    text = frontbench.load_file(3.9e-15)
+    assert frontbench.reference_load(text) == pytest.approx(3.9e-15, rel=1e-5)
     with pytest.raises(frontbench.BenchError):
-        frontbench.reference_loads(deck.replace("cheavy_outp", "cweight_outp"))
+        frontbench.reference_load(text.replace("channel_f", "cload"))
+    with pytest.raises(frontbench.BenchError):
+        frontbench.reference_load(text.replace("=3", "=x3"))
+
+
+@pytest.mark.parametrize("load", [0.0, -1e-15, math.nan])
+def test_load_file_refuses_a_load_that_is_not_positive(load):
+    with pytest.raises(frontbench.BenchError):
+        frontbench.load_file(load)
+
+
+def test_channel_loads_from_the_log():
+    log = "channel_p_ff = 3.9\nchannel_n_ff = 4.1\n"
+    assert frontbench.channel_loads(log) == pytest.approx([3.9e-15, 4.1e-15])
+    with pytest.raises(phase.MeasureError):
+        frontbench.channel_loads(log.replace("channel_n_ff", "channel_m_ff"))
+    with pytest.raises(phase.MeasureError):
+        frontbench.channel_loads(log.replace("4.1", "nan"))
+    with pytest.raises(frontbench.BenchError):
+        frontbench.channel_loads(log.replace("4.1", "-0.2"))
+
+
+def test_load_deck_holds_both_instances_at_the_trim_temperature():
+    deck = frontbench.load_deck(1.794e6)
+    assert "option temp = 25" in deck
+    for name in ("front", "bare"):
+        for side in "pn":
+            assert f"vnode_{name}_{side} x{name}.ppf_out{side} 0 dc {{vdd/2}} ac 1" in deck
+    assert "ppf_frontend_reference cref=0" in deck
+
+
+FLAT = """\
+.subckt ppf_frontend vdd vss en ppf_outp mux_out
+X1 mux_out on0 ppf_outp vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+X2 ppf_outp on0 mux_out vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+X3 mux_out onb0 ppf_outp vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
+X4 tp mux_out b2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
+X5 mux_out en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+C1 ppf_outp vss 2.5f
+.ends
+"""
+
+
+def test_reference_of_a_flat_netlist_drops_the_channels_alone():
+    text, top = frontbench.reference_netlist(FLAT)
+    assert top == "ppf_frontend_reference"
+    lines = text.splitlines()
+    assert lines[0] == ".subckt ppf_frontend_reference vdd vss en ppf_outp mux_out cref=1f"
+    assert not any(line.split()[0] in ("X1", "X2", "X3") for line in lines)
+    # the buffer's gate on mux_out, the shunt and the wiring stay
+    assert {"X4", "X5", "C1"} <= {line.split()[0] for line in lines}
+    assert "cchannel_ppf_outp ppf_outp vss {cref}" in lines
+
+
+def test_reference_of_the_schematic_passes_cref_down():
+    text = "".join((CELLS / f"{name}.spice").read_text() for name in ("ppf_frontend", "ppf_core", "test_mux4",
+                                                                       "test_buf"))
+    reference, top = frontbench.reference_netlist(text)
+    assert top == "ppf_frontend_reference"
+    assert "xmux vdd vss en sel[1] sel[0] ppf_outp ppf_outn drv_p drv_n mux_out test_mux4_reference cref={cref}" \
+        in reference
+    assert sorted(line.split()[1] for line in reference.splitlines() if line.startswith("cchannel_")) == \
+        sorted(mux.CHANNELS)
+    assert "mgate" not in reference and ".subckt test_buf" not in reference
+
+
+@pytest.mark.parametrize("text", [FLAT.replace("mux_out on0", "mux_in on0").replace("onb0 ppf_outp", "onb0 other")
+                                  .replace("X2 ppf_outp on0 mux_out", "X2 ppf_outp on0 elsewhere"),
+                                  FLAT.replace(".ends\n", ""), ""])
+def test_reference_refuses_a_netlist_without_channels_or_ends(text):
+    with pytest.raises(frontbench.BenchError):
+        frontbench.reference_netlist(text)
 
 
 # pad_phase arithmetic
@@ -298,34 +377,47 @@ def test_pad_post_fails_on_a_garbled_file(tmp_path):
     assert result.returncode != 0 and "pad_phase_error_deg" not in result.stdout
 
 
-def test_leak_post_fails_without_its_runs(tmp_path):
-    result = run_post("mux_leak", tmp_path, SIGNOFF_VDD="3.3", SIGNOFF_TEMP="125", SIGNOFF_CORNER="tt")
+def test_leak_command_fails_without_its_inputs(tmp_path):
+    conditions = dict(SIGNOFF_VDD="3.3", SIGNOFF_TEMP="125", SIGNOFF_CORNER="tt", SIGNOFF_HEADER=str(tmp_path / "h"),
+                      SIGNOFF_NETLIST=str(tmp_path / "missing.spice"))
+    result = run_post("mux_leak", tmp_path, **conditions)
     assert result.returncode != 0 and "mux_error_c" not in result.stdout
-    result = run_post("mux_leak", tmp_path, SIGNOFF_VDD="3.3", SIGNOFF_TEMP="125")
+    del conditions["SIGNOFF_CORNER"]
+    result = run_post("mux_leak", tmp_path, **conditions)
     assert result.returncode != 0 and "SIGNOFF_CORNER" in result.stderr
 
 
 # simulations of the schematic front end
 
 @pytest.fixture(scope="module")
-def null_leak(design, tmp_path_factory):
-    """The mux_leak deck with both front ends alike, the pad at 0 V on each."""
+def schematic_netlist(tmp_path_factory):
+    path = tmp_path_factory.mktemp("frontend") / "cells.spice"
+    path.write_text("".join(cell.read_text() for cell in FRONTEND))
+    return path
+
+
+@pytest.fixture(scope="module")
+def null_leak(design, figures, schematic_netlist, tmp_path_factory):
+    """The mux_leak deck with both front ends alike, the pad at 0 V on each, on the schematic at tt and 125 C."""
     folder = tmp_path_factory.mktemp("mux_leak_null")
     deck = frontbench.decks(design, "* generated")["mux_leak"]
     alike = deck.replace(f"vpad_high pad_high 0 {frontbench.PAD_FIXED_V[1]:g}", "vpad_high pad_high 0 0")
     assert alike != deck
-    sim.run(alike, FRONTEND, folder, "tt", design.vdd, 125.0, timeout=1800)
+    header = folder / "header.spice"
+    header.write_text(sim.header("tt", design.vdd, 125.0) + "\n")
+    frontbench.run_leak(alike, header, schematic_netlist, folder / "run", design.f_drive_hz, timeout=1800)
     period = 1 / design.f_drive_hz
-    hot_c, hot = frontbench.leak_phases((folder / "hot.dat").read_text(), design.vdd, period, 125.0)
-    _, trim = frontbench.leak_phases((folder / "trim.dat").read_text(), design.vdd, period, frontbench.TRIM_C)
-    return hot, trim, frontbench.leak_figures(folder, alike, design.vdd, period, 125.0, lambda temp: 0.04)
+    run = folder / "run"
+    _, hot = frontbench.leak_phases((run / "hot.dat").read_text(), design.vdd, period, 125.0)
+    _, trim = frontbench.leak_phases((run / "trim.dat").read_text(), design.vdd, period, frontbench.TRIM_C)
+    result = frontbench.leak_figures(run, alike, design.vdd, period, 125.0,
+                                     frontbench.derivation_at(design, figures, "tt"))
+    return hot, trim, result
 
 
-def test_two_alike_front_ends_read_below_the_floor(null_leak, design, figures):
-    from snipsize import solve
-    hot, trim, _ = null_leak
-    slope = solve.predict(design, figures, "planned", "tt", 125.0)["sensitivity"]
-    floor = abs((hot["high"] - hot["low"]) - (trim["high"] - trim["low"])) / slope
+def test_two_alike_front_ends_read_below_the_floor(null_leak):
+    hot, trim, result = null_leak
+    floor = abs((hot["high"] - hot["low"]) - (trim["high"] - trim["low"])) / result["sensitivity_deg_k"]
     assert floor < NULL_LIMIT_C, floor
 
 
@@ -337,10 +429,10 @@ def loads(tmp_path_factory):
 
 
 def test_leak_bench_load_against_the_channel_capacitance(null_leak, loads):
-    # the reference load that matches the front end at 25 C against the channel's own at 1.65 V
-    _, _, figures = null_leak
+    # the load that matches the front end at 25 C against the channel's own at 1.65 V
+    _, _, result = null_leak
     off_f, _ = loads
-    assert bufbench.within(figures["mux_load_pad_low_ff"] * 1e-15, off_f, LOAD_TOLERANCE), (figures, off_f)
+    assert bufbench.within(result["mux_load_pad_low_ff"] * 1e-15, off_f, LOAD_TOLERANCE), (result, off_f)
 
 
 def test_pad_phase_against_the_prediction(design, figures, loads, tmp_path_factory):

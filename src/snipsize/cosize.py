@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
-from . import frontbench, mux, netlist, sim, solve
+from . import frontbench, mux, netlist, sim
 
 # n widths in um; every pfet is twice its nfet, as in the sized gate
 WIDTHS_UM = (2.5, 3.0, 3.5, 4.0, 5.0, 6.0)
@@ -43,13 +43,17 @@ def run_point(design, figures, width_um, folder, root=Path(".")):
                   cells, folder / "ron", CORNER["process"], RON_VDD, temp, CORNER["rescap"], CORNER["rescap"])
     result["ron_max_kohm"] = max(frontbench.on_resistances(log))
 
-    deck = frontbench.leak_deck(design, generated, mux_sizes=mux_sizes)
+    combined = folder / "cells.spice"
+    combined.write_text("".join(Path(cell).read_text() for cell in cells))
+    deck = frontbench.leak_deck(design, generated)
     for corner, (process, vdd, rescap) in LEAK_CORNERS.items():
         run = folder / f"leak_{corner}"
-        sim.run(deck, cells, run, process, vdd, temp, rescap, rescap, timeout=3600)
-        leak = frontbench.leak_figures(run, deck, vdd, period, temp,
-                                       lambda hot, corner=corner: solve.predict(design, figures, "planned", corner,
-                                                                                hot)["sensitivity"])
+        run.mkdir(parents=True, exist_ok=True)
+        header = run / "header.spice"
+        header.write_text(sim.header(process, vdd, temp, rescap, rescap) + "\n")
+        frontbench.run_leak(deck, header, combined, run / "run", design.f_drive_hz, timeout=3600)
+        leak = frontbench.leak_figures(run / "run", deck, vdd, period, temp,
+                                       frontbench.derivation_at(design, figures, corner))
         result[f"mux_error_{corner}_c"] = leak["mux_error_c"]
         result[f"mux_load_{corner}_ff"] = leak["mux_load_pad_low_ff"]
 

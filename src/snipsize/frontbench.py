@@ -4,20 +4,28 @@ import math
 
 from . import bufbench, mux, netlist
 
-# One pinned step for every transient of the front end. The step study moved the phase by
-# less than 0.001 deg between 10 and 100 ps.
-STEP = "100p"
+# One pinned step for every transient of the front end. On the extracted front end at tt and
+# 25 C the phase read 89.1479, 89.1489 and 89.1485 deg at 100, 200 and 400 ps, and the pad
+# figure at ss and -40 C 7.5491, 7.5415 and 7.5412 deg, while a run took about half as long at
+# 400 ps as at 100 ps.
+STEP = "400p"
 PERIODS = 2
+# the supply current is averaged over the first whole period after the analytic start
+CURRENT_PERIODS = 1
 RON_CURRENT = "10u"
 RON_STEP_V = 0.05
 PAD_FIXED_V = (0.0, 3.3)
 
-# The reference filters of the mux_leak bench carry the mux's load as fixed capacitors, one
-# bracket either side of the estimate; the crossing is linear in the load over a few fF.
-LEAK_BRACKET_F = 2e-15
-# wiring from each filter node to its channel, and the channel's own off load at 4/8 um
-ROUTE_ESTIMATE_F = 3e-15
+# the channel's own off load, 3.74 fF at 4/8 um in the kit figures, and its wiring
 OFF_LOAD_PER_UM_F = 3.74e-15 / 12.0
+ROUTE_ESTIMATE_F = 3e-15
+# A reference whose load misses the front end's by more than this at 25 C would rest on the
+# derivation's slope too far from the point where both were matched.
+LEAK_REACH_F = 2e-15
+# The pad is held at 0 V through the stand-in while the buffer is off. Left floating on the
+# stand-in's diodes, amux took ngspice about ten Newton iterations a step at 25 C and below.
+PAD_HELD_OHM = 1.0
+PAD_FREE_OHM = 1e12
 # load of a selected channel on its node, over the off load: the far side's junctions, the
 # other channels, the buffer's input and mux_out's wiring, at 4/8 um
 SELECTED_EXTRA_F = 44e-15
@@ -38,14 +46,14 @@ def _probe(instance, net):
     return f"v(x{instance}.{net})"
 
 
-def off_load_f(sizes=mux.SIZES):
-    """Estimate of the deselected channel's load on its node, with its route."""
-    return OFF_LOAD_PER_UM_F * (sizes.gate_n_w + sizes.gate_p_w) + ROUTE_ESTIMATE_F
+def channel_load_f(sizes=mux.SIZES):
+    """Estimate of a deselected channel's own load on its node."""
+    return OFF_LOAD_PER_UM_F * (sizes.gate_n_w + sizes.gate_p_w)
 
 
 def selected_load_f(sizes=mux.SIZES):
-    """Estimate of the selected channel's load on its node."""
-    return off_load_f(sizes) + SELECTED_EXTRA_F * (sizes.gate_n_w + sizes.gate_p_w) / 12.0
+    """Estimate of the selected channel's load on its node, with the wiring."""
+    return channel_load_f(sizes) + ROUTE_ESTIMATE_F + SELECTED_EXTRA_F * (sizes.gate_n_w + sizes.gate_p_w) / 12.0
 
 
 def loaded_start(sizes, load_f):
@@ -87,6 +95,7 @@ ven en 0 0
 xpad amux pad vddio vss pad_standin
 vddio vddio 0 {{vdd}}
 cprobe pad vss {probe}
+rtester pad vss {held}
 {readout}
 {standin}
 * analytic steady state at the end of the low half period
@@ -115,6 +124,7 @@ let test_supply = -i(vtest)
 wrdata sense.dat v(clk_drive) supply test_supply v(temp_c) v(clk_cmp) v(cmp_outp) v(cmp_outn)
 let level = vecmax(v(vdd))
 alter ven dc = $&level
+alter rtester = {free}
 run
 let supply = -i(vvdd)
 let test_supply = -i(vtest)
@@ -129,14 +139,14 @@ def _readout():
     return text.replace("v(ppf_outp)", "v(xdut.ppf_outp)").replace("v(ppf_outn)", "v(xdut.ppf_outn)")
 
 
-def phase_deck(sizes, generated, title, control):
+def phase_deck(sizes, generated, title, control, periods=PERIODS):
     ustart, _ = netlist.steady_state_start(sizes)
-    times = _times(sizes)
+    times = _times(sizes, periods)
     head = HEAD.format(title=title, generated=generated, fdrv=times["fdrv"], ustart=_number(ustart))
     body = FRONT_CLOCKED.format(instance=_frontend("dut", "clk_cmp", "cmp_outp", "cmp_outn", "en", "amux"),
-                                probe=bufbench.PROBE, readout=_readout(), standin=STANDIN, step=STEP,
-                                stop=times["stop"])
-    return head + body + control
+                                probe=bufbench.PROBE, held=_number(PAD_HELD_OHM), readout=_readout(),
+                                standin=STANDIN, step=STEP, stop=times["stop"])
+    return head + body + control.replace("{free}", _number(PAD_FREE_OHM))
 
 
 RON_DECK = """\
@@ -195,7 +205,7 @@ print ron_max_kohm
 
 
 LEAK_DECK = """\
-* mux_leak: the front end in sensing mode against filters that carry the mux as fixed capacitors, at 25 C and the run's temperature
+* mux_leak: the front end in sensing mode beside its own netlist with each channel a fixed capacitor, at the run's temperature and at 25 C
 {generated}
 
 .param fdrv={fdrv} tper={{1/fdrv}} tdel=1n tedge=200p
@@ -221,10 +231,14 @@ xpad_high amux_high pad_high vddio vss pad_standin
 vpad_high pad_high 0 {pad_high}
 vddio vddio 0 {{vdd}}
 
-* reference filters, each node carrying a fixed capacitor in place of its channel
-xlight vdd vss clk_drive clk_cmp light_outp light_outn light_drv_p light_drv_n light_cmp_outp light_cmp_outn ppf_core
-xheavy vdd vss clk_drive clk_cmp heavy_outp heavy_outn heavy_drv_p heavy_drv_n heavy_cmp_outp heavy_cmp_outn ppf_core
-{reference_caps}
+* The reference and its load are written next to this deck from the netlist under test,
+* without the channel devices and with channel_f from each channel node to vss in their place.
+.include {reference_file}
+.include {load_file}
+xreference vdd vss vdd_test clk_drive clk_cmp reference_cmp_outp reference_cmp_outn sel[1] sel[0] en amux_reference
++ {reference_cell} cref={{channel_f}}
+xpad_reference amux_reference pad_reference vddio vss pad_standin
+vpad_reference pad_reference 0 {pad_low}
 {loads}
 {standin}
 * analytic steady state at the end of the low half period
@@ -243,26 +257,44 @@ wrdata trim.dat v(clk_drive) v(temp_c) {diffs}
 .end
 """
 
-LEAK_INSTANCES = ("low", "high", "light", "heavy")
+LEAK_INSTANCES = ("low", "high", "reference")
+REFERENCE_FILE = "reference.spice"
+LOAD_FILE = "channel_load.spice"
+
+# The channels' own capacitance on the filter nodes at 25 C and VDD/2, as the front end's
+# node current less its reference's with no capacitor in the channels' place. Both
+# instances see the same sources, so the filter, the comparator and the wiring cancel.
+LOAD_DECK = """\
+* mux_leak load: the channels' capacitance on each filter node at 25 C
+vvdd vdd 0 {{vdd}}
+vvss vss 0 0
+vtest vdd_test 0 {{vdd}}
+vclk clk_drive 0 0
+vclkcmp clk_cmp 0 0
+vsel1 sel[1] 0 0
+vsel0 sel[0] 0 0
+ven en 0 0
+vddio vddio 0 {{vdd}}
+.include {reference_file}
+{instances}
+{standin}
+.control
+option temp = {trim_c}
+ac lin 1 {frequency} {frequency}
+{lets}
+.endc
+.end
+"""
+LOAD_SIDES = ("p", "n")
 
 
-def _leak_nets(instance):
-    if instance in ("low", "high"):
-        return f"v(x{instance}.ppf_outp)", f"v(x{instance}.ppf_outn)"
-    return f"v({instance}_outp)", f"v({instance}_outn)"
-
-
-def leak_deck(sizes, generated, trim_c=25.0, mux_sizes=mux.SIZES):
+def leak_deck(sizes, generated, trim_c=25.0):
     ustart, _ = netlist.steady_state_start(sizes)
-    estimate = off_load_f(mux_sizes)
-    references = {"light": estimate - LEAK_BRACKET_F, "heavy": estimate + LEAK_BRACKET_F}
-    caps = [f"c{instance}_{node} {instance}_{node} 0 {_number(value)}"
-            for instance, value in references.items() for node in ("outp", "outn", "drv_p", "drv_n")]
     loads = [f"c{instance}_load_{side} {instance}_cmp_out{side} 0 {netlist.READOUT_LOAD}"
              for instance in LEAK_INSTANCES for side in "pn"]
     initial, diffs = [], []
     for instance in LEAK_INSTANCES:
-        outp, outn = _leak_nets(instance)
+        outp, outn = _probe(instance, "ppf_outp"), _probe(instance, "ppf_outn")
         initial.append(f"{outp}={{vdd*(0.5-ustart)}} {outn}={{vdd*(0.5+ustart)}}")
         diffs.append(f"{outp}-{outn}")
     return LEAK_DECK.format(
@@ -270,8 +302,9 @@ def leak_deck(sizes, generated, trim_c=25.0, mux_sizes=mux.SIZES):
         pad_high=_number(PAD_FIXED_V[1]),
         front_low=_frontend("low", "clk_cmp", "low_cmp_outp", "low_cmp_outn", "en", "amux_low"),
         front_high=_frontend("high", "clk_cmp", "high_cmp_outp", "high_cmp_outn", "en", "amux_high"),
-        reference_caps="\n".join(caps), loads="\n".join(loads), standin=STANDIN, initial="\n+ ".join(initial),
-        step=STEP, trim_c=_number(trim_c), diffs=" ".join(diffs), **_times(sizes))
+        reference_file=REFERENCE_FILE, load_file=LOAD_FILE, reference_cell="ppf_frontend" + REFERENCE_SUFFIX,
+        loads="\n".join(loads), standin=STANDIN,
+        initial="\n+ ".join(initial), step=STEP, trim_c=_number(trim_c), diffs=" ".join(diffs), **_times(sizes))
 
 
 PAD_DECK = """\
@@ -319,9 +352,9 @@ wrdata pad.dat v(clk_drive) v(temp_c) v(pad) v(xidle.ppf_outp) v(xselected.ppf_o
 """
 
 
-def pad_deck(sizes, generated, mux_sizes=mux.SIZES):
+def pad_deck(sizes, generated, mux_sizes=mux.SIZES, step=STEP, periods=PERIODS):
     ustart, _ = netlist.steady_state_start(sizes)
-    times = _times(sizes)
+    times = _times(sizes, periods)
     loads = "\n".join(f"c{name}_{side} {name}_cmp_out{side} 0 {netlist.READOUT_LOAD}"
                       for name in ("selected", "idle") for side in "pn")
     return PAD_DECK.format(
@@ -329,7 +362,7 @@ def pad_deck(sizes, generated, mux_sizes=mux.SIZES):
         front_selected=_frontend("selected", "clk_cmp", "selected_cmp_outp", "selected_cmp_outn", "en_selected",
                                  "amux"),
         front_idle=_frontend("idle", "clk_cmp", "idle_cmp_outp", "idle_cmp_outn", "en_idle", "idle_amux"),
-        probe=bufbench.PROBE, loads=loads, standin=STANDIN, step=STEP, **times)
+        probe=bufbench.PROBE, loads=loads, standin=STANDIN, step=step, **times)
 
 
 # the phase bench of ppf_core keeps benches/phase.sp, which the predictions and studies use
@@ -345,7 +378,7 @@ def decks(sizes, generated):
     """Text of every front-end and mux bench, by name."""
     return {
         "phase": phase_deck(sizes, generated, TITLES["phase"], PHASE_CONTROL),
-        "current": phase_deck(sizes, generated, TITLES["current"], CURRENT_CONTROL),
+        "current": phase_deck(sizes, generated, TITLES["current"], CURRENT_CONTROL, CURRENT_PERIODS),
         "mux_ron": RON_DECK.format(generated=generated, current=RON_CURRENT, step=_number(RON_STEP_V)),
         "mux_leak": leak_deck(sizes, generated),
         "pad_phase": pad_deck(sizes, generated),
@@ -363,47 +396,25 @@ def _finite(*values):
         raise BenchError(f"a figure is not a finite number: {values}")
 
 
-def bracketed_load(light_f, heavy_f, trim_light_deg, trim_heavy_deg):
-    """Fixed load at which a reference filter crosses with the front end at the trim temperature.
+def mux_error(cref_f, trim_deg, hot_deg, slope_trim, slope_hot, sensitivity_deg_k, reach_f=LEAK_REACH_F):
+    """Change of the post-trim error caused by the mux at the hot temperature, in C, and the reference's load.
 
-    The arguments are the two references' loads and the front end's phase minus each
-    reference's at the trim temperature. A load found far outside the bracket would rest on
-    an extrapolation, so it fails.
+    trim_deg and hot_deg are the front end's phase minus the reference's with cref_f on each
+    channel node. The load at which the two would cross together at the trim temperature
+    follows from the derivation's slope of the phase with a node load there (deg/F), and the
+    hot difference is moved to that load with the slope at the hot temperature. Both filters
+    are then trimmed to one phase, so what is left hot is the difference over the sensitivity.
     """
-    _finite(light_f, heavy_f, trim_light_deg, trim_heavy_deg)
-    if heavy_f <= light_f:
-        raise BenchError(f"the heavier reference ({heavy_f:g} F) must carry more than the lighter ({light_f:g} F)")
-    # a heavier reference crosses later, so the front end's phase minus it falls with its load
-    slope = (trim_heavy_deg - trim_light_deg) / (heavy_f - light_f)
-    if not slope < 0:
-        raise BenchError(f"the reference's crossing did not move later with its load ({-slope:g} deg/F)")
-    load = light_f - trim_light_deg / slope
-    span = heavy_f - light_f
-    if not light_f - span <= load <= heavy_f + span:
-        raise BenchError(f"the front end's load {load * 1e15:.2f} fF lies beyond the references' "
-                         f"{light_f * 1e15:.2f} to {heavy_f * 1e15:.2f} fF by more than their span")
-    return load
-
-
-def at_load(light_f, heavy_f, light_deg, heavy_deg, load_f):
-    """The front end's phase minus a reference's, for a reference carrying load_f, by linear interpolation."""
-    _finite(light_f, heavy_f, light_deg, heavy_deg, load_f)
-    return light_deg + (heavy_deg - light_deg) * (load_f - light_f) / (heavy_f - light_f)
-
-
-def mux_error(light_f, heavy_f, trim, hot, sensitivity_deg_k):
-    """Change of the post-trim error caused by the mux at the hot temperature, in C, and the load found.
-
-    trim and hot each hold the front end's phase minus the light and the heavy reference's.
-    Both filters are trimmed to one phase at the trim temperature, so what is left at the
-    hot one is the phase difference over the sensitivity there.
-    """
-    _finite(sensitivity_deg_k)
-    if sensitivity_deg_k <= 0:
-        raise BenchError(f"the sensitivity must be positive, got {sensitivity_deg_k:g} deg/K")
-    load = bracketed_load(light_f, heavy_f, *trim)
-    difference = at_load(light_f, heavy_f, *hot, load)
-    return difference / sensitivity_deg_k, load
+    _finite(cref_f, trim_deg, hot_deg, slope_trim, slope_hot, sensitivity_deg_k)
+    if sensitivity_deg_k <= 0 or slope_trim <= 0 or slope_hot <= 0:
+        raise BenchError(f"the sensitivity and the load slopes must be positive, got {sensitivity_deg_k:g} deg/K, "
+                         f"{slope_trim:g} and {slope_hot:g} deg/F")
+    # a heavier reference crosses later, so the front end's lead over it falls with its load
+    shift = trim_deg / slope_trim
+    if abs(shift) > reach_f:
+        raise BenchError(f"the reference's {cref_f * 1e15:.2f} fF misses the front end's load by "
+                         f"{shift * 1e15:.2f} fF at the trim temperature, more than {reach_f * 1e15:g} fF")
+    return (hot_deg - slope_hot * shift) / sensitivity_deg_k, cref_f + shift
 
 
 def worst_magnitude(values):
@@ -456,16 +467,52 @@ LEAK_COLUMNS = ("clock", "temp", *LEAK_INSTANCES)
 TRIM_C = 25.0
 
 
-def reference_loads(deck):
-    """The light and heavy references' load, read from the deck."""
+def load_deck(frequency, trim_c=TRIM_C):
+    instances, lets = [], []
+    for name, cell in (("front", "ppf_frontend"), ("bare", "ppf_frontend" + REFERENCE_SUFFIX + " cref=0")):
+        instances += [f"x{name} vdd vss vdd_test clk_drive clk_cmp {name}_cmp_outp {name}_cmp_outn sel[1] sel[0] en "
+                      f"amux_{name} {cell}",
+                      f"xpad_{name} amux_{name} pad_{name} vddio vss pad_standin",
+                      f"vpad_{name} pad_{name} 0 0"]
+        for side in LOAD_SIDES:
+            instances.append(f"vnode_{name}_{side} x{name}.ppf_out{side} 0 dc {{vdd/2}} ac 1")
+    for side in LOAD_SIDES:
+        lets += [f"let channel_{side}_ff = (imag(i(vnode_bare_{side})) - imag(i(vnode_front_{side})))"
+                 f"/(2*pi*{frequency:.6g})*1e15",
+                 f"print channel_{side}_ff"]
+    return LOAD_DECK.format(reference_file=REFERENCE_FILE, instances="\n".join(instances), standin=STANDIN,
+                            trim_c=_number(trim_c), frequency=f"{frequency:.6g}", lets="\n".join(lets))
+
+
+def channel_loads(log):
+    """The channels' capacitance in F on ppf_outp and ppf_outn from the load run's log."""
+    from . import phase
+    values = [phase.printed(log, f"channel_{side}_ff") * 1e-15 for side in LOAD_SIDES]
+    _finite(*values)
+    if min(values) <= 0:
+        raise BenchError(f"the channels' capacitance must be positive, got {values}")
+    return values
+
+
+def load_file(load_f):
+    _finite(load_f)
+    if load_f <= 0:
+        raise BenchError(f"the reference's load must be positive, got {load_f}")
+    return f"* the channels' mean capacitance on the filter nodes at 25 C, from the load run\n.param channel_f={load_f:.6e}\n"
+
+
+def reference_load(text):
+    """The reference's load on each channel node, read from the load file."""
     import re
-    loads = {}
-    for instance in ("light", "heavy"):
-        match = re.search(rf"^c{instance}_outp {instance}_outp 0 (\S+)$", deck, re.MULTILINE)
-        if not match:
-            raise BenchError(f"the deck gives the {instance} reference no load")
-        loads[instance] = float(match.group(1))
-    return loads
+    match = re.search(r"^\.param channel_f=(\S+)$", text, re.MULTILINE)
+    if not match:
+        raise BenchError("the load file gives the reference no channel_f")
+    try:
+        value = float(match.group(1))
+    except ValueError as error:
+        raise BenchError(f"the reference's channel_f is no number: {match.group(1)}") from error
+    _finite(value)
+    return value
 
 
 def leak_phases(text, vdd, period, intended):
@@ -484,24 +531,72 @@ def leak_phases(text, vdd, period, intended):
     return ran_at, found
 
 
-def leak_figures(folder, deck, vdd, period, intended, sensitivity):
-    """Every figure of one mux_leak run. sensitivity maps the hot temperature to deg/K."""
+def leak_figures(folder, deck, vdd, period, intended, derivation):
+    """Every figure of one mux_leak run.
+
+    derivation maps a temperature to the sensitivity (deg/K) and the phase's slope with a
+    load on both filter nodes (deg/F) there.
+    """
     from pathlib import Path
     folder = Path(folder)
-    loads = reference_loads(deck)
+    cref = reference_load((folder / LOAD_FILE).read_text())
+    loads = channel_loads((folder / "load" / "ngspice.log").read_text())
     hot_c, hot = leak_phases((folder / "hot.dat").read_text(), vdd, period, intended)
     _, trim = leak_phases((folder / "trim.dat").read_text(), vdd, period, TRIM_C)
-    slope = sensitivity(hot_c)
-    figures = {"temp_c": hot_c, "sensitivity_deg_k": slope}
+    sensitivity, slope_hot = derivation(hot_c)
+    _, slope_trim = derivation(TRIM_C)
+    figures = {"temp_c": hot_c, "sensitivity_deg_k": sensitivity, "channel_p_ff": loads[0] * 1e15,
+               "channel_n_ff": loads[1] * 1e15}
     errors = []
     for pad in ("low", "high"):
-        error, load = mux_error(loads["light"], loads["heavy"], (trim[pad] - trim["light"], trim[pad] - trim["heavy"]),
-                                (hot[pad] - hot["light"], hot[pad] - hot["heavy"]), slope)
+        error, load = mux_error(cref, trim[pad] - trim["reference"], hot[pad] - hot["reference"], slope_trim,
+                                slope_hot, sensitivity)
         figures[f"mux_error_pad_{pad}_c"] = error
         figures[f"mux_load_pad_{pad}_ff"] = load * 1e15
         errors.append(error)
     figures["mux_error_c"] = abs(worst_magnitude(errors))
     return figures
+
+
+def derivation_at(design, figures, corner, step_f=1e-15):
+    """Sensitivity (deg/K) and the phase's slope with a load on both filter nodes (deg/F), by temperature."""
+    from . import solve
+
+    def at(temp_c):
+        r_scale, c_scale = solve.corner_scale(figures, corner)
+        r_scale *= figures.segment_ratio(design.res_length_um, temp_c)
+        tc = figures.segment_alpha(design.res_length_um, temp_c)
+        phases = []
+        for extra in (-step_f, step_f):
+            loads = solve.loads_of(design, "planned")
+            loads["ground"] += extra
+            phases.append(solve.figures_at(solve.drawn_point(design), design.vdd, r_scale, c_scale, loads, tc=tc,
+                                           temp_c=temp_c))
+        return (phases[0]["sensitivity"] + phases[1]["sensitivity"]) / 2, (phases[1]["phase"] - phases[0]["phase"]) / (2 * step_f)
+
+    return at
+
+
+def run_leak(deck, header, netlist_path, folder, frequency, timeout=3600):
+    """Write the reference beside the deck, measure the channels' load, and run the deck.
+
+    Both runs take the header file and the netlist under test. Returns the deck's log.
+    """
+    from pathlib import Path
+    from . import sim
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text, top = reference_netlist(Path(netlist_path).read_text())
+    if top != "ppf_frontend" + REFERENCE_SUFFIX:
+        raise BenchError(f"the reference's top is {top}, not ppf_frontend{REFERENCE_SUFFIX}")
+    netlists = [Path(header), Path(netlist_path)]
+    for run in (folder, folder / "load"):
+        run.mkdir(parents=True, exist_ok=True)
+        (run / REFERENCE_FILE).write_text(text)
+    log = sim.run_composed(sim.compose(load_deck(frequency), netlists, None), folder / "load", timeout)
+    loads = channel_loads(log)
+    (folder / LOAD_FILE).write_text(load_file(sum(loads) / len(loads)))
+    return sim.run_composed(sim.compose(deck, netlists, None), folder, timeout)
 
 
 def on_resistances(log):
@@ -561,11 +656,13 @@ vddio vddio 0 {{vdd}}
 cprobe pad vss {probe}
 {standin}
 .control
+op
+let level = v(vdd)
+set level = $&level
 ac lin 1 {frequency} {frequency}
 let off_ff = -imag(i(vnode))/(2*pi*{frequency})*1e15
 print off_ff
-let level = vecmax(v(vdd))
-alter ven dc = $&level
+alter ven dc = $level
 ac lin 1 {frequency} {frequency}
 let selected_ff = -imag(i(vnode))/(2*pi*{frequency})*1e15
 print selected_ff
@@ -603,3 +700,91 @@ def predicted_pad_deg(design, figures, corner, temp_c, off_f, selected_f, delay_
         return solve.figures_at(point, design.vdd, r_scale, c_scale, loads, tc=tc, temp_c=temp_c)["phase"]
 
     return crossing(selected_f) - crossing(off_f) + 360.0 * design.f_drive_hz * delay_s
+
+
+# The mux_leak reference: the front end's own netlist with every channel device taken out
+# and a fixed capacitor from each channel's node to vss in its place, so the reference
+# keeps every wire and coupling of the front end. A fixed load to ground matched at 25 C
+# cannot stand in for wiring to the drives, which bends the phase curve: 1.4 fF to the
+# in-phase drive, matched by a ground load at 25 C, leaves 0.23 C at ff and 125 C.
+REFERENCE_SUFFIX = "_reference"
+
+
+def _channel_device(fields):
+    """True for a transistor line whose drain and source are mux_out and a channel's node."""
+    if len(fields) < 6 or not fields[0][0] in "xXmM" or "fet" not in fields[5]:
+        return False
+    return {fields[1], fields[3]} in ({"mux_out", node} for node in mux.CHANNELS)
+
+
+def reference_netlist(text):
+    """Subcircuits of the reference, named with REFERENCE_SUFFIX, and the top one's name.
+
+    Every subcircuit that holds a channel device is copied without it, with one capacitor
+    of parameter cref from each channel node it touched to vss, and so is every subcircuit
+    that calls a copied one, which passes cref down.
+    """
+    blocks, order, current = {}, [], None
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            current = fields[1]
+            blocks[current] = [line]
+            order.append(current)
+        elif current is not None:
+            blocks[current].append(line)
+            if fields and fields[0].lower() == ".ends":
+                current = None
+    if current is not None:
+        raise BenchError(f"subcircuit {current} has no .ends")
+
+    changed = {}
+    for name in order:
+        kept, nodes = [], []
+        for line in blocks[name]:
+            fields = line.split()
+            if _channel_device(fields):
+                nodes.append(fields[3] if fields[1] == "mux_out" else fields[1])
+                continue
+            kept.append(line)
+        if nodes:
+            changed[name] = (kept, sorted(set(nodes)))
+    if not changed:
+        raise BenchError("the netlist holds no channel device between mux_out and a filter or drive node")
+
+    # callers of a copied subcircuit are copied too, up to the top
+    renamed = set(changed)
+    growing = True
+    while growing:
+        growing = False
+        for name in order:
+            if name in renamed:
+                continue
+            for line in blocks[name][1:]:
+                fields = line.split()
+                if fields and fields[0][0] in "xX" and any(field in renamed for field in fields[1:]):
+                    renamed.add(name)
+                    growing = True
+                    break
+    callers = [name for name in order if name in renamed]
+    tops = [name for name in callers if not any(
+        name in line.split()[1:] for other in callers if other != name for line in blocks[other][1:]
+        if line.split() and line.split()[0][0] in "xX")]
+    if len(tops) != 1:
+        raise BenchError(f"the reference has {len(tops)} top subcircuits, expected one")
+
+    out = []
+    for name in callers:
+        lines = changed[name][0] if name in changed else blocks[name]
+        header = lines[0].split()
+        out.append(" ".join([header[0], name + REFERENCE_SUFFIX, *header[2:], "cref=1f"]))
+        for line in lines[1:-1]:
+            fields = line.split()
+            if fields and fields[0][0] in "xX" and any(field in renamed for field in fields[1:]):
+                fields = [field + REFERENCE_SUFFIX if field in renamed else field for field in fields]
+                line = " ".join(fields + ["cref={cref}"])
+            out.append(line)
+        for node in (changed[name][1] if name in changed else ()):
+            out.append(f"cchannel_{node} {node} vss {{cref}}")
+        out.append(lines[-1])
+    return "\n".join(out) + "\n", tops[0] + REFERENCE_SUFFIX
