@@ -4,11 +4,13 @@ import math
 
 from . import bufbench, mux, netlist
 
-# One pinned step for every transient of the front end. On the extracted front end at tt and
-# 25 C the phase read 89.1479, 89.1489 and 89.1485 deg at 100, 200 and 400 ps, and the pad
-# figure at ss and -40 C 7.5491, 7.5415 and 7.5412 deg, while a run took about half as long at
-# 400 ps as at 100 ps.
+# Pinned steps. On the extracted front end at tt and 25 C the phase read 89.1479, 89.1489
+# and 89.1485 deg at 100, 200 and 400 ps. The two benches that compare instances in one deck
+# take 1 ns, which fits their share of the sign-off time: at ss and -40 C the pad figure read
+# 7.5382, 7.5382 and 7.5379 deg at 400 ps, 800 ps and 1 ns, and at ff and 125 C mux_leak read
+# 0.0453, 0.0450 and 0.0463 C.
 STEP = "400p"
+PAIR_STEP = "1n"
 PERIODS = 2
 # the supply current is averaged over the first whole period after the analytic start
 CURRENT_PERIODS = 1
@@ -304,7 +306,7 @@ def leak_deck(sizes, generated, trim_c=25.0):
         front_high=_frontend("high", "clk_cmp", "high_cmp_outp", "high_cmp_outn", "en", "amux_high"),
         reference_file=REFERENCE_FILE, load_file=LOAD_FILE, reference_cell="ppf_frontend" + REFERENCE_SUFFIX,
         loads="\n".join(loads), standin=STANDIN,
-        initial="\n+ ".join(initial), step=STEP, trim_c=_number(trim_c), diffs=" ".join(diffs), **_times(sizes))
+        initial="\n+ ".join(initial), step=PAIR_STEP, trim_c=_number(trim_c), diffs=" ".join(diffs), **_times(sizes))
 
 
 PAD_DECK = """\
@@ -352,7 +354,7 @@ wrdata pad.dat v(clk_drive) v(temp_c) v(pad) v(xidle.ppf_outp) v(xselected.ppf_o
 """
 
 
-def pad_deck(sizes, generated, mux_sizes=mux.SIZES, step=STEP, periods=PERIODS):
+def pad_deck(sizes, generated, mux_sizes=mux.SIZES, step=PAIR_STEP, periods=PERIODS):
     ustart, _ = netlist.steady_state_start(sizes)
     times = _times(sizes, periods)
     loads = "\n".join(f"c{name}_{side} {name}_cmp_out{side} 0 {netlist.READOUT_LOAD}"
