@@ -18,8 +18,7 @@ CELL = "ppf_frontend"
 BUFFER_TURN = 270
 
 # our own spacings (nm)
-ESCAPE_OVER_CORE = 180  # lowest metal3 track over the core's top edge
-PITCH = 700  # metal3 tracks over the core
+DRIVE_OVER_CORE = 600  # drive wires over the core's top edge
 NODE_OVER_DRIVE = 1300  # filter node wires over the drive wires
 MUX_OVER_NODE = 750
 BUFFER_GAP = 1200  # the mux's top and the buffer's bottom edge to the wires between them
@@ -31,9 +30,6 @@ OUTSIDE = 2500
 OUTSIDE_PITCH = 1500
 EN_OUTSIDE = 800
 PORT = 600
-CLOCK_CLEAR = 1500
-
-CLOCKS = ("clk_cmp", "cmp_clk", "cmp_clk_b")
 
 
 @dataclass(frozen=True)
@@ -54,12 +50,6 @@ def turned(box, offset):
 
 def shifted(box, offset):
     return (box[0] + offset[0], box[1] + offset[1], box[2] + offset[0], box[3] + offset[1])
-
-
-def on_edge(box, bbox):
-    """box lies inside bbox and touches at least one of its sides."""
-    inside = bbox[0] <= box[0] and bbox[1] <= box[1] and box[2] <= bbox[2] and box[3] <= bbox[3]
-    return inside and (box[0] == bbox[0] or box[1] == bbox[1] or box[2] == bbox[2] or box[3] == bbox[3])
 
 
 def centre(box):
@@ -98,14 +88,9 @@ def draw_frontend(canvas, parts, ports=mux.FRONTEND_PORTS):
     core_ports = {net: box for net, _, box in core_canvas.ports}
     wires = Wires(canvas, CELL)
 
-    # Tracks over the core, from its top edge: the comparator outputs, a vss shield, clk_cmp and
-    # the drives. The shield keeps the clock off the latch outputs, which the comparator keeps
-    # balanced to within 0.01 fF.
-    escape_y = {net: core_box[3] + ESCAPE_OVER_CORE + step * PITCH
-                for step, net in enumerate(("cmp_out", "shield", "clk_cmp"))}
-    drive_y = escape_y["clk_cmp"] + PITCH
-
-    # the mux placed with its two filter inputs equally far from the core's centre line
+    # heights of the wires over the core, and the mux placed with its two filter inputs
+    # equally far from the core's centre line
+    drive_y = core_box[3] + DRIVE_OVER_CORE
     node_y = drive_y + NODE_OVER_DRIVE
     lanes = mux_drawing.lanes
     outer = (lanes[ppf.HALVES["p"]["out"]].x + lanes[ppf.HALVES["n"]["out"]].x) // 2
@@ -156,16 +141,15 @@ def draw_frontend(canvas, parts, ports=mux.FRONTEND_PORTS):
     for net in ("vss", "vdd"):
         x0, y0, x1, y1 = long_track(comparator_drawing.wires[net])
         tracks[net] = (x0, x1, (y0 + y1) // 2 + base)
-    vss_riser = core_box[0] - OUTSIDE - OUTSIDE_PITCH
+    west = core_box[0] - OUTSIDE - OUTSIDE_PITCH
     east = [core_box[2] + OUTSIDE + OUTSIDE_PITCH * step for step in (1, 2)]
-    vdd_riser = east[0]
 
     x0, _, y = tracks["vss"]
-    wires.hline("vss", "m3", x0, vss_riser, y, WIRE)
-    wires.via3("vss", vss_riser, y)
+    wires.hline("vss", "m3", x0, west, y, WIRE)
+    wires.via3("vss", west, y)
     top = mux_track(mux_layout.BELOW, "vss")
-    wires.vline("vss", "m4", vss_riser, y, top, WIRE)
-    wires.via3("vss", vss_riser, top)
+    wires.vline("vss", "m4", west, y, top, WIRE)
+    wires.via3("vss", west, top)
 
     _, x1, y = tracks["vdd"]
     wires.hline("vdd", "m3", x1, east[0], y, WIRE)
@@ -174,7 +158,7 @@ def draw_frontend(canvas, parts, ports=mux.FRONTEND_PORTS):
     wires.vline("vdd", "m4", east[0], y, top, WIRE)
     wires.via3("vdd", east[0], top)
     wires.hline("vdd", "m3", east[0], mux_box[2] - PORT, top, mux_layout.TRACK)
-    vdd_label = (mux_box[1] + mux_box[3]) // 2
+    vdd_label = (east[0], (y + top) // 2)
 
     # The buffer's widest vss track runs along its edge next to the mux; it is taken out across
     # that edge to the wire between the two blocks.
@@ -194,6 +178,7 @@ def draw_frontend(canvas, parts, ports=mux.FRONTEND_PORTS):
     mux_en = shifted(mux_drawing.ports["en"], mux_at)
     en_x = mux_box[0] - EN_OUTSIDE
     en_y = (mux_en[1] + mux_en[3]) // 2
+    wires.hline("en", "m3", en_x, mux_en[2], en_y, mux_layout.TRACK)
     wires.via3("en", en_x, en_y)
     wires.vline("en", "m4", en_x, en_y, between_y, WIRE)
     wires.via3("en", en_x, between_y)
@@ -209,64 +194,18 @@ def draw_frontend(canvas, parts, ports=mux.FRONTEND_PORTS):
     wires.vline("mux_out", "m4", lane_x("mux_out"), bottom, top, WIRE)
     wires.via3("mux_out", lane_x("mux_out"), top)
 
-    # sides of the cell, from the blocks and the wires so far
-    boxes_all = [core_box, mux_box, buffer_box, canvas.bbox()]
-    west = min(box[0] for box in boxes_all)
-    east = max(box[2] for box in boxes_all)
-
-    # Each comparator output rises off its port to the lowest track and leaves on its own side,
-    # so the two stay mirror images as far as the core's edges. The sides lie at different
-    # distances, and the output with the nearer side also runs a dead-end piece of its track
-    # toward the centre line, so that both carry about the same length of wire. The piece
-    # stops short of the comparator's clock wires at the core's top edge, which would
-    # otherwise couple to one output only.
-    sides = {"cmp_outp": west, "cmp_outn": east}
-    reach = {net: abs(side - centre(core_ports[net])[0]) for net, side in sides.items()}
-    clocks = [shape for net in CLOCKS for shape in comparator_drawing.wires.get(net, ())
-              if shape[0] in ("m3", "m4") and shape[4] + comparator_drawing.base > core_box[3] - CLOCK_CLEAR]
-    for net, side in sides.items():
-        x, _ = centre(core_ports[net])
-        y = escape_y["cmp_out"]
-        inward = max(reach.values()) - reach[net]
-        if side > x:
-            end = max([x - inward] + [shape[3] + CLOCK_CLEAR for shape in clocks if shape[3] < x])
-        else:
-            end = min([x + inward] + [shape[1] - CLOCK_CLEAR for shape in clocks if shape[1] > x])
-        wires.vline(net, "m4", x, core_ports[net][1], y, WIRE)
-        wires.via3(net, x, y)
-        wires.hline(net, "m3", end, side, y, WIRE)
-    wires.hline("vss", "m3", west, east, escape_y["shield"], WIRE)
-    wires.via3("vss", vss_riser, escape_y["shield"])
-    x, _ = centre(core_ports["clk_cmp"])
-    wires.vline("clk_cmp", "m4", x, core_ports["clk_cmp"][1], escape_y["clk_cmp"], WIRE)
-    wires.via3("clk_cmp", x, escape_y["clk_cmp"])
-    wires.hline("clk_cmp", "m3", x, west, escape_y["clk_cmp"], WIRE)
-
-    # clk_drive out of the core's lower west corner, the mux's control inputs out of its west edge
-    clock = core_ports["clk_drive"]
-    wires.hline("clk_drive", "m2", west, clock[2], (clock[1] + clock[3]) // 2, clock[3] - clock[1])
+    # ports, each labelled over a block's own port or on a wire of ours
+    boxes = {
+        "vss": buffer_ports["vss"], "vdd_test": buffer_ports["vdd_test"], "amux": buffer_ports["out"],
+        "clk_drive": core_ports["clk_drive"], "clk_cmp": core_ports["clk_cmp"],
+        "cmp_outp": core_ports["cmp_outp"], "cmp_outn": core_ports["cmp_outn"],
+        "vdd": (vdd_label[0] - WIRE // 2, vdd_label[1] - PORT // 2, vdd_label[0] + WIRE // 2, vdd_label[1] + PORT // 2),
+    }
     for net in (*mux.SELECT, "en"):
-        box = shifted(mux_drawing.ports[net], mux_at)
-        wires.hline(net, "m3", west, box[2], (box[1] + box[3]) // 2, mux_layout.TRACK)
-
-    # vdd across the vss riser to the east side
-    wires.via3("vdd", vdd_riser, vdd_label)
-    wires.hline("vdd", "m3", vdd_riser, east, vdd_label, WIDE)
-
-    # ports at the cell's sides: the buffer's own at the top, a stub end of ours elsewhere
-    def stub(net, side, layer):
-        shape = max((shape for shape in wires.by_net[net] if shape[0] == layer
-                     and shape[1 if side == west else 3] == side), key=lambda shape: shape[4] - shape[2])
-        _, x0, y0, x1, y1 = shape
-        return (x0, y0, x0 + PORT, y1) if side == west else (x1 - PORT, y0, x1, y1)
-
-    boxes = {"vss": buffer_ports["vss"], "vdd_test": buffer_ports["vdd_test"], "amux": buffer_ports["out"],
-             "vdd": stub("vdd", east, "m3"), "clk_drive": stub("clk_drive", west, "m2"),
-             "cmp_outn": stub("cmp_outn", east, "m3")}
-    for net in ("clk_cmp", "cmp_outp", *mux.SELECT, "en"):
-        boxes[net] = stub(net, west, "m3")
-    layers = {net: "m3" for net in boxes}
-    layers["clk_drive"] = "m2"
+        boxes[net] = shifted(mux_drawing.ports[net], mux_at)
+    layers = {net: layer for net, layer, _ in core_canvas.ports}
+    layers.update({"vdd": "m4", "vss": "m3", "vdd_test": "m3", "amux": "m3", "en": "m3", "sel[1]": "m3",
+                   "sel[0]": "m3"})
     if set(boxes) != set(ports):
         raise ValueError(f"ppf_frontend ports drawn {sorted(boxes)} are not {sorted(ports)}")
     for net in ports:
@@ -279,9 +218,6 @@ def draw_frontend(canvas, parts, ports=mux.FRONTEND_PORTS):
     boxes_all = [core_box, mux_box, buffer_box, canvas.bbox()]
     bbox = (min(box[0] for box in boxes_all), min(box[1] for box in boxes_all),
             max(box[2] for box in boxes_all), max(box[3] for box in boxes_all))
-    inside = sorted(net for net, box in boxes.items() if not on_edge(box, bbox))
-    if inside:
-        raise ValueError(f"ppf_frontend ports off the cell's sides: {inside}")
     return FrontendDrawing(wires.by_net, placements, boxes, bbox)
 
 
