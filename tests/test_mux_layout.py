@@ -203,3 +203,23 @@ def test_frontend_refuses_a_missing_port(top):
     parts, _ = top
     with pytest.raises(ValueError, match="ports drawn"):
         frontend.draw_frontend(Canvas(), parts, ports=(*mux.FRONTEND_PORTS, "spare"))
+
+
+def on_edge(box, bbox):
+    """box lies inside bbox and touches at least one of its sides."""
+    inside = bbox[0] <= box[0] and bbox[1] <= box[1] and box[2] <= bbox[2] and box[3] <= bbox[3]
+    return inside and (box[0] == bbox[0] or box[1] == bbox[1] or box[2] == bbox[2] or box[3] == bbox[3])
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss snipsize:miss:frontend_ports_inside")
+def test_frontend_ports_sit_on_the_cell_sides(top):
+    _, drawing = top
+    assert set(drawing.ports) == set(mux.FRONTEND_PORTS)
+    for net, box in drawing.ports.items():
+        assert on_edge(box, drawing.bbox), net
+
+
+@pytest.mark.parametrize("box, touches", [((0, 10, 600, 310), True), ((5, 10, 605, 310), False),
+                                          ((-5, 10, 595, 310), False), ((400, 10, 1000, 1000), True)])
+def test_port_on_edge_just_inside_or_outside(box, touches):
+    assert on_edge(box, (0, 0, 1000, 1000)) is touches
