@@ -43,7 +43,7 @@ def test_every_bias_and_output_gate_is_held_off(cell):
             if ("pfet" in device.model and device.nodes[1] == "en")
             or ("nfet" in device.model and device.nodes[1] == "en_b")}
     assert held == {"en_b": "vdd_test", "nb": "vss", "pb": "vdd_test", "st": "vss", "abp": "vdd_test", "abn": "vss", "pcas": "vdd_test",
-                    "gp": "vdd_test", "gn": "vss", "d1": "vss"}
+                    "gp": "vdd_test", "gn": "vss"}
 
 
 def test_extracted_input_sees_gates_only():

@@ -124,8 +124,7 @@ def test_buf(sizes=SIZES):
           _mos("casn1", "nfet", "d1", "ncas", "b1", s.cascode_n_w, short, "summing"),
           _mos("casn2", "nfet", "gn", "ncas", "b2", s.cascode_n_w, short, "summing"),
           _mos("bot1", "nfet", "b1", "d1", "vss", s.bottom_w, bias_l, "summing"),
-          _mos("bot2", "nfet", "b2", "d1", "vss", s.bottom_w, bias_l, "summing"),
-          _mos("d1_off", "nfet", "d1", "en_b", "vss", s.switch_w, s.switch_l, "summing")]
+          _mos("bot2", "nfet", "b2", "d1", "vss", s.bottom_w, bias_l, "summing")]
 
     # floating source of the first branch, and the class AB pair of the second
     # The class AB nfets stand across the whole supply while the buffer is off, and at

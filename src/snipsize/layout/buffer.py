@@ -19,7 +19,7 @@ OUTPUT = ("mout_n", "mout_p")
 BIAS_PFETS = ("men_p", "mpb_off", "mref3", "mref4", "mst_p", "mpcas", "mpcas_off", "mncas_p", "mabn_p",
               "mabp_off", "mabp1", "mabp2", "mvref_p")
 BIAS_NFETS = ("men_n", "mnb_off", "mst_off", "mst", "mst_n", "mref1", "mpcas_n", "mabp_n", "mncas", "mvref",
-              "mabn_off", "md1_off", "mabn2", "mabn1", "mref2")
+              "mabn_off", "mabn2", "mabn1", "mref2")
 RESISTOR = "rref"
 # West to east. The gp track reaches the output pfet's gate anyway, so ccn takes the place
 # nearer the summing stage.
