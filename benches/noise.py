@@ -1,4 +1,4 @@
-"""The noise bench: sources sized from .noise, crossing jitter in a transient, and the noise of one conversion."""
+"""The noise bench on ppf_frontend: sources sized from .noise, crossing jitter in a transient, and the noise of one conversion."""
 
 import os
 import sys
@@ -21,8 +21,9 @@ def main():
     try:
         design = sizes.load(ROOT / "design" / "sizes.toml")
         decks = noise.read_decks(ROOT / "benches")
+        nodes = noise.comparator_nodes(netlist.read_text())
         result = noise.measure(design, decks, lambda text: sim.compose(text, [header, netlist], None), folder, vdd,
-                               temp_c)
+                               temp_c, nodes)
     except (OSError, ValueError, sim.SimError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

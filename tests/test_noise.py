@@ -74,20 +74,72 @@ def test_crossings_of_one_conversion():
     assert noise.crossings(DESIGN.f_drive_hz) == round(2 * DESIGN.f_drive_hz * 1e-3)
 
 
+def _core_nets():
+    """Each port of ppf_core by the front end's net that its instance in ppf_frontend puts on it."""
+    core = (ROOT / "cells" / "ppf_core.spice").read_text()
+    front = (ROOT / "cells" / "ppf_frontend.spice").read_text()
+    ports = re.search(r"^\.subckt ppf_core (.*)$", core, re.MULTILINE).group(1).split()
+    instance = re.search(rf"^{noise.CORE_INSTANCE} (.*) ppf_core$", front, re.MULTILINE).group(1).split()
+    return dict(zip(ports, instance))
+
+
 def test_sources_sit_across_the_strings_of_the_cell():
-    """Each source's nodes are the ends of one resistor string of the schematic."""
+    """Each source's nodes are the ends of one resistor string of the schematic, as nets of the front end."""
     cell = (ROOT / "cells" / "ppf_core.spice").read_text()
+    nets_of = _core_nets()
     ends = {}
     for name in ("r1p", "r2p", "r1n", "r2n"):
         lines = [line.split() for line in cell.splitlines() if re.match(rf"x{name}_\d+ ", line)]
         nets = [net for line in lines for net in line[1:3]]
-        ends[name] = {net for net in nets if nets.count(net) == 1}
-    deck = noise.jitter_deck(DESIGN)
-    for name, nets in ends.items():
-        source = re.search(rf"^inoise_{name} (\S+) (\S+) trrandom\(2 \{{tnoise\}} 0 \{{sig_{name[:2]}\}} 0\)",
-                           deck, re.MULTILINE)
-        assert source, name
-        assert set(source.groups()) == nets, name
+        ends[name] = {noise.DUT + nets_of[net] for net in nets if nets.count(net) == 1}
+    for deck in (noise.jitter_deck(DESIGN), noise.static_deck(DESIGN)):
+        for name, nets in ends.items():
+            source = re.search(rf"^inoise_{name} (\S+) (\S+) trrandom\(2 \{{tnoise\}} 0 \{{sig_{name[:2]}\}} 0\)",
+                               deck, re.MULTILINE)
+            assert source, name
+            assert set(source.groups()) == nets, name
+
+
+def test_comparator_held_on_the_front_ends_filter_outputs():
+    """The sizing run holds the comparator's inputs, the core's ppf_outp and ppf_outn, 1 mV apart."""
+    nets_of = _core_nets()
+    deck = noise.sizing_deck(DESIGN)
+    for port, level in (("ppf_outp", "vcm+0.5m"), ("ppf_outn", "vcm-0.5m")):
+        assert re.search(rf"^v\S+ {re.escape(noise.DUT + nets_of[port])} 0 \{{{re.escape(level)}\}}$", deck,
+                         re.MULTILINE), port
+    assert re.search(r"^x\S+ .* ppf_frontend$", deck, re.MULTILINE)
+    assert "ppf_core" not in deck
+
+
+def _front_end_schematic():
+    return "".join((ROOT / "cells" / f"{name}.spice").read_text()
+                   for name in ("ppf_frontend", "ppf_core", "test_mux4", "test_buf"))
+
+
+FLAT = """\
+.subckt ppf_frontend vdd vss vdd_test clk_drive clk_cmp cmp_outp cmp_outn sel[1] sel[0] en amux
+X0 xcore_cmp_dp ppf_outp xcore_cmp_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1
+X1 xcore_cmp_tail xcore_cmp_clk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
+.ends
+"""
+
+
+def test_comparator_nodes_of_the_schematic_and_the_flat_front_end():
+    core = (ROOT / "cells" / "ppf_core.spice").read_text()
+    assert re.search(r"^x\S+ cmp_dp ppf_outp cmp_tail ", core, re.MULTILINE)
+    assert re.search(r"^x\S+ cmp_tail cmp_clk vss ", core, re.MULTILINE)
+    assert noise.comparator_nodes(_front_end_schematic()) == {"CMP_CLK": "xdut.xcore.cmp_clk",
+                                                              "CMP_DP": "xdut.xcore.cmp_dp"}
+    assert noise.comparator_nodes(FLAT) == {"CMP_CLK": "xdut.xcore_cmp_clk", "CMP_DP": "xdut.xcore_cmp_dp"}
+    filled = noise.fill(noise.sizing_deck(DESIGN), noise.comparator_nodes(FLAT))
+    assert "v(xdut.xcore_cmp_clk)" in filled and "v(xdut.xcore_cmp_dp)" in filled
+
+
+@pytest.mark.parametrize("text", [FLAT.replace("xcore_cmp_clk", "cmp_clk"), FLAT.replace(".ends\n", ""),
+                                  FLAT.replace("ppf_frontend", "ppf_core"), ""])
+def test_comparator_nodes_missing_fail(text):
+    with pytest.raises(noise.NoiseError):
+        noise.comparator_nodes(text)
 
 
 def test_sizing_strings_are_drawn_as_the_cell():

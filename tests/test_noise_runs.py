@@ -15,15 +15,19 @@ RECORD = ROOT / "design" / "noise.toml"
 READING_TOLERANCE = 0.25
 
 
+FRONTEND = [ROOT / "cells" / f"{name}.spice" for name in ("ppf_frontend", "ppf_core", "test_mux4", "test_buf")]
+NODES = noise.comparator_nodes("".join(path.read_text() for path in FRONTEND))
+
+
 def schematic(corner="tt", vdd=3.3, temp=25.0):
     head = sim.header(corner, vdd, temp)
-    return lambda text: sim.compose(text, [ROOT / "cells" / "ppf_core.spice"], head)
+    return lambda text: sim.compose(text, FRONTEND, head)
 
 
 @pytest.fixture(scope="module")
 def static_tt(tmp_path_factory):
     """Sizing and static runs on the schematic at tt and 25 C."""
-    return noise.run_static(DECKS, schematic(), tmp_path_factory.mktemp("noise_static"), DESIGN.c_tot_f)
+    return noise.run_static(DECKS, schematic(), tmp_path_factory.mktemp("noise_static"), DESIGN.c_tot_f, NODES)
 
 
 def test_strings_read_4kt_over_r(static_tt):
@@ -80,7 +84,7 @@ def test_reading_check_by_hand():
 
 def test_transient_jitter_decides_the_differential_reading(tmp_path):
     """The filter's jitter on the schematic at tt and 25 C against the derivation's two readings."""
-    result = noise.measure(DESIGN, DECKS, schematic(), tmp_path, 3.3, 25.0)
+    result = noise.measure(DESIGN, DECKS, schematic(), tmp_path, 3.3, 25.0, NODES)
     predicted = _predicted("tt", 3.3, 25.0)
     assert _decides_differential(result["sigma_filter"], predicted), (result["sigma_filter"], predicted)
 

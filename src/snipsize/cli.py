@@ -10,6 +10,8 @@ from . import comparator, netlist, sampling, sizes, spec
 SIZES = Path("design/sizes.toml")
 KIT = Path("design/kit.toml")
 SCHEMATIC = Path("cells/ppf_core.spice")
+# the front end's schematic, with the cells it holds
+FRONTEND_SCHEMATIC = [Path(f"cells/{cell}.spice") for cell in ("ppf_frontend", "ppf_core", "test_mux4", "test_buf")]
 # the stepped and history sampling studies run for many drive periods
 STUDY_TIMEOUT_S = 3600
 
@@ -102,15 +104,25 @@ def cmd_study(args):
     print(f"ran in {folder}")
 
 
+def _noise_netlists(args):
+    """The front end's netlists of a noise run: the schematic's cells, or the one file given."""
+    return FRONTEND_SCHEMATIC if args.netlist is None else [Path(args.netlist)]
+
+
+def _noise_nodes(args):
+    from . import noise
+    return noise.comparator_nodes("".join(path.read_text() for path in _noise_netlists(args)))
+
+
 def _noise_compose(args, corner, vdd, temp, res, cap):
     from . import sim
     head = sim.header(corner, vdd, temp, res, cap)
-    return lambda text: sim.compose(text, [Path(args.netlist)], head)
+    return lambda text: sim.compose(text, _noise_netlists(args), head)
 
 
 def _noise_folder(args, *conditions):
     from . import sim
-    cell = Path(args.netlist)
+    cell = _noise_netlists(args)[0]
     return sim.run_folder(Path("build/noise"), *conditions, f"{cell.parent.name}-{cell.stem}", sim.file_tag(args.sizes))
 
 
@@ -118,7 +130,8 @@ def _noise_point(args, corner, vdd, temp, res, cap):
     from . import noise
     compose = _noise_compose(args, corner, vdd, temp, res, cap)
     folder = _noise_folder(args, "bench", corner, f"{temp:g}C", f"{vdd:g}V")
-    return noise.measure(sizes.load(args.sizes), noise.read_decks("benches"), compose, folder, vdd, temp)
+    return noise.measure(sizes.load(args.sizes), noise.read_decks("benches"), compose, folder, vdd, temp,
+                         _noise_nodes(args))
 
 
 def cmd_noise(args):
@@ -132,7 +145,7 @@ def cmd_noise(args):
             futures = {point: pool.submit(_noise_point, args, *point) for point in points}
             for point, future in futures.items():
                 results[point] = future.result()
-        text = report.noise_record(results, args.netlist, design, args.sizes)
+        text = report.noise_record(results, _noise_netlists(args)[0], design, args.sizes)
         Path(args.record).write_text(text)
         print(report.noise_points(results))
         print(f"wrote {args.record}")
@@ -142,7 +155,7 @@ def cmd_noise(args):
     decks = noise.read_decks("benches")
     if args.static:
         folder = _noise_folder(args, "static", *conditions)
-        _, result = noise.run_static(decks, compose, folder, design.c_tot_f)
+        _, result = noise.run_static(decks, compose, folder, design.c_tot_f, _noise_nodes(args))
         print(report.noise_static(result))
         print(f"ran in {folder}")
         return
@@ -152,7 +165,7 @@ def cmd_noise(args):
             print(f"{name} = {value:.6g}")
         return
     folder = _noise_folder(args, "sizing", *conditions)
-    print(report.noise_sources(noise.run_sizing(decks, compose, folder)))
+    print(report.noise_sources(noise.run_sizing(decks, compose, folder, _noise_nodes(args))))
     print(f"ran in {folder}")
 
 
@@ -191,16 +204,16 @@ def cmd_loop(args):
     print(loop.summary(sigma_t, crossings, trials, seed))
 
 
-def add_conditions(parser):
-    """The corner, supply, temperature, sizes and netlist of a run on ppf_core."""
+def add_conditions(parser, netlist_default=str(SCHEMATIC),
+                   netlist_help="ppf_core netlist to run, the schematic unless given (build/extracted/ppf_core.spice)"):
+    """The corner, supply, temperature, sizes and netlist of a run on ppf_core, or on the front end."""
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdd", type=float, default=3.3)
     parser.add_argument("--temp", type=float, default=25.0)
     parser.add_argument("--res", choices=("nom", "low", "high"), default="nom")
     parser.add_argument("--cap", choices=("nom", "low", "high"), default="nom")
     parser.add_argument("--sizes", default=str(SIZES))
-    parser.add_argument("--netlist", default=str(SCHEMATIC),
-                        help="ppf_core netlist to run, the schematic unless given (build/extracted/ppf_core.spice)")
+    parser.add_argument("--netlist", default=netlist_default, help=netlist_help)
 
 
 def cmd_cosize(args):
@@ -250,7 +263,8 @@ def main(argv=None):
     study.set_defaults(run=cmd_study)
 
     sources = commands.add_parser("noise", help="size the transient noise sources from .noise, and run the noise checks")
-    add_conditions(sources)
+    add_conditions(sources, None, "ppf_frontend netlist to run, the schematic's cells unless given "
+                                  "(build/extracted/ppf_frontend.spice)")
     action = sources.add_mutually_exclusive_group()
     action.add_argument("--static", action="store_true",
                         help="node noise with the drives held: .noise, the transient with the sources, and kT/C_tot")

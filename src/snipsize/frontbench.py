@@ -70,6 +70,18 @@ def _times(sizes, periods=PERIODS):
     return {"fdrv": _number(sizes.f_drive_hz), "stop": f"{netlist.TDEL_S + netlist.TEDGE_S + periods * period:.6e}"}
 
 
+# the front end's supplies, its drive clock and sel[1:0] = 00; the clock line is the bench's own
+SUPPLIES = """\
+vvdd vdd 0 {{vdd}}
+vvss vss 0 0
+vtest vdd_test 0 {{vdd}}
+{clock}
+btemp temp_c 0 v=temper
+vsel1 sel[1] 0 0
+vsel0 sel[0] 0 0
+"""
+DRIVE_CLOCK = "vclk clk_drive 0 pulse(0 {vdd} {tdel} {tedge} {tedge} {tper/2-tedge} {tper})"
+
 HEAD = """\
 {title}
 {generated}
@@ -77,26 +89,42 @@ HEAD = """\
 .param fdrv={fdrv} tper={{1/fdrv}} tdel=1n tedge=200p
 .param ustart={ustart}
 
-vvdd vdd 0 {{vdd}}
-vvss vss 0 0
-vtest vdd_test 0 {{vdd}}
-vclk clk_drive 0 pulse(0 {{vdd}} {{tdel}} {{tedge}} {{tedge}} {{tper/2-tedge}} {{tper}})
-btemp temp_c 0 v=temper
-vsel1 sel[1] 0 0
-vsel0 sel[0] 0 0
-"""
+""" + SUPPLIES.replace("{clock}", DRIVE_CLOCK.replace("{", "{{").replace("}", "}}"))
+
+
+def supplies(clock=DRIVE_CLOCK):
+    """The front end's supplies and sel[1:0] = 00, with clock as the line that drives clk_drive."""
+    return SUPPLIES.format(clock=clock)
+
+
+def head(sizes, generated, title):
+    """Title, drive parameters and supplies of a clocked front-end deck."""
+    ustart, _ = netlist.steady_state_start(sizes)
+    return HEAD.format(title=title, generated=generated, fdrv=_number(sizes.f_drive_hz), ustart=_number(ustart))
 
 STANDIN = bufbench.PAD_STANDIN
 
-# sensing mode with the readout stand-in, as the phase bench of ppf_core
-FRONT_CLOCKED = """\
+# Sensing mode: the mux and the buffer off, the pad stand-in with the probe on it and the pad
+# held at 0 V through the tester. Every bench of the front end in sensing mode starts with it.
+SENSING = """\
 {instance}
 ven en 0 0
 xpad amux pad vddio vss pad_standin
 vddio vddio 0 {{vdd}}
 cprobe pad vss {probe}
 rtester pad vss {held}
-{readout}
+"""
+
+
+def sensing():
+    """The front end xdut in sensing mode; the deck adds STANDIN, for the pad_standin subcircuit."""
+    return SENSING.format(instance=_frontend("dut", "clk_cmp", "cmp_outp", "cmp_outn", "en", "amux"),
+                          probe=bufbench.PROBE, held=_number(PAD_HELD_OHM))
+
+
+# sensing mode with the readout stand-in, as the phase bench of ppf_core
+FRONT_CLOCKED = """\
+{sensing}{readout}
 {standin}
 * analytic steady state at the end of the low half period
 .ic v(xdut.ppf_outp)={{vdd*(0.5-ustart)}} v(xdut.ppf_outn)={{vdd*(0.5+ustart)}}
@@ -139,14 +167,12 @@ def _readout():
     return text.replace("v(ppf_outp)", "v(xdut.ppf_outp)").replace("v(ppf_outn)", "v(xdut.ppf_outn)")
 
 
-def phase_deck(sizes, generated, title, control, periods=PERIODS):
-    ustart, _ = netlist.steady_state_start(sizes)
-    times = _times(sizes, periods)
-    head = HEAD.format(title=title, generated=generated, fdrv=times["fdrv"], ustart=_number(ustart))
-    body = FRONT_CLOCKED.format(instance=_frontend("dut", "clk_cmp", "cmp_outp", "cmp_outn", "en", "amux"),
-                                probe=bufbench.PROBE, held=_number(PAD_HELD_OHM), readout=_readout(),
-                                standin=STANDIN, step=STEP, stop=times["stop"])
-    return head + body + control.replace("{free}", _number(PAD_FREE_OHM))
+def phase_deck(sizes, generated, title, control, periods=PERIODS, step=STEP, readout=None):
+    """The front end in sensing mode, its comparator clocked at each crossing by the readout stand-in
+    unless readout gives other lines for clk_cmp and the comparator's outputs."""
+    body = FRONT_CLOCKED.format(sensing=sensing(), readout=_readout() if readout is None else readout,
+                                standin=STANDIN, step=step, stop=_times(sizes, periods)["stop"])
+    return head(sizes, generated, title) + body + control.replace("{free}", _number(PAD_FREE_OHM))
 
 
 RON_DECK = """\

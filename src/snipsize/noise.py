@@ -4,7 +4,7 @@ import bisect
 import math
 from pathlib import Path
 
-from . import comparator, kit, netlist, phase, sim
+from . import comparator, frontbench, kit, netlist, phase, sim
 
 BOLTZMANN = 1.380649e-23
 
@@ -58,6 +58,10 @@ def crossings(f_drive_hz, conversion_s=CONVERSION_S):
 
 # decks
 
+# The filter's inner nets, by their names in ppf_frontend, which the schematic and the flat
+# extracted front end share.
+DUT = "xdut."
+
 def _string(name, top, bottom, count, length_um):
     nets = [top] + [f"{name}_{index}" for index in range(1, count)] + [bottom]
     return [f"x{name}_{index} {nets[index]} {nets[index + 1]} vss {kit.RES_HIGH_PO.model} l={length_um:g}"
@@ -69,10 +73,7 @@ SIZING_DECK = """\
 {generated}
 
 .param vcm={{vdd/2}} itail=100u tedge=200p
-vvdd vdd 0 {{vdd}}
-vvss vss 0 0
-vmid mid 0 dc {{vdd/2}} ac 1
-btemp temp_c 0 v=temper
+{supplies}vmid mid 0 dc {{vdd/2}} ac 1
 
 * R1 and R2 of one half as drawn, each with VDD/2 across it as at a crossing, once from VDD
 * and once to ground. Both ends sit on sources, so the whole noise current of a string
@@ -98,14 +99,15 @@ rnn vdd nn 500 noisy=0
 vninp ninp 0 dc {{vcm}} ac 1
 vninn ninn 0 {{vcm}}
 
-* the comparator of the core deciding 1 mV, for the time its first stage integrates
-xdut vdd vss drive clk_cmp cmp_inp cmp_inn drv_p drv_n cmp_outp cmp_outn ppf_core
-vdrive drive 0 0
-vcinp cmp_inp 0 {{vcm+0.5m}}
-vcinn cmp_inn 0 {{vcm-0.5m}}
-vclk clk_cmp 0 pulse(0 {{vdd}} 5n {{tedge}} {{tedge}} 40n 100n)
+* the comparator of the front end deciding 1 mV, for the time its first stage integrates, with
+* clk_drive low. Its inputs are the filter's outputs, held by sources, so the filter, the mux's
+* channels and the buffer's input load only the sources.
+{sensing}vcinp {d}ppf_outp 0 {{vcm+0.5m}}
+vcinn {d}ppf_outn 0 {{vcm-0.5m}}
+vclkcmp clk_cmp 0 pulse(0 {{vdd}} 5n {{tedge}} {{tedge}} 40n 100n)
 cloadp cmp_outp 0 {load}
 cloadn cmp_outn 0 {load}
+{standin}
 
 .control
 op
@@ -129,8 +131,8 @@ print cmp_density_v2_hz
 tran 10p 20n 0 10p
 let vcm_level = mean(v(vdd))/2
 let release = mean(v(vdd)) - {swing}
-meas tran t_tail when v(xdut.cmp_clk)=$&vcm_level rise=1
-meas tran t_node when v(xdut.cmp_dp)=$&release fall=1
+meas tran t_tail when v(@CMP_CLK@)=$&vcm_level rise=1
+meas tran t_node when v(@CMP_DP@)=$&release fall=1
 let integration_s = t_node - t_tail
 print integration_s
 {summary}
@@ -154,13 +156,15 @@ def sizing_deck(sizes, source="design/sizes.toml"):
     return SIZING_DECK.format(
         generated=netlist.GENERATED.format(source=source), strings="\n".join(strings),
         resistances="\n".join(resistances), densities="\n".join(densities), summary="\n".join(summary),
+        supplies=frontbench.supplies("vclk clk_drive 0 0"), sensing=frontbench.sensing(), d=DUT,
+        standin=frontbench.STANDIN,
         nfet=kit.model("nfet_g5v0d10v5"), tail_w=f"{comparator.SIZES.tail_w_um:g}",
         tail_l=f"{comparator.SIZES.tail_l_um:g}", input_w=f"{comparator.SIZES.input_w_um:g}",
         input_l=f"{comparator.SIZES.input_l_um:g}", load=netlist.READOUT_LOAD, swing=f"{comparator.LATCH_SWING_V:g}")
 
 
 JITTER_DECK = """\
-* noise_jitter: crossings of ppf_core with a transient noise source across each resistor string, comparator in reset
+* noise_jitter: crossings of ppf_frontend in sensing mode with a transient noise source across each resistor string, comparator in reset
 {generated}
 
 .param fdrv={fdrv} tper={{1/fdrv}} tdel=1n tedge=200p
@@ -169,25 +173,18 @@ JITTER_DECK = """\
 * rms of the sources, from the .noise run of the strings at this corner and temperature
 .param sig_r1=@SIGMA_R1@ sig_r2=@SIGMA_R2@
 
-xdut vdd vss clk_drive clk_cmp ppf_outp ppf_outn drv_p drv_n cmp_outp cmp_outn ppf_core
-vvdd vdd 0 {{vdd}}
-vvss vss 0 0
-vclk clk_drive 0 pulse(0 {{vdd}} {{tdel}} {{tedge}} {{tedge}} {{tper/2-tedge}} {{tper}})
-btemp temp_c 0 v=temper
-
+{supplies}{sensing}
 * The comparator is held in reset, as it is up to its edge at each crossing. Clocked at every
 * crossing, its fast edges need a step well under the 1 ns used here; at 1 ns about one
 * crossing in ten came some 90 ps early, and a 0.25 ns step removed those.
 vclkcmp clk_cmp 0 0
 {loads}
 * the resistors' noise, a Norton source across each string of each half
-inoise_r1p drv_p ppf_outp trrandom(2 {{tnoise}} 0 {{sig_r1}} 0)
-inoise_r2p drv_n ppf_outp trrandom(2 {{tnoise}} 0 {{sig_r2}} 0)
-inoise_r1n drv_n ppf_outn trrandom(2 {{tnoise}} 0 {{sig_r1}} 0)
-inoise_r2n drv_p ppf_outn trrandom(2 {{tnoise}} 0 {{sig_r2}} 0)
+{sources}
 
+{standin}
 * analytic steady state at the end of the low half period
-.ic v(ppf_outp)={{vdd*(0.5-ustart)}} v(ppf_outn)={{vdd*(0.5+ustart)}}
+.ic v({d}ppf_outp)={{vdd*(0.5-ustart)}} v({d}ppf_outn)={{vdd*(0.5+ustart)}}
 
 .option reltol=1e-4
 .tran {step} {stop} 0 {step}
@@ -196,11 +193,20 @@ inoise_r2n drv_p ppf_outn trrandom(2 {{tnoise}} 0 {{sig_r2}} 0)
 set numdgt=12
 run
 meas tran temp_c avg v(temp_c)
-let diff = v(ppf_outp) - v(ppf_outn)
+let diff = v({d}ppf_outp) - v({d}ppf_outn)
 wrdata noise.dat v(clk_drive) diff
 .endc
 .end
 """
+
+# each string of each half: its name, the drive at its far end and the output it feeds
+SOURCES = (("r1p", "drv_p", "ppf_outp"), ("r2p", "drv_n", "ppf_outp"), ("r1n", "drv_n", "ppf_outn"),
+           ("r2n", "drv_p", "ppf_outn"))
+
+
+def _sources():
+    return "\n".join(f"inoise_{name} {DUT}{drive} {DUT}{out} trrandom(2 {{tnoise}} 0 {{sig_{name[:2]}}} 0)"
+                     for name, drive, out in SOURCES)
 
 
 def jitter_deck(sizes, source="design/sizes.toml"):
@@ -210,35 +216,38 @@ def jitter_deck(sizes, source="design/sizes.toml"):
     stop = netlist.TDEL_S + netlist.TEDGE_S + periods / sizes.f_drive_hz + 2.5 * SLOPE_SPAN_S
     return JITTER_DECK.format(generated=netlist.GENERATED.format(source=source), fdrv=netlist._number(sizes.f_drive_hz),
                               ustart=netlist._number(ustart), tnoise=f"{NOISE_STEP_S * 1e12:g}p",
-                              loads=netlist.LOADS.format(load=netlist.READOUT_LOAD), stop=f"{stop:.6e}",
-                              step=JITTER_STEP)
+                              supplies=frontbench.supplies(), sensing=frontbench.sensing(),
+                              loads=netlist.LOADS.format(load=netlist.READOUT_LOAD), sources=_sources(),
+                              standin=frontbench.STANDIN, d=DUT, stop=f"{stop:.6e}", step=JITTER_STEP)
 
 
-PHASE_DECK = """\
-* noise_phase: zero-crossing phase of ppf_core at two temperatures either side of the run's own
-{generated}
-
-""" + netlist.PHASE_CIRCUIT + """
+# the phase bench of the front end at two temperatures either side of the run's own
+PHASE_CONTROL = """\
 .control
 option temp=@TEMP_LOW@
-tran {step} {stop} 0 {step}
-let diff = v(ppf_outp) - v(ppf_outn)
+run
+let diff = v({d}ppf_outp) - v({d}ppf_outn)
 wrdata phase_low.dat v(clk_drive) diff v(temp_c)
 option temp=@TEMP_HIGH@
-tran {step} {stop} 0 {step}
-let diff = v(ppf_outp) - v(ppf_outn)
+run
+let diff = v({d}ppf_outp) - v({d}ppf_outn)
 wrdata phase_high.dat v(clk_drive) diff v(temp_c)
 .endc
 .end
-"""
+""".format(d=DUT)
+PHASE_TITLE = ("* noise_phase: zero-crossing phase of ppf_frontend in sensing mode at two temperatures either side "
+               "of the run's own, comparator in reset")
+# Clocked by the readout stand-in, the extracted front end stopped on a step too small at the
+# first decision at tt and 120, 125 and 130 C (at 100 ps and at 400 ps), with the trouble in
+# the buffer's inner node xbuf_d1. The comparator is held in reset as in the jitter run; its
+# kickback after a crossing is common to the two temperatures.
+PHASE_READOUT = "\n* the comparator held in reset, as in the jitter run\nvclkcmp clk_cmp 0 0\n" + netlist.LOADS.format(
+    load=netlist.READOUT_LOAD)
 
 
 def phase_deck(sizes, source="design/sizes.toml"):
-    ustart, _ = netlist.steady_state_start(sizes)
-    stop = netlist.TDEL_S + netlist.TEDGE_S + netlist.PHASE_PERIODS / sizes.f_drive_hz
-    return PHASE_DECK.format(generated=netlist.GENERATED.format(source=source), fdrv=netlist._number(sizes.f_drive_hz),
-                             ustart=netlist._number(ustart), readout=netlist.readout(), step=SENSITIVITY_STEP,
-                             stop=f"{stop:.6e}")
+    return frontbench.phase_deck(sizes, netlist.GENERATED.format(source=source), PHASE_TITLE, PHASE_CONTROL,
+                                 netlist.PHASE_PERIODS, SENSITIVITY_STEP, PHASE_READOUT)
 
 
 STATIC_DECK = """\
@@ -249,21 +258,15 @@ STATIC_DECK = """\
 * rms of the sources, from the .noise run of the strings at this corner and temperature
 .param sig_r1=@SIGMA_R1@ sig_r2=@SIGMA_R2@
 
-* clk_drive low and the comparator in reset; sources hold the drives where the drivers put them
-xdut vdd vss clk_drive clk_cmp ppf_outp ppf_outn drv_p drv_n cmp_outp cmp_outn ppf_core
-vvdd vdd 0 {{vdd}}
-vvss vss 0 0
-vclk clk_drive 0 dc 0 ac 1
-vclkcmp clk_cmp 0 0
-vdrv_p drv_p 0 0
-vdrv_n drv_n 0 {{vdd}}
-btemp temp_c 0 v=temper
+* ppf_frontend in sensing mode, clk_drive low and the comparator in reset; sources hold the
+* drives where the drivers put them
+{supplies}{sensing}vclkcmp clk_cmp 0 0
+vdrv_p {d}drv_p 0 0
+vdrv_n {d}drv_n 0 {{vdd}}
 {loads}
-inoise_r1p drv_p ppf_outp trrandom(2 {{tnoise}} 0 {{sig_r1}} 0)
-inoise_r2p drv_n ppf_outp trrandom(2 {{tnoise}} 0 {{sig_r2}} 0)
-inoise_r1n drv_n ppf_outn trrandom(2 {{tnoise}} 0 {{sig_r1}} 0)
-inoise_r2n drv_p ppf_outn trrandom(2 {{tnoise}} 0 {{sig_r2}} 0)
+{sources}
 
+{standin}
 .option reltol=1e-4
 
 .control
@@ -271,14 +274,14 @@ op
 let temp_c = v(temp_c)
 print temp_c
 set numdgt=12
-noise v(ppf_outp) vclk dec 20 1e3 1e10
+noise v({d}ppf_outp) vclk dec 20 1e3 1e10
 let noise_outp_v2 = onoise_total^2
 set noise_outp = "$&noise_outp_v2"
-noise v(ppf_outn) vclk dec 20 1e3 1e10
+noise v({d}ppf_outn) vclk dec 20 1e3 1e10
 let noise_outn_v2 = onoise_total^2
 set noise_outn = "$&noise_outn_v2"
 tran {step} {stop} 0 {step}
-wrdata static.dat v(ppf_outp) v(ppf_outn)
+wrdata static.dat v({d}ppf_outp) v({d}ppf_outn)
 let noise_outp_v2 = $noise_outp
 let noise_outn_v2 = $noise_outn
 print noise_outp_v2 noise_outn_v2
@@ -292,8 +295,43 @@ STATIC_STOP_S = 150e-6
 
 def static_deck(sizes, source="design/sizes.toml"):
     return STATIC_DECK.format(generated=netlist.GENERATED.format(source=source), tnoise=f"{NOISE_STEP_S * 1e9:g}n",
+                              supplies=frontbench.supplies("vclk clk_drive 0 dc 0 ac 1"),
+                              sensing=frontbench.sensing(), d=DUT, sources=_sources(), standin=frontbench.STANDIN,
                               loads=netlist.LOADS.format(load=netlist.READOUT_LOAD), step=JITTER_STEP,
                               stop=f"{STATIC_STOP_S:.3e}")
+
+
+# The comparator's clock and first-stage node lie inside ppf_core. The schematic keeps the
+# core as an instance, so they are xdut.xcore.cmp_clk; Magic flattens the extracted front end
+# and names them xcore_cmp_clk in it.
+CORE_INSTANCE = "xcore"
+COMPARATOR_NODES = {"CMP_CLK": "cmp_clk", "CMP_DP": "cmp_dp"}
+
+
+def _front_end_lines(text):
+    lines, inside = [], False
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1] == "ppf_frontend"
+        elif inside and fields and fields[0].lower() == ".ends":
+            return lines
+        elif inside:
+            lines.append(fields)
+    raise NoiseError("the netlist holds no complete subcircuit ppf_frontend")
+
+
+def comparator_nodes(netlist_text):
+    """Fields of the sizing deck: the comparator's inner nodes in xdut, hierarchical or flat."""
+    lines = _front_end_lines(netlist_text)
+    if any(fields[0].lower() == CORE_INSTANCE and fields[-1] == "ppf_core" for fields in lines):
+        return {field: f"{DUT}{CORE_INSTANCE}.{net}" for field, net in COMPARATOR_NODES.items()}
+    nets = {field for fields in lines for field in fields[1:]}
+    flat = {field: f"{CORE_INSTANCE}_{net}" for field, net in COMPARATOR_NODES.items()}
+    if all(net in nets for net in flat.values()):
+        return {field: DUT + net for field, net in flat.items()}
+    raise NoiseError(f"ppf_frontend has neither an instance {CORE_INSTANCE} of ppf_core nor the flat nets "
+                     f"{', '.join(flat.values())}")
 
 
 def fill(text, fields):
@@ -459,29 +497,30 @@ def sigma_fields(strings):
     return {"SIGMA_R1": f"{strings['r1_sigma_a']:.6e}", "SIGMA_R2": f"{strings['r2_sigma_a']:.6e}"}
 
 
-def run_sizing(decks, compose, folder, timeout=600):
-    """The sources' sizing run alone, in its own folder."""
-    return sizing(_run(compose, decks["noise_sizing"], Path(folder), timeout))
+def run_sizing(decks, compose, folder, nodes, timeout=600):
+    """The sources' sizing run alone, in its own folder; nodes from comparator_nodes."""
+    return sizing(_run(compose, fill(decks["noise_sizing"], nodes), Path(folder), timeout))
 
 
-def run_static(decks, compose, folder, c_tot_f, timeout=1800):
+def run_static(decks, compose, folder, c_tot_f, nodes, timeout=1800):
     """The sizing run and the static check, each in a folder of its own under folder."""
     folder = Path(folder)
-    strings = run_sizing(decks, compose, folder / "sizing", timeout)
+    strings = run_sizing(decks, compose, folder / "sizing", nodes, timeout)
     log = _run(compose, fill(decks["noise_static"], sigma_fields(strings)), folder / "static", timeout)
     return strings, static(log, (folder / "static" / "static.dat").read_text(), strings["temp_c"], c_tot_f)
 
 
-def measure(sizes, decks, compose, folder, vdd, temp_c, timeout=1800):
+def measure(sizes, decks, compose, folder, vdd, temp_c, nodes, timeout=1800):
     """Every figure of the noise bench at one corner and temperature.
 
     compose turns a deck into the text ngspice runs, with the models, conditions and the
-    netlist of ppf_core. Each run has its own folder under folder.
+    netlists of ppf_frontend, and nodes names the comparator's inner nodes in them
+    (comparator_nodes). Each run has its own folder under folder.
     """
     folder = Path(folder)
     period = 1 / sizes.f_drive_hz
 
-    strings = run_sizing(decks, compose, folder / "sizing", timeout)
+    strings = run_sizing(decks, compose, folder / "sizing", nodes, timeout)
     phase.check_temperature(strings["temp_c"], temp_c)
 
     log = _run(compose, fill(decks["noise_jitter"], sigma_fields(strings)), folder / "jitter", timeout)
