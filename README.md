@@ -17,7 +17,7 @@ Both create what they need on a fresh machine of this kind: a virtual environmen
 
 The steps can also be run one at a time with the `snipsize` command (`.venv/bin/snipsize kit`, `solve`, `netlist`, `layout`). `snipsize kit` prints the measured figures as a table (TC1, TC2, α, the corner ratios and the switch) before it writes `design/kit.toml`, as `snipsize solve` does with the sizes. `snipsize theory` (or `make theory`) prints the derivation's FoM reproduction and the sensitivity, noise and budget tables of the sized filter. `snipsize study NAME` runs a study deck from `benches/studies/` on the schematic at a chosen corner (`--netlist build/extracted/ppf_core.spice` runs it on the extracted core, and `--set NAME=VALUE` replaces a field of the deck, such as `HOLD_OFFSET` of `sampling_hold`), and `doc/design.md` names the studies behind its figures. Every study and kit run gets a new folder of its own under `build/studies` or `build/kit`, named after its conditions with a unique ending, so runs started together never read each other's output. The command prints the folder it used.
 
-`snipsize noise` prints the transient noise sources that stand in for the filter's resistors, sized from a `.noise` run at one corner and temperature. With `--static` it runs the static check (each node's noise from `.noise`, from a transient with the sources, and kT/C_tot), with `--bench` the noise bench at one point, and with `--record design/noise.toml --netlist build/extracted/ppf_core.spice` the bench at every point of the `temperature_noise` row, written to that file. `snipsize loop` runs the behavioural model of the readout's tracking loop for the worst point of `design/noise.toml`. Their runs go under `build/noise`.
+`snipsize noise` prints the transient noise sources that stand in for the filter's resistors, sized from a `.noise` run at one corner and temperature. With `--static` it runs the static check (each node's noise from `.noise`, from a transient with the sources, and kT/C_tot), with `--bench` the noise bench at one point, and with `--record design/noise.toml --netlist build/extracted/ppf_frontend.spice` the bench at every point of the `temperature_noise` row, written to that file. The noise runs are of the front end in sensing mode, on the schematic's four cells unless `--netlist` names an extracted `ppf_frontend`. `snipsize loop` runs the behavioural model of the readout's tracking loop for the worst point of `design/noise.toml`. Their runs go under `build/noise`.
 
 ## Tools the project needs
 

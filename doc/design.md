@@ -440,6 +440,17 @@ In the jitter run the comparator is held in reset, as it is in operation until i
 
 These come from `snipsize noise --record design/noise.toml --netlist build/extracted/ppf_core.spice` on 2026-12-20, which runs the bench's decks at every point of the row and keeps the figures in `design/noise.toml`. `signoff sim` of the bench at ss and -40 °C on the same day gave the same figures. The row holds at every point, the worst at ss and -40 °C with 22.6 mK, where the slope and the sensitivity are both smallest. The comparator is the larger part everywhere. The bench's share of the sign-off budget is 8 core-minutes. One point alone took 34.5 s of CPU under `signoff sim`, and the record's six points took 5.6 core-minutes with three running at once on a busy machine.
 
+The bench now runs on the front end, `ppf_frontend` in sensing mode (`en` low, `sel[1:0]` = 00, the pad stand-in with 10 pF and the pad held at 0 V through 1 Ω, from the pieces of `src/snipsize/frontbench.py` that write `benches/frontend_phase.sp`), so that sign-off judges the filter with the mux's channels and the buffer on its nodes. The sources sit on `xdut.drv_p`, `xdut.drv_n`, `xdut.ppf_outp` and `xdut.ppf_outn`, names that the schematic and the flat extracted front end share. The comparator is sized as before with its inputs, the filter's outputs, held 1 mV apart by sources, and its clock and first-stage node are `xdut.xcore.cmp_clk` and `xdut.xcore.cmp_dp` in the schematic and `xdut.xcore_cmp_clk` and `xdut.xcore_cmp_dp` in the extracted netlist, which the bench reads from the netlist it is given. The sensitivity runs hold the comparator in reset, as the jitter run does: clocked by the readout stand-in, the extracted front end stopped on a step too small at its first decision at tt and 120, 125 and 130 °C, at 100 ps and at 400 ps, with the trouble in the buffer's inner node `xbuf_d1` (one-off runs on 2026-12-20). At tt and -40 °C the two read 0.025834 and 0.025794 °/K.
+
+| Point | Filter (ps) | Comparator (ps) | σ_t (ps) | Slope (mV/ns) | dφ/dT (°/K) | Noise (mK) | On the core (mK) |
+|---|---|---|---|---|---|---|---|
+| tt, 3.3 V, -40 °C | 13.1 | 38.4 | 40.6 | 8.66 | 0.0258 | 21.2 | 20.9 |
+| tt, 3.3 V, 125 °C | 17.7 | 56.8 | 59.5 | 7.94 | 0.0533 | 15.1 | 14.6 |
+| ss, 3.0 V, -40 °C | 19.0 | 48.2 | 51.8 | 6.22 | 0.0300 | 23.4 | 22.6 |
+| ss, 3.0 V, 125 °C | 27.4 | 74.4 | 79.3 | 5.70 | 0.0620 | 17.3 | 16.5 |
+
+These come from `signoff sim signoff/ppf_frontend.toml noise --corner tt` and `--corner ss` on the extracted front end on 2026-12-20. The row holds with the mux and the buffer attached, the worst still at ss and -40 °C with 23.4 mK, 3 % above the core's. The channels' load lowers the slope by about 3 % (8.66 against 8.96 mV/ns at tt and -40 °C), which raises the comparator's part by as much, and the comparator's input noise and integration time read as on the core (332.8 µV and 201.1 ps against 333.4 µV and 200.4 ps). The filter's part moves by -9 to +15 %, more than the load explains: with the same seed, a `trrandom` source draws other values beside the front end than beside the core (a one-off deck with one source and either cell, on 2026-12-20), so the two benches hold different draws and each spread is uncertain by about 7 % rms. On the schematic at tt and 25 °C (`snipsize noise --bench`, which now runs the four schematic cells) the front end reads a comparator noise of 482.575 µV and an integration of 145.494 ps, the same as the core to the last digit, a comparator part of 47.91 ps against 47.48 ps (the slope 10.07 against 10.16 mV/ns), a filter part of 13.64 ps against 12.74 ps and 18.87 mK against 18.73 mK. The front end costs more: each point took about 190 s of CPU under `signoff sim` (12 s sizing, 115 to 123 s jitter, 54 to 64 s sensitivity), against about 70 s on the core, because the extracted front end holds 290 transistors against the core's 37, and the Newton iterations per step stay the same. The six points come to about 19 core-minutes, against 7 before, and `design/noise.toml` still holds the record of the core.
+
 One-off runs of the jitter deck on the same netlist at ss and -40 °C with the same draws (on 2026-12-20, not kept as studies) set the maximum step. Against 1 ns the filter's spread moved by 0.1 % at 0.5 ns and by 0.3 % with reltol at 1e-6, while at 2 ns and 5 ns single crossings moved by up to 60 ps and the spread grew by 60 %.
 
 ### Which reading of the noise step
