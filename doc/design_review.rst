@@ -4,7 +4,8 @@ Design review
 The plan was reviewed once before design work began (findings R1 to R10), a
 second review of the plan, made by reading alone, added cases S1 to S4, and a
 review of the revised plan added V1 to V5, a review after step 3 added W1 to
-W4, and a review of the test buffer added T1 to T7. Each row gives the failing case,
+W4, a review of the test buffer added T1 to T7, and our own runs while building
+the test mux and the front end added F1 to F5. Each row gives the failing case,
 its severity, the fix in the design, and the test or run that covers it. A row
 whose part does not exist yet says "not built yet" and has a row in
 ``signoff/pending``.
@@ -46,7 +47,11 @@ First review
        phase and node range at tt and 25 C agree with it within 1.4 % and 4.1 %
        (``test_phase_of_the_extracted_core_at_25c``,
        ``test_node_range_of_the_extracted_core_with_its_wiring``). The ``mux_leak``
-       bench is not built yet (step 6).
+       bench runs the front end beside its own netlist with each channel a
+       capacitor equal to the channels' capacitance at 25 C, and reads 0.020
+       to 0.046 C over the corners at 125 C (row ``mux_off_error``, at most
+       0.1 C; see F1 below for why the reference is the front end's own
+       netlist).
    * - R3
      - A pad at 3.3 V with VDD at 3.0 V turns the off PMOS on and leaks 13 nA at
        125 C.
@@ -55,7 +60,11 @@ First review
        per channel suffices (the series-shunt channel of the first fix was
        dropped, see V1). The mux figure takes the larger magnitude of the pad
        at 0 V and at 3.3 V.
-     - Not built yet (step 6).
+     - ``mux_leak`` runs both pads in one deck and prints
+       ``mux_error_pad_low_c`` and ``mux_error_pad_high_c``. With ``en`` low
+       the shunt holds ``mux_out`` at ``vss`` and the buffer's output is
+       off, so the two read the same to four digits on the extracted front
+       end.
    * - R4
      - Sign-off did not fit its time on two cores.
      - high
@@ -71,8 +80,11 @@ First review
        circuits share one deck, with a null case below 0.01 C.
      - The phase bench pins a 50 ps step and reltol 1e-4. Our runs of the
        schematic at the step 1 sizes, tt and 25 C, with 10, 20, 50 and 100 ps read 91.6118,
-       91.6117, 91.6115 and 91.6121 deg. The null case belongs to the
-       ``mux_leak`` bench, not built yet.
+       91.6117, 91.6115 and 91.6121 deg. The front end's phase and current
+       benches pin 400 ps and ``pad_phase`` and ``mux_leak`` 1 ns, with the
+       step studies in the design document. Two alike front ends in the
+       ``mux_leak`` deck read below 0.01 C
+       (``test_two_alike_front_ends_read_below_the_floor``).
    * - R6
      - ``reset`` puts the temperature back, so a loop with ``alterparam`` ran every
        case at one temperature.
@@ -101,7 +113,10 @@ First review
      - medium
      - Size the switch near 4/8 um for its own reasons, and add a second fault
        entry on the project's own on-resistance prediction.
-     - Not built yet (step 6).
+     - The gate is 4/8 um, chosen from the co-sizing on the extracted front
+       end. ``mux_switch_quarter`` fails ``spec:mux_on_resistance`` and,
+       as ``mux_switch_quarter_prediction``,
+       ``test_on_resistance_against_the_prediction``.
    * - R9
      - No bench saw the comparator's delay, offset, kickback or noise.
      - medium
@@ -229,9 +244,9 @@ Review of the revision
      - high
      - One transmission gate per channel and a shunt that holds ``mux_out`` at
        ``vss`` while ``en`` is low.
-     - ``test_buf`` keeps the pad off the mux (step 5). The single-gate
-       channels and the shunt are not built yet (step 6,
-       ``ppf_frontend:spec:mux_on_resistance``).
+     - ``test_buf`` keeps the pad off the mux (step 5). ``mux_ron`` reads
+       1.66 to 2.18 kOhm at 125 C and 3.3 V over the corners on the
+       extracted ``test_mux4``, the worst at ss.
    * - V2
      - The selected channel, the buffer's input and its delay move the pad's
        crossing 4.5 to 6.0 deg from the unloaded node's, so a 5 deg row fails
@@ -244,8 +259,10 @@ Review of the revision
        at most 20 fF) and its crossing delay 2.2 to 4.7 ns, 1.4 to 3.0 deg
        (``buffer_crossing_delay``, at most 5 ns). The
        delay is held against a hand figure from the gm and the load
-       (``test_crossing_delay_from_the_bandwidth``). The row itself is not
-       built yet (step 6, ``snipsize:spec:pad_phase``).
+       (``test_crossing_delay_from_the_bandwidth``). ``pad_phase`` reads at
+       most 7.55 deg, at ss and -40 C, on the extracted front end, and
+       ``test_pad_phase_against_the_prediction`` holds the tool's
+       prediction against it at tt and 25 C on the schematic within 30 %.
    * - V3
      - The revised benches cost 48 to 59 core-minutes against 40.
      - medium
@@ -303,8 +320,9 @@ Review after step 3
      - ``test_buf`` has no ``vdd`` net: every pfet sits on ``vdd_test`` and
        every nfet on ``vss`` (``test_ports_and_no_vdd``). Its own current from
        ``vdd_test`` in test mode is the ``buffer_current`` row, 0.40 to 1.58 mA on the extracted netlist.
-       The ``current`` bench with ``en`` high and a channel selected needs
-       ``ppf_frontend`` (step 6, ``snipsize:integration:test_buf``).
+       The ``current`` bench runs the front end with ``en`` low and with
+       ``en`` high and ``ppf_outp`` selected, and ``supply_current`` holds
+       both.
    * - W2
      - The phase moves 237 ps from 3.0 to 3.6 V through the drivers' delay,
        and the plan put the readout's edge at the crossing plus the sampling
@@ -370,8 +388,8 @@ layout.
      - The row now bounds both signs: mean - 3 sigma and mean + 3 sigma
        read -23.7 and 22.2 mV over sign-off's 40 samples of the extracted
        netlist (``signoff sim signoff/ppf_frontend.toml buf_vos``,
-       2026-12-20). The mean of the two crossings is a duty of the
-       ``pad_phase`` bench (step 6, ``snipsize:spec:pad_phase``).
+       2026-12-20). ``pad_phase`` takes the mean of the two crossings
+       (``test_pad_figures_by_hand``).
    * - T2
      - The follow error is judged without mismatch. Over 100 samples of the
        schematic, 12 at ff and 125 C, 6 at ss and 125 C and 4 at tt and 25 C
@@ -428,3 +446,72 @@ any crossing); the extracted device sizes; the pad stand-in; and σ of the
 offset over 100 samples (7.2 to 8.3 mV). It did not check PSRR, noise,
 ESD, glitches on ``en``, ``vdd_test`` falling with ``en`` high, a pad driven
 past the rails, or the step 6 integration.
+
+Findings of the test mux and the front end
+------------------------------------------
+
+These came from our own runs while step 6 was built, not from a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A ``mux_leak`` reference of ``ppf_core`` with fixed capacitors read
+       0.56 C at ff and 125 C on the extracted front end. The front end's
+       routes add about 1.4 fF from each filter node to its in-phase drive,
+       and a ground capacitor matched at 25 C cannot stand in for that
+       (-0.23 C at ff by the derivation).
+     - high
+     - The reference is the netlist under test with the channel devices
+       taken out and a capacitor in their place, set from an AC run of both
+       at 25 C.
+     - ``test_reference_of_a_flat_netlist_drops_the_channels_alone``,
+       ``test_reference_of_the_schematic_passes_cref_down``,
+       ``test_leak_bench_load_against_the_channel_capacitance``. The AC
+       run's 6.34 fF and the load that matches the transient at 25 C,
+       6.36 fF, agree on the extracted front end at ff.
+   * - F2
+     - The schematic's channel devices carry no junction areas and are not
+       split into the drawn fingers, so the leak error on the schematic
+       (-0.086 C at ff and 125 C for 4/8 um) is neither the size nor always
+       the sign of the extracted one (-0.046 C).
+     - medium
+     - The width was chosen from the benches on the extracted front end,
+       drawn at each width. The schematic sweep is kept as a first ranking.
+     - The co-sizing tables in the design document.
+   * - F3
+     - Gates of 5/10 and 6/12 um are drawn in narrower fingers and read
+       0.138 and 0.112 C at ff and 125 C, past the 0.1 C row, although the
+       schematic sweep put them at 0.098 and 0.112 C.
+     - medium
+     - The gate stays at 4/8 um, two fingers of 2/4 um.
+     - The extracted co-sizing table.
+   * - F4
+     - A drawing that took the comparator's ports out to the cell's west
+       edge ran ``clk_cmp`` across the ``ppf_outp`` riser (0.10 fF to that
+       node alone). The readout stand-in then fired twice at a crossing,
+       ngspice's step collapsed at 7 of the 9 points of the phase bench,
+       and the layout refused the ``comparator_inputs_swapped`` fault's
+       copy.
+     - high
+     - The drawing was taken back. The ports stay at the core's top edge,
+       under the mux.
+     - ``signoff run`` (the phase bench at every point and the fault).
+       The port test is a listed miss
+       (``snipsize:miss:frontend_ports_inside``).
+   * - F5
+     - With ``test_buf``'s mirror node ``d1`` held at ``vss`` while off,
+       meant to keep it from floating, the input pair's tail and ``b2``
+       floated instead, and ``mux_leak`` stalled at tt and 25 C with the pad
+       at 3.3 V, equal to ``vdd_test``.
+     - medium
+     - The switch was taken out again. The buffer is as signed off in
+       step 5.
+     - ``mux_leak`` at tt in ``signoff run``.
+

@@ -22,8 +22,9 @@ CONVERSION_S = 1e-3
 SENSITIVITY_SPAN_K = 10.0
 # differential slope at a crossing, from the difference this far either side
 SLOPE_SPAN_S = 2e-9
-# The two phase runs differ only in temperature, so a step error common to both cancels.
-SENSITIVITY_STEP = "100p"
+# The two phase runs differ only in temperature, so a step error common to both cancels. They
+# take the front end's pinned step, at which its phase read within 0.0006 deg of 100 ps.
+SENSITIVITY_STEP = "400p"
 STRINGS = ("r1", "r2")
 SIDES = ("high", "low")
 

@@ -575,6 +575,62 @@ The pad current is not in these figures. Every bench feeds the stand-in's diodes
 
 At tt, 25 °C and VDD/2 on the schematic the input pairs' gm is 0.348 mS and the output devices' 10.77 mS (`bufbench.OP_DECK`). With both Miller capacitors as one 0.82 pF capacitor and the 10.36 pF load, the two-pole loop has its unity-gain frequency at 67.2 MHz and its second pole at 165.6 MHz. The follower then has a bandwidth of 94.0 MHz and delays a slow ramp by 1/ω_u = 2.37 ns. The `buf_ac` bench reads 84.2 MHz and the crossing bench 3.06 ns (our runs of the generated decks on `cells/test_buf.spice`, 2026-12-20). At the earlier 14 µm capacitors the small-signal phase of H at the drive frequency gave 3.00 ns against 2.99 ns from the crossing bench, so the crossing is timed after the slew from the edge has settled. `test_bandwidth_by_hand` and `test_crossing_delay_from_the_bandwidth` hold each within 30 %, which fails a factor of two. The delay reads 23 % long against the hand figure, most likely because the output devices' gate-drain overlap adds to the Miller capacitors, which the hand figure leaves out. That cause was not isolated.
 
+## Test mux
+
+`test_mux4` connects one of four nodes of `ppf_core` to its common node `mux_out`, which drives the input of `test_buf`. Each channel is a single transmission gate of g5v0d10v5 devices. The buffer keeps the pad off the mux, so no channel ever sees the pad's voltage and no series-shunt channel is needed. The netlist comes from `snipsize.mux` and the benches from `snipsize.frontbench`.
+
+| Port | Function |
+|---|---|
+| `vdd`, `vss` | the core's supply |
+| `en` | high enables the selected channel, low deselects every channel and holds `mux_out` at `vss` |
+| `sel[1]`, `sel[0]` | channel code |
+| `ppf_outp`, `ppf_outn`, `drv_p`, `drv_n` | channel inputs, from `ppf_core` |
+| `mux_out` | common node, to the buffer's input |
+
+| `en` | `sel[1]` | `sel[0]` | Channel on |
+|---|---|---|---|
+| 0 | x | x | none, `mux_out` at `vss` |
+| 1 | 0 | 0 | `ppf_outp` |
+| 1 | 0 | 1 | `ppf_outn` |
+| 1 | 1 | 0 | `drv_p` |
+| 1 | 1 | 1 | `drv_n` |
+
+The decoder is three input inverters, one NAND3 per channel on `en` and the two select literals, and an inverter after each NAND3. The NAND3 output `on_b<k>` drives the pfet of channel k and the inverter's output `on<k>` its nfet. The shunt is a 1/0.5 µm nfet from `mux_out` to `vss` on `en_b`. It keeps `mux_out` from floating in sensing mode, so a deselected gate only ever sees its own node on one side and `vss` on the other.
+
+| Device | W/L (µm) |
+|---|---|
+| channel nfet | 4/0.5 |
+| channel pfet | 8/0.5 |
+| shunt nfet | 1/0.5 |
+| inverter nfet/pfet | 1/0.5, 2/0.5 |
+| NAND3 nfet/pfet | 1.5/0.5, 1/0.5 |
+
+The gate width sets three rows against each other. A wider gate lowers the on-resistance (`mux_on_resistance`, at most 3 kΩ). It also puts more junction and overlap capacitance and more off-state leakage on every filter node all the time (`mux_off_error`, at most 0.1 °C), and on the selected node more load while it is read (`pad_phase`). The co-sizing below chooses 4/8 µm.
+
+### Benches
+
+| Row | Bench | Limit | What it does |
+|---|---|---|---|
+| `mux_on_resistance` | `mux_ron` | 3 kΩ at 3.3 V and 125 °C, every corner | `test_mux4` alone. Each channel in turn carries 10 µA from its input to `mux_out` while the input is swept from 0 to 3.3 V in 50 mV steps, and the figure is the largest (V(in) − V(mux_out))/10 µA of the four channels |
+| `mux_off_error` | `mux_leak` | 0.1 °C at 125 °C | the change of the post-trim error at 125 °C that the deselected mux causes, the worse of the pad at 0 V and at 3.3 V |
+| `pad_phase` | `pad_phase` | 10° at -40, 25 and 125 °C | the pad's crossing with `ppf_outp` selected against the same node's crossing with the mux deselected |
+| `supply_current` | `current` | 50 µA at 3.3 V | the average current from `vdd` with `en` low, and again with `en` high and `ppf_outp` selected |
+| `zc_phase` | `phase` | 20° to 160° | the phase bench of the core, now on `ppf_frontend` in sensing mode |
+
+Every front-end transient starts each filter node from the analytic steady state at the end of the low half period and runs two drive periods, and the figures are taken in the second. The pad stand-in and 10 pF of probe hang on `amux` as in the buffer's benches. In sensing mode the phase and current benches hold the pad at 0 V through 1 Ω. Left floating on the stand-in's diodes behind an off buffer, `amux` made ngspice take about ten Newton iterations a step at 25 °C and below. The current bench lifts that resistor to 1 TΩ for its test-mode run.
+
+**mux_leak.** A deselected channel hangs its junctions, its gate overlap and its leakage on a filter node. The calibration carries the nominal load, so only what changes with temperature differently from a fixed capacitor is an error. The bench is a command (`benches/mux_leak.py`) that runs on the netlist under test, extracted or schematic. It writes a reference from that netlist with every channel device (drain and source on `mux_out` and a channel input) taken out and a capacitor from each channel input to `vss` put in its place, so the reference keeps every wire and every coupling of the front end. A first version used `ppf_core` with fixed capacitors as the reference. It read 0.56 °C at ff and 125 °C on the extracted front end, because the front end's routes add about 1.4 fF from each filter node to its in-phase drive. Matched by a ground capacitor at 25 °C, that coupling alone leaves -0.23 °C at ff (-0.32 at tt, -0.35 at ss) by the derivation.
+
+The capacitor is set from an AC run at 25 °C before the transient. The front end and its reference without capacitors sit in one deck with both filter nodes held at VDD/2 by sources, and the difference of the sources' imaginary currents at the drive frequency is the channels' own capacitance. On the extracted netlist it reads 6.34 fF per node at 4/8 µm, against 3.76 fF on the schematic, whose devices carry no junction areas. Three instances then run side by side in one transient, the front end with its pad held at 0 V, the front end with its pad at 3.3 V and the reference. The deck runs once at the corner's 125 °C and once at 25 °C (`option temp`), and each instance's phase is the mean of its rising and falling crossing in the second period. The trim at 25 °C is taken as a shift of the load: the phase difference to the reference there is turned into an equivalent load with the derivation's slope dφ/dC, and the error at 125 °C is what remains of the difference there after that load, divided by the sensitivity. Until the calibration code of step 7 exists, the slope and the sensitivity come from the derivation at the corner, with the measured resistor curve. A reference more than 2 fF off the front end's load at 25 °C is refused, because the linear step would then reach too far.
+
+The pad cannot reach the channels while `en` is low. `mux_out` is held at `vss` by the shunt and the buffer's output stage is off, so the two front ends read the same to four digits. Two identical front ends, both with the pad at 0 V, read 0.0000 °C apart at tt and 125 °C on the schematic (`test_two_alike_front_ends_read_below_the_floor`, at most 0.01 °C).
+
+**pad_phase.** Two front ends run in one deck, one in test mode with `ppf_outp` selected and driving the pad, one in sensing mode. The selected instance starts its node from the analytic steady state with the selected channel's load added. Single-ended crossings of VDD/2 are timed only after the first 10° of each half period, because the node can dip through VDD/2 just after an edge (review finding V5). The figure is the pad's crossing against the deselected node's, the mean of the rising and falling crossings, in which a fixed offset of the buffer cancels. The bench also prints the two parts, the selected node against the deselected one (the load) and the pad against the selected node (the buffer).
+
+The tool predicts the figure (`frontbench.predicted_pad_deg`). The selected node crosses as the derivation's filter does with the selected channel's load, from an AC run of `test_mux4` and `test_buf` at 1.65 V, and the buffer adds its delay 1/ω_u from the hand figures. `test_pad_phase_against_the_prediction` holds the prediction against the bench at tt and 25 °C on the schematic within 30 %, so a factor of two fails.
+
+**Steps.** The phase and current benches pin a 400 ps step. On the extracted front end at tt and 25 °C the phase read 89.1479°, 89.1489° and 89.1485° at 100, 200 and 400 ps. `pad_phase` and `mux_leak` compare instances within one deck and take 1 ns to fit their share of the sign-off time. At ss and -40 °C the pad figure read 7.5382°, 7.5382° and 7.5379° at 400 ps, 800 ps and 1 ns, and at ff and 125 °C `mux_leak` read 0.0453, 0.0450 and 0.0463 °C (our runs of the sign-off decks on the extracted netlist of 340a0a6, 2026-12-20). With one period in place of two the pad figure moved by 0.37°, because the selected node had not settled.
+
 ## Layout
 
 `snipsize layout` writes a Magic Tcl script for each cell (`ppf_core`, `test_buf`, `test_mux4` and `ppf_frontend`, in `build/layout/`). The script of `ppf_core` (`build/layout/ppf_core.tcl`) draws every device with Magic's SKY130 generators, places and wires them, and writes `build/gds/ppf_core.gds` from the same Magic session. The cell is 49.27 µm by 106.72 µm (5258 µm², the `ppf_core.area_um2` figure of our `signoff run signoff/ppf_frontend.toml` on 2026-12-20). The filter takes the lower 84.64 µm and the comparator the rest.
