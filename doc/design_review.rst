@@ -356,6 +356,11 @@ Review after step 3
        so its transient was cut to two periods at a 100 ps step, which read
        the same delays within 0.001 ns in our own runs on the extracted
        netlist.
+       With the mux, the front end and the noise bench moved onto the front
+       end, ``signoff run`` took 37.8 core-minutes at 1adae41 on a fresh
+       clone (2026-12-20): the noise bench 15.8, the mux benches 3.4 of
+       their 4 and ``pad_phase`` 2.0 of its 4. That leaves 12.2 for the trim
+       bench of step 7, its whole share.
 
 Review of the test buffer
 -------------------------

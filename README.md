@@ -2,7 +2,7 @@
 
 snipsize sizes the front end of a poly-phase-filter (PPF) temperature sensor and its 4:1 analog test mux on SKY130, from the sensor's own equations. It writes every netlist, testbench and layout script itself, and proves the result in ngspice before and after layout.
 
-The front end so far has two cells. `ppf_core` holds the split-element PPF, its two drivers and the double-tail comparator that decides at each zero crossing. `test_buf` is the rail-to-rail test buffer that will carry the selected filter node to the pad, on its own supply `vdd_test`. `test_mux4` selects one of the two filter nodes or the two drives for the buffer, and the top cell `ppf_frontend` places the three blocks and wires them. The layout step draws all four cells. The mux's benches follow in later steps, and `signoff/pending` lists everything that is not built or not met yet.
+The front end has four cells. `ppf_core` holds the split-element PPF, its two drivers and the double-tail comparator that decides at each zero crossing. `test_mux4` selects one of the two filter nodes or the two drives, and `test_buf`, the rail-to-rail test buffer on its own supply `vdd_test`, carries that node to the pad. The top cell `ppf_frontend` places the three blocks and wires them. The layout step draws all four cells, and sign-off judges every row on the extracted netlists. `signoff/pending` lists everything that is not built or not met yet.
 
 ## Commands
 
@@ -17,7 +17,7 @@ Both create what they need on a fresh machine of this kind: a virtual environmen
 
 The steps can also be run one at a time with the `snipsize` command (`.venv/bin/snipsize kit`, `solve`, `netlist`, `layout`). `snipsize kit` prints the measured figures as a table (TC1, TC2, α, the corner ratios and the switch) before it writes `design/kit.toml`, as `snipsize solve` does with the sizes. `snipsize theory` (or `make theory`) prints the derivation's FoM reproduction and the sensitivity, noise and budget tables of the sized filter. `snipsize study NAME` runs a study deck from `benches/studies/` on the schematic at a chosen corner (`--netlist build/extracted/ppf_core.spice` runs it on the extracted core, and `--set NAME=VALUE` replaces a field of the deck, such as `HOLD_OFFSET` of `sampling_hold`), and `doc/design.md` names the studies behind its figures. Every study and kit run gets a new folder of its own under `build/studies` or `build/kit`, named after its conditions with a unique ending, so runs started together never read each other's output. The command prints the folder it used.
 
-`snipsize noise` prints the transient noise sources that stand in for the filter's resistors, sized from a `.noise` run at one corner and temperature. With `--static` it runs the static check (each node's noise from `.noise`, from a transient with the sources, and kT/C_tot), with `--bench` the noise bench at one point, and with `--record design/noise.toml --netlist build/extracted/ppf_frontend.spice` the bench at every point of the `temperature_noise` row, written to that file. The noise runs are of the front end in sensing mode, on the schematic's four cells unless `--netlist` names an extracted `ppf_frontend`. `snipsize loop` runs the behavioural model of the readout's tracking loop for the worst point of `design/noise.toml`. Their runs go under `build/noise`.
+`snipsize noise` prints the transient noise sources that stand in for the filter's resistors, sized from a `.noise` run at one corner and temperature. With `--static` it runs the static check (each node's noise from `.noise`, from a transient with the sources, and kT/C_tot), with `--bench` the noise bench at one point, and with `--record design/noise.toml --netlist build/extracted/ppf_frontend.spice` the bench at every point of the `temperature_noise` row, written to that file. The noise runs are of the front end in sensing mode, on the schematic's four cells unless `--netlist` names an extracted `ppf_frontend`. `snipsize cosize` sweeps the mux's gate width on the schematic against the on-resistance, the deselected mux's temperature error and the pad's phase at ss and 125 °C, and prints the table (`--width` picks widths). `snipsize loop` runs the behavioural model of the readout's tracking loop for the worst point of `design/noise.toml`. Their runs go under `build/noise`.
 
 ## Tools the project needs
 
@@ -39,7 +39,7 @@ The SKY130 kit must be installed under `$PDK_ROOT` (`sky130A`). Only a last line
 | `design/sizes.toml` | sizes written by the tool (generated, committed) |
 | `design/noise.toml` | the noise bench's figures at every point of its row, written by `snipsize noise --record` (generated, committed) |
 | `cells/` | schematic netlists written by the tool (generated, committed) |
-| `benches/` | testbench decks and their post-processing; `phase.sp`, `kickback.sp`, `sampling.sp`, the `noise_*.sp` and the `buf_*.sp` decks are written by `snipsize netlist` |
+| `benches/` | testbench decks and their post-processing; `phase.sp`, `kickback.sp`, `sampling.sp`, the `noise_*.sp`, the `buf_*.sp`, `frontend_phase.sp`, `current.sp`, `mux_ron.sp`, `mux_leak.sp` and `pad_phase.sp` decks are written by `snipsize netlist`; `mux_leak.py` and `noise.py` are sign-off's command benches |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design document and review table |
 | `tests/` | pytest; `tests/cases/` own inputs, `tests/faults/` fault patches |

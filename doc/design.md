@@ -425,7 +425,7 @@ These come from `snipsize noise --static` on the schematic and on the extracted 
 
 ### The noise bench
 
-The `noise` bench (`benches/noise.py`, run by sign-off at every corner at -40 and 125 °C) runs three decks on the extracted core. The first sizes the sources as above. The second runs 57 drive periods with the sources and a 1 ns maximum step (`benches/noise_jitter.sp`). It drops the first two periods, in which the start from the analytic steady state still moves the rising crossing by 0.2 ns, and takes the spread of the remaining 55 rising and 55 falling crossings against their drive edges. The third runs the phase bench at 5 °C below and above the point (`benches/noise_phase.sp`, 100 ps step) for the sensitivity. The comparator's part of σ_t is its input noise over the mean differential slope at the crossings of the same run, and the two crossing directions weigh equally. The bench prints `temp_noise_mk` for the row and, beside it, `sigma_t_ps`, `sigma_filter_ps`, `sigma_cmp_ps`, `sensitivity_deg_per_k` and `crossings` (N).
+The `noise` bench (`benches/noise.py`, run by sign-off at every corner at -40 and 125 °C) runs three decks on the extracted front end. The first sizes the sources as above. The second runs 57 drive periods with the sources and a 1 ns maximum step (`benches/noise_jitter.sp`). It drops the first two periods, in which the start from the analytic steady state still moves the rising crossing by 0.2 ns, and takes the spread of the remaining 55 rising and 55 falling crossings against their drive edges. The third runs the phase bench at 5 °C below and above the point (`benches/noise_phase.sp`, the front end's 400 ps step) for the sensitivity. Both runs share any step error, and at tt and -40 °C the sensitivity read 0.025858 °/K at 100 ps and 0.025820 °/K at 400 ps, 21.208 and 21.238 mK (`signoff sim signoff/ppf_frontend.toml noise --corner tt --at temp=-40` at either step, 2026-12-20), while the sensitivity runs took 19 s in place of about 60 s. The comparator's part of σ_t is its input noise over the mean differential slope at the crossings of the same run, and the two crossing directions weigh equally. The bench prints `temp_noise_mk` for the row and, beside it, `sigma_t_ps`, `sigma_filter_ps`, `sigma_cmp_ps`, `sensitivity_deg_per_k` and `crossings` (N).
 
 In the jitter run the comparator is held in reset, as it is in operation until its edge at each crossing. Clocked at every crossing through the readout stand-in with the same 1 ns step, about one crossing in ten on the schematic at tt and 25 °C came some 90 ps early and the filter's spread read 28.9 ps. With a 0.25 ns step the same run had no such crossings, so they come from the solver stepping over the comparator's fast edges and not from the circuit (one-off runs on 2026-12-20, not kept as studies). A 0.25 ns step over 57 periods would cost about four times the bench's share.
 
@@ -438,18 +438,20 @@ In the jitter run the comparator is held in reset, as it is in operation until i
 | ff, 3.6 V, -40 °C | 11.0 | 28.7 | 30.7 | 12.84 | 0.0214 | 3588 | 19.4 |
 | ff, 3.6 V, 125 °C | 13.3 | 40.7 | 42.8 | 11.77 | 0.0451 | 3588 | 12.8 |
 
-These come from `snipsize noise --record design/noise.toml --netlist build/extracted/ppf_core.spice` on 2026-12-20, which runs the bench's decks at every point of the row and keeps the figures in `design/noise.toml`. `signoff sim` of the bench at ss and -40 °C on the same day gave the same figures. The row holds at every point, the worst at ss and -40 °C with 22.6 mK, where the slope and the sensitivity are both smallest. The comparator is the larger part everywhere. The bench's share of the sign-off budget is 8 core-minutes. One point alone took 34.5 s of CPU under `signoff sim`, and the record's six points took 5.6 core-minutes with three running at once on a busy machine.
+These came from `snipsize noise --record design/noise.toml --netlist build/extracted/ppf_core.spice` on 2026-12-20, on the core alone before the mux and the buffer were placed. `snipsize noise --record` runs the bench's decks at every point of the row and keeps the figures in `design/noise.toml`, and `signoff sim` of the bench at ss and -40 °C on the same day gave the same figures. The row held at every point, the worst at ss and -40 °C with 22.6 mK, where the slope and the sensitivity are both smallest. The comparator is the larger part everywhere. One point took 34.5 s of CPU under `signoff sim` then.
 
-The bench now runs on the front end, `ppf_frontend` in sensing mode (`en` low, `sel[1:0]` = 00, the pad stand-in with 10 pF and the pad held at 0 V through 1 Ω, from the pieces of `src/snipsize/frontbench.py` that write `benches/frontend_phase.sp`), so that sign-off judges the filter with the mux's channels and the buffer on its nodes. The sources sit on `xdut.drv_p`, `xdut.drv_n`, `xdut.ppf_outp` and `xdut.ppf_outn`, names that the schematic and the flat extracted front end share. The comparator is sized as before with its inputs, the filter's outputs, held 1 mV apart by sources, and its clock and first-stage node are `xdut.xcore.cmp_clk` and `xdut.xcore.cmp_dp` in the schematic and `xdut.xcore_cmp_clk` and `xdut.xcore_cmp_dp` in the extracted netlist, which the bench reads from the netlist it is given. The sensitivity runs hold the comparator in reset, as the jitter run does: clocked by the readout stand-in, the extracted front end stopped on a step too small at its first decision at tt and 120, 125 and 130 °C, at 100 ps and at 400 ps, with the trouble in the buffer's inner node `xbuf_d1` (one-off runs on 2026-12-20). At tt and -40 °C the two read 0.025834 and 0.025794 °/K.
+The bench now runs on the front end, `ppf_frontend` in sensing mode (`en` low, `sel[1:0]` = 00, the pad stand-in with 10 pF and the pad held at 0 V through 1 Ω, from the pieces of `src/snipsize/frontbench.py` that write `benches/frontend_phase.sp`), so that sign-off judges the filter with the mux's channels and the buffer on its nodes. The sources sit on `xdut.drv_p`, `xdut.drv_n`, `xdut.ppf_outp` and `xdut.ppf_outn`, names that the schematic and the flat extracted front end share. The comparator is sized as before with its inputs, the filter's outputs, held 1 mV apart by sources, and its clock and first-stage node are `xdut.xcore.cmp_clk` and `xdut.xcore.cmp_dp` in the schematic and `xdut.xcore_cmp_clk` and `xdut.xcore_cmp_dp` in the extracted netlist, which the bench reads from the netlist it is given. The sensitivity runs hold the comparator in reset, as the jitter run does. They were moved there while a drawing of the front end coupled `clk_cmp` to `ppf_outp` and the clocked runs stopped (finding F4 of the review table). At tt and -40 °C on that drawing the clocked and the held comparator gave 0.025834 and 0.025794 °/K.
 
 | Point | Filter (ps) | Comparator (ps) | σ_t (ps) | Slope (mV/ns) | dφ/dT (°/K) | Noise (mK) | On the core (mK) |
 |---|---|---|---|---|---|---|---|
-| tt, 3.3 V, -40 °C | 13.1 | 38.4 | 40.6 | 8.66 | 0.0258 | 21.2 | 20.9 |
+| tt, 3.3 V, -40 °C | 13.1 | 38.4 | 40.6 | 8.67 | 0.0258 | 21.2 | 20.9 |
 | tt, 3.3 V, 125 °C | 17.7 | 56.8 | 59.5 | 7.94 | 0.0533 | 15.1 | 14.6 |
-| ss, 3.0 V, -40 °C | 19.0 | 48.2 | 51.8 | 6.22 | 0.0300 | 23.4 | 22.6 |
-| ss, 3.0 V, 125 °C | 27.4 | 74.4 | 79.3 | 5.70 | 0.0620 | 17.3 | 16.5 |
+| ss, 3.0 V, -40 °C | 19.2 | 48.2 | 51.9 | 6.23 | 0.0300 | 23.4 | 22.6 |
+| ss, 3.0 V, 125 °C | 27.5 | 74.3 | 79.2 | 5.70 | 0.0620 | 17.3 | 16.5 |
+| ff, 3.6 V, -40 °C | 11.3 | 29.7 | 31.8 | 12.35 | 0.0216 | 19.9 | 19.4 |
+| ff, 3.6 V, 125 °C | 14.0 | 42.2 | 44.5 | 11.32 | 0.0450 | 13.4 | 12.8 |
 
-These come from `signoff sim signoff/ppf_frontend.toml noise --corner tt` and `--corner ss` on the extracted front end on 2026-12-20. The row holds with the mux and the buffer attached, the worst still at ss and -40 °C with 23.4 mK, 3 % above the core's. The channels' load lowers the slope by about 3 % (8.66 against 8.96 mV/ns at tt and -40 °C), which raises the comparator's part by as much, and the comparator's input noise and integration time read as on the core (332.8 µV and 201.1 ps against 333.4 µV and 200.4 ps). The filter's part moves by -9 to +15 %, more than the load explains: with the same seed, a `trrandom` source draws other values beside the front end than beside the core (a one-off deck with one source and either cell, on 2026-12-20), so the two benches hold different draws and each spread is uncertain by about 7 % rms. On the schematic at tt and 25 °C (`snipsize noise --bench`, which now runs the four schematic cells) the front end reads a comparator noise of 482.575 µV and an integration of 145.494 ps, the same as the core to the last digit, a comparator part of 47.91 ps against 47.48 ps (the slope 10.07 against 10.16 mV/ns), a filter part of 13.64 ps against 12.74 ps and 18.87 mK against 18.73 mK. The front end costs more: each point took about 190 s of CPU under `signoff sim` (12 s sizing, 115 to 123 s jitter, 54 to 64 s sensitivity), against about 70 s on the core, because the extracted front end holds 290 transistors against the core's 37, and the Newton iterations per step stay the same. The six points come to about 19 core-minutes, against 7 before, and `design/noise.toml` still holds the record of the core.
+These come from `snipsize noise --record design/noise.toml --netlist build/extracted/ppf_frontend.spice` on 2026-12-20, and the core's from the record it replaced. The row holds with the mux and the buffer attached, the worst still at ss and -40 °C with 23.4 mK, 3 % above the core's. The channels' load lowers the slope by about 3 % (8.67 against 8.96 mV/ns at tt and -40 °C), which raises the comparator's part by as much, and the comparator's input noise and integration time read as on the core (332.8 µV and 201.1 ps against 333.4 µV and 200.4 ps at that point). The filter's part moves by -9 to +15 %, more than the load explains. With the same seed, a `trrandom` source draws other values beside the front end than beside the core (a one-off deck with one source and either cell, on 2026-12-20), so the two benches hold different draws and each spread is uncertain by about 7 % rms. On the schematic at tt and 25 °C (`snipsize noise --bench`, which runs the four schematic cells) the front end reads a comparator noise of 482.575 µV and an integration of 145.494 ps, the same as the core to the last digit, a comparator part of 47.91 ps against 47.48 ps (the slope 10.07 against 10.16 mV/ns), a filter part of 13.64 ps against 12.74 ps and 18.87 mK against 18.73 mK. The front end costs more. The extracted front end holds 290 transistors against the core's 37, and with the Newton iterations per step unchanged each point took about 190 s of CPU with the sensitivity at 100 ps and about 150 s at 400 ps, against about 70 s on the core.
 
 One-off runs of the jitter deck on the same netlist at ss and -40 °C with the same draws (on 2026-12-20, not kept as studies) set the maximum step. Against 1 ns the filter's spread moved by 0.1 % at 0.5 ns and by 0.3 % with reltol at 1e-6, while at 2 ns and 5 ns single crossings moved by up to 60 ps and the spread grew by 60 %.
 
@@ -466,7 +468,7 @@ The filter's jitter held against the derivation of step 2 decides between the tw
 | ff, 3.6 V, -40 °C | 11.0 | 9.1 | 18.2 |
 | ff, 3.6 V, 125 °C | 13.3 | 13.0 | 25.9 |
 
-The predictions come from the derivation with the planned loads (`solve.predict`) at each point's supply. The measured jitter lies within 21 % of the differential reading at every point, where 110 crossings leave the spread itself uncertain by about 7 % rms, and at 0.49 to 0.60 of the single-ended one. On the schematic at tt and 25 °C the bench reads 12.7 ps against 14.6 and 29.1 ps, and `test_transient_jitter_decides_the_differential_reading` repeats that comparison. The tool therefore sizes with the differential reading (`theory.SIZING_READING`), and `snipsize solve` refuses a filter whose own noise would fill the row (the starting point's filter gives 6.8 mK at worst). The ideal FoM that follows is the differential bound, 1.92 fJK² at 300 K and 0.3 %/K, a quarter of the published 7.7 fJK², and 70 fJK² with the measured α of 0.050 %/K at 25 °C.
+The measured jitter is that of the core's record, before the bench moved to the front end. The predictions come from the derivation with the planned loads (`solve.predict`) at each point's supply. The measured jitter lies within 21 % of the differential reading at every point, where 110 crossings leave the spread itself uncertain by about 7 % rms, and at 0.49 to 0.60 of the single-ended one. On the schematic at tt and 25 °C the bench reads 12.7 ps against 14.6 and 29.1 ps, and `test_transient_jitter_decides_the_differential_reading` repeats that comparison. The tool therefore sizes with the differential reading (`theory.SIZING_READING`), and `snipsize solve` refuses a filter whose own noise would fill the row (the starting point's filter gives 6.8 mK at worst). The ideal FoM that follows is the differential bound, 1.92 fJK² at 300 K and 0.3 %/K, a quarter of the published 7.7 fJK², and 70 fJK² with the measured α of 0.050 %/K at 25 °C.
 
 ### The tracking loop
 
@@ -480,7 +482,7 @@ A seeded behavioural model of the readout's loop (`src/snipsize/loop.py`, `snips
 | unlocked start 35 ns off, small steps only | 20 010 | 19 070 |
 | unlocked start 35 ns off, 13 search decisions, then small steps | 1.052 | 1.002 |
 
-These come from `snipsize loop` on 2026-12-20, which reads the worst point of `design/noise.toml` (σ_t = 50.2 ps, N = 3588). The free-running clock reads 61 times the formula, more than the plan's 46 ps for 60 ps of jitter. In this model the ratio 16.37 repeats its instants exactly every 100 drive periods, on a grid of about 340 ps, and the drive edges that bound each half period carry no noise, so the count is never dithered across the grid.
+These come from `snipsize loop` on 2026-12-20, which read the worst point of the core's record then in `design/noise.toml` (σ_t = 50.2 ps, N = 3588). The front end's record now holds σ_t = 51.9 ps there, which we have not run through the model. The free-running clock reads 61 times the formula, more than the plan's 46 ps for 60 ps of jitter. In this model the ratio 16.37 repeats its instants exactly every 100 drive periods, on a grid of about 340 ps, and the drive edges that bound each half period carry no noise, so the count is never dithered across the grid.
 
 The readout, which is next-release work, must therefore provide:
 
@@ -617,19 +619,90 @@ The gate width sets three rows against each other. A wider gate lowers the on-re
 | `supply_current` | `current` | 50 µA at 3.3 V | the average current from `vdd` with `en` low, and again with `en` high and `ppf_outp` selected |
 | `zc_phase` | `phase` | 20° to 160° | the phase bench of the core, now on `ppf_frontend` in sensing mode |
 
-Every front-end transient starts each filter node from the analytic steady state at the end of the low half period and runs two drive periods, and the figures are taken in the second. The pad stand-in and 10 pF of probe hang on `amux` as in the buffer's benches. In sensing mode the phase and current benches hold the pad at 0 V through 1 Ω. Left floating on the stand-in's diodes behind an off buffer, `amux` made ngspice take about ten Newton iterations a step at 25 °C and below. The current bench lifts that resistor to 1 TΩ for its test-mode run.
+Every front-end transient starts each filter node from the analytic steady state at the end of the low half period and runs two drive periods, and the figures are taken in the second. The current bench averages over the first period alone. The pad stand-in and 10 pF of probe hang on `amux` as in the buffer's benches. In sensing mode the phase and current benches hold the pad at 0 V through 1 Ω. Left floating on the stand-in's diodes behind an off buffer, `amux` made ngspice take about ten Newton iterations a step at 25 °C and below. The current bench lifts that resistor to 1 TΩ for its test-mode run.
 
 **mux_leak.** A deselected channel hangs its junctions, its gate overlap and its leakage on a filter node. The calibration carries the nominal load, so only what changes with temperature differently from a fixed capacitor is an error. The bench is a command (`benches/mux_leak.py`) that runs on the netlist under test, extracted or schematic. It writes a reference from that netlist with every channel device (drain and source on `mux_out` and a channel input) taken out and a capacitor from each channel input to `vss` put in its place, so the reference keeps every wire and every coupling of the front end. A first version used `ppf_core` with fixed capacitors as the reference. It read 0.56 °C at ff and 125 °C on the extracted front end, because the front end's routes add about 1.4 fF from each filter node to its in-phase drive. Matched by a ground capacitor at 25 °C, that coupling alone leaves -0.23 °C at ff (-0.32 at tt, -0.35 at ss) by the derivation.
 
-The capacitor is set from an AC run at 25 °C before the transient. The front end and its reference without capacitors sit in one deck with both filter nodes held at VDD/2 by sources, and the difference of the sources' imaginary currents at the drive frequency is the channels' own capacitance. On the extracted netlist it reads 6.34 fF per node at 4/8 µm, against 3.76 fF on the schematic, whose devices carry no junction areas. Three instances then run side by side in one transient, the front end with its pad held at 0 V, the front end with its pad at 3.3 V and the reference. The deck runs once at the corner's 125 °C and once at 25 °C (`option temp`), and each instance's phase is the mean of its rising and falling crossing in the second period. The trim at 25 °C is taken as a shift of the load: the phase difference to the reference there is turned into an equivalent load with the derivation's slope dφ/dC, and the error at 125 °C is what remains of the difference there after that load, divided by the sensitivity. Until the calibration code of step 7 exists, the slope and the sensitivity come from the derivation at the corner, with the measured resistor curve. A reference more than 2 fF off the front end's load at 25 °C is refused, because the linear step would then reach too far.
+The capacitor is set from an AC run at 25 °C before the transient. The front end and its reference without capacitors sit in one deck with both filter nodes held at VDD/2 by sources, and the difference of the sources' imaginary currents at the drive frequency is the channels' own capacitance. At ff on the extracted netlist it reads 6.34 fF per node at 4/8 µm, against 3.76 fF on the schematic, whose devices carry no junction areas. The load that matches the transient at 25 °C comes out at 6.36 fF, so the reference starts within 0.02 fF of the front end. Three instances then run side by side in one transient, the front end with its pad held at 0 V, the front end with its pad at 3.3 V and the reference. The deck runs once at the corner's 125 °C and once at 25 °C (`option temp`), and each instance's phase is the mean of its rising and falling crossing in the second period. The trim at 25 °C is taken as a shift of the load: the phase difference to the reference there is turned into an equivalent load with the derivation's slope dφ/dC, and the error at 125 °C is what remains of the difference there after that load, divided by the sensitivity. Until the calibration code of step 7 exists, the slope and the sensitivity come from the derivation at the corner, with the measured resistor curve. A reference more than 2 fF off the front end's load at 25 °C is refused, because the linear step would then reach too far.
 
-The pad cannot reach the channels while `en` is low. `mux_out` is held at `vss` by the shunt and the buffer's output stage is off, so the two front ends read the same to four digits. Two identical front ends, both with the pad at 0 V, read 0.0000 °C apart at tt and 125 °C on the schematic (`test_two_alike_front_ends_read_below_the_floor`, at most 0.01 °C).
+The pad cannot reach the channels while `en` is low. `mux_out` is held at `vss` by the shunt and the buffer's output stage is off, so the two front ends read the same to four digits. Two identical front ends, both with the pad at 0 V, read below 0.01 °C apart at tt and 125 °C on the schematic (`test_two_alike_front_ends_read_below_the_floor`).
 
 **pad_phase.** Two front ends run in one deck, one in test mode with `ppf_outp` selected and driving the pad, one in sensing mode. The selected instance starts its node from the analytic steady state with the selected channel's load added. Single-ended crossings of VDD/2 are timed only after the first 10° of each half period, because the node can dip through VDD/2 just after an edge (review finding V5). The figure is the pad's crossing against the deselected node's, the mean of the rising and falling crossings, in which a fixed offset of the buffer cancels. The bench also prints the two parts, the selected node against the deselected one (the load) and the pad against the selected node (the buffer).
 
 The tool predicts the figure (`frontbench.predicted_pad_deg`). The selected node crosses as the derivation's filter does with the selected channel's load, from an AC run of `test_mux4` and `test_buf` at 1.65 V, and the buffer adds its delay 1/ω_u from the hand figures. `test_pad_phase_against_the_prediction` holds the prediction against the bench at tt and 25 °C on the schematic within 30 %, so a factor of two fails.
 
 **Steps.** The phase and current benches pin a 400 ps step. On the extracted front end at tt and 25 °C the phase read 89.1479°, 89.1489° and 89.1485° at 100, 200 and 400 ps. `pad_phase` and `mux_leak` compare instances within one deck and take 1 ns to fit their share of the sign-off time. At ss and -40 °C the pad figure read 7.5382°, 7.5382° and 7.5379° at 400 ps, 800 ps and 1 ns, and at ff and 125 °C `mux_leak` read 0.0453, 0.0450 and 0.0463 °C (our runs of the sign-off decks on the extracted netlist of 340a0a6, 2026-12-20). With one period in place of two the pad figure moved by 0.37°, because the selected node had not settled.
+
+### Co-sizing
+
+`snipsize cosize` sweeps the gate on the schematic. For each width it writes `test_mux4` with that gate (the pfet twice the nfet) and runs `mux_ron`, `mux_leak` at ss and ff and `pad_phase` at ss, all at 125 °C. The table comes from `snipsize cosize` at aecbba3 (2026-12-20, `build/cosize/sizes-7c0c6c43_mjuoloi6`), whose transients still took the 400 ps step.
+
+| Gate n/p (µm) | `ron_max_kohm`, ss | `mux_error_c`, ss | `mux_error_c`, ff | Channel load, ss (fF) | `pad_phase_error_deg`, ss |
+|---|---|---|---|---|---|
+| 2.5/5 | 3.508 | 0.0121 | 0.0658 | 2.33 | 4.991 |
+| 3/6 | 2.915 | 0.0137 | 0.0731 | 2.79 | 5.274 |
+| 3.5/7 | 2.487 | 0.0152 | 0.0790 | 3.26 | 5.555 |
+| 4/8 | 2.161 | 0.0167 | 0.0849 | 3.72 | 5.834 |
+| 5/10 | 1.711 | 0.0194 | 0.0977 | 4.65 | 6.387 |
+| 6/12 | 1.417 | 0.0229 | 0.1121 | 5.58 | 6.928 |
+
+The schematic ranks the widths only roughly, because its channel devices carry no junction areas and are not split into the drawn fingers. At ff and 125 °C with the 4/8 gate the leak error reads -0.086 °C on the schematic as written, +0.008 °C with the drawn gate's junction areas added to its single devices, -0.028 °C with the gate split into its two drawn fingers as well, and -0.046 °C on the extracted front end (one-off runs of the 1 ns deck on 2026-12-20, not kept as studies). The leakage of the off channel and of its junctions pull the node in opposite directions, so the figure depends on both. The width was therefore chosen from the sign-off benches on the extracted front end, which the layout writer draws for any width. Each row below comes from `signoff sim` of `mux_ron` (ss), `mux_leak` (ss and ff) and `pad_phase` (ss and 125 °C) on a copy of the project at 340a0a6 with `MuxSizes` set to that gate, on 2026-12-20. Every copy passed DRC and LVS.
+
+| Gate n/p (µm) | Drawn fingers (µm) | `ron_max_kohm`, ss | `mux_error_c`, ss | `mux_error_c`, ff | Channel load, ff (fF) | `pad_phase_error_deg`, ss | `test_mux4` (µm²) |
+|---|---|---|---|---|---|---|---|
+| 3/6 | 2 × 1.5/3 | 2.941 | 0.0338 | 0.0510 | 4.80 | 6.597 | 1123 |
+| 3.5/7 | 2 × 1.75/3.5 | 2.507 | 0.0409 | 0.0484 | 5.57 | 6.904 | 1157 |
+| 4/8 | 2 × 2/4 | 2.185 | 0.0458 | 0.0463 | 6.34 | 7.198 | 1192 |
+| 5/10 | 4 × 1.25/2.5 | 1.771 | 0.0261 | 0.1384 | 6.95 | 8.182 | 1250 |
+| 6/12 | 3 × 2/4 | 1.456 | 0.0314 | 0.1121 | 7.80 | 8.980 | 1237 |
+
+The wider gates are drawn in more fingers, and at ff both read past the 0.1 °C row. At 5/10 the fingers are 1.25/2.5 µm, and narrow fingers leak more per µm, as the buffer's off current showed (0.43 against 0.27 nA per µm), though that cause was not isolated here. Below 4/8 the error at ff hardly falls (0.048 and 0.051 °C) while the on-resistance at ss rises to 2.51 and 2.94 kΩ, 16 % and 2 % under the row. We keep 4/8 µm. It holds both binding rows with the largest common margin, 27 % on the on-resistance and 54 % on the leak error at its worst corner, and its pad figure leaves 28 % to the pad row at ss and 125 °C.
+
+### Results
+
+Every row of the mux and the front end holds at every corner on the extracted netlists. The figures come from the `signoff run signoff/ppf_frontend.toml` of `.ci/run` on a fresh clone at 1adae41 (2026-12-20), which ended in SIGNOFF OPEN with only `trim_error` failing, on the pending list.
+
+| Corner | `ron_max_kohm` (3.3 V, 125 °C) | `mux_error_c` (125 °C) | Channel load at 25 °C (fF) | Sensitivity at 125 °C (°/K) |
+|---|---|---|---|---|
+| tt, 3.3 V | 1.899 | 0.0203 | 6.66 | 0.0539 |
+| ss, 3.0 V, high R and C | 2.185 | 0.0460 | 6.98 | 0.0635 |
+| ff, 3.6 V, low R and C | 1.662 | 0.0460 | 6.34 | 0.0441 |
+
+The leak error is +0.046 °C at ss and -0.046 °C at ff, and at each corner the pad at 0 V and at 3.3 V read the same to the fifth digit.
+
+The phase bench of the front end in sensing mode, and the current bench in both modes at 3.3 V:
+
+| Corner | T (°C) | Phase (°) | Nodes (V) | `vdd`, `en` low (µA) | `vdd`, `ppf_outp` selected (µA) | `vdd_test`, selected (µA) | `vdd_test`, `en` low (nA) |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 87.11 | 0.50 to 2.82 | 19.17 | 19.75 | 553 | 0.34 |
+| tt | 25 | 89.15 | 0.51 to 2.81 | 19.14 | 19.72 | 761 | 0.36 |
+| tt | 125 | 93.67 | 0.53 to 2.79 | 19.06 | 19.63 | 1072 | 3.00 |
+| ss | -40 | 106.59 | 0.50 to 2.50 | 19.31 | 19.81 | 457 | 0.34 |
+| ss | 25 | 108.96 | 0.52 to 2.49 | 19.28 | 19.79 | 632 | 0.35 |
+| ss | 125 | 114.21 | 0.54 to 2.47 | 19.18 | 19.82 | 895 | 1.73 |
+| ff | -40 | 68.28 | 0.49 to 3.13 | 19.36 | 20.38 | 699 | 0.34 |
+| ff | 25 | 69.99 | 0.50 to 3.12 | 19.33 | 20.03 | 956 | 0.37 |
+| ff | 125 | 73.80 | 0.52 to 3.10 | 19.25 | 19.83 | 1338 | 6.39 |
+
+The phase and node columns are at the corner's own supply, the currents at 3.3 V as the row asks. The deselected mux moves the crossing by about 0.7° against the core alone (87.11° against 86.38° at tt and -40 °C) and the nodes stay at least 0.47 V inside the rails. Selecting `ppf_outp` adds 0.5 to 1.0 µA to `vdd`, which we did not split into its parts. The worst `supply_current` reading, 20.38 µA at ff and -40 °C with `ppf_outp` selected, leaves 59 % of the 50 µA row. The buffer's own current comes from `vdd_test` and must be planned by the user of the test mode (at most 1.34 mA at ff and 125 °C). In test mode the readout stand-in clocks the comparator three or four times in the period instead of twice, so the differential crossing is passed more than once there. We did not isolate why. The current is averaged over the period either way.
+
+### Pad phase for correction
+
+A user who reads `ppf_outp` at the pad must subtract this figure from the pad's crossing to get the node's own crossing. It is the mean of the rising and falling crossings after the first 10° of each half period. The load part is the selected node against the deselected one, and the buffer part is the pad against the selected node.
+
+| Corner | T (°C) | `pad_phase_error_deg` | Rising (°) | Falling (°) | Load (°) | Buffer (°) |
+|---|---|---|---|---|---|---|
+| tt, 3.3 V | -40 | 7.19 | 7.05 | 7.33 | 4.95 | 2.24 |
+| tt, 3.3 V | 25 | 7.31 | 7.23 | 7.39 | 5.08 | 2.23 |
+| tt, 3.3 V | 125 | 7.12 | 7.13 | 7.11 | 5.23 | 1.88 |
+| ss, 3.0 V | -40 | 7.55 | 7.42 | 7.68 | 4.47 | 3.08 |
+| ss, 3.0 V | 25 | 7.38 | 7.30 | 7.47 | 4.61 | 2.78 |
+| ss, 3.0 V | 125 | 7.20 | 7.40 | 7.00 | 4.76 | 2.44 |
+| ff, 3.6 V | -40 | 6.86 | 6.76 | 6.96 | 5.28 | 1.59 |
+| ff, 3.6 V | 25 | 7.07 | 7.03 | 7.11 | 5.41 | 1.66 |
+| ff, 3.6 V | 125 | 7.08 | 7.09 | 7.07 | 5.62 | 1.46 |
+
+The figure stays within 6.86° to 7.55°, so one correction of 7.2° is good to ±0.35° over the corners and temperatures. The load part is the larger and grows from ss to ff, where the filter's capacitors are smallest and the selected channel's load is not. The buffer part follows the buffer's own crossing delay (1.5 to 3.1° here, 1.4 to 3.0° in its own bench). On the schematic at tt and 25 °C the bench read 5.94° (load 3.94°, buffer 2.00°) and the tool predicted 5.57° (our run of the test on 2026-12-20), within the 30 % of `test_pad_phase_against_the_prediction`. The extracted figure is larger mostly in its load part, from the channel's junctions and the wiring of `mux_out` that the schematic lacks.
 
 ## Layout
 
@@ -731,7 +804,7 @@ The mux keeps its own metal 4 off the lanes by which the front end reaches these
 | `clk_cmp`, `cmp_outp`, `cmp_outn` | metal 4, the core's ports at its top edge, under the mux |
 | `sel[1]`, `sel[0]`, `en` | metal 3, the mux's ports at its west edge |
 
-The cell is 73.3 µm by 244.6 µm (17920 µm², `ppf_frontend.area_um2`), far over the 10000 µm² of the `frontend_area` stretch row. The comparator's ports now lie under the mux, so a readout must reach them from the side. In our extraction (`signoff extract signoff/ppf_frontend.toml test_mux4 ppf_frontend`, 2026-12-20) the routes of the front end add 4.7 fF to `ppf_outp` and 4.2 fF to `ppf_outn` over the core and the mux alone, mostly to `vss` (1.7 and 2.0 fF) and to the in-phase drive (1.4 fF each). With the drive wires 1.2 µm from the core's edge the coupling to the drive was 0.3 fF more. `mux_out` carries 20.4 fF of wiring, of which 14.2 fF are the mux's own (2.4 to 2.7 fF to each channel input, mostly beside the gates' own strips), 4.4 fF the buffer's input and 1.8 fF the route between them.
+The cell is 73.3 µm by 244.6 µm (17920 µm², `ppf_frontend.area_um2`), far over the 10000 µm² of the `frontend_area` stretch row. The comparator's ports lie under the mux, so a readout must reach them from the side. A drawing that took them out to the west edge coupled `clk_cmp` to `ppf_outp` and was taken back (finding F4 of the review table), and the test that every port sits on the cell's sides is a listed miss (`snipsize:miss:frontend_ports_inside`). In our extraction (`signoff extract signoff/ppf_frontend.toml test_mux4 ppf_frontend`, 2026-12-20) the routes of the front end add 4.7 fF to `ppf_outp` and 4.2 fF to `ppf_outn` over the core and the mux alone, mostly to `vss` (1.7 and 2.0 fF) and to the in-phase drive (1.4 fF each). With the drive wires 1.2 µm from the core's edge the coupling to the drive was 0.3 fF more. `mux_out` carries 20.4 fF of wiring, of which 14.2 fF are the mux's own (2.4 to 2.7 fF to each channel input, mostly beside the gates' own strips), 4.4 fF the buffer's input and 1.8 fF the route between them.
 
 ### Extraction
 
@@ -752,12 +825,24 @@ At the step 1 sizes about 26 fF of the filter's part came with the generator's M
 
 ### Sign-off results
 
-`make check` runs `signoff run signoff/ppf_frontend.toml`. DRC (the kit's KLayout deck and Magic's full rules), LVS with device sizes and extraction pass for `ppf_core` and `test_buf`, and the six faults are caught: `inphase_drive` by the `zc_phase` row, `comparator_inputs_swapped` by the `comparator_sign` row, `buffer_feedback_inverted` by the `buffer_input_range` row, and `corner_min_for_max`, `noise_comparator_dropped` and `noise_source_density_doubled` by their own tests. The rows of `test_buf` are in its own section above. On the extracted netlist, with the comparator clocked at every crossing, the `phase` bench gives:
+`make check` runs `signoff run signoff/ppf_frontend.toml`. DRC (the kit's KLayout deck and Magic's full rules), LVS with device sizes and extraction pass for all four cells, and the eight faults are caught: `inphase_drive` by the `zc_phase` row, `comparator_inputs_swapped` by the `comparator_sign` row, `buffer_feedback_inverted` by the `buffer_input_range` row, `mux_switch_quarter` by the `mux_on_resistance` row, and `corner_min_for_max`, `noise_comparator_dropped`, `noise_source_density_doubled` and `mux_switch_quarter_prediction` by their own tests. Every row now runs on the extracted front end or on its own block, and the figures are in the sections of the blocks above. The `phase` bench of `ppf_core` alone read 86.38°, 88.43° and 92.97° at tt and -40, 25 and 125 °C before the mux and the buffer were placed.
 
-| Corner | -40 °C | 25 °C | 125 °C | Nodes, lowest to highest | Core current at the corner's supply (µA) |
-|---|---|---|---|---|---|
-| tt, 3.3 V | 86.38° | 88.43° | 92.97° | 0.44 to 2.87 V | 18.8 to 18.9 |
-| ss, 3.0 V, high R and C | 106.01° | 108.39° | 113.67° | 0.46 to 2.55 V | 17.0 to 17.1 |
-| ff, 3.6 V, low R and C | 67.44° | 69.15° | 72.96° | 0.43 to 3.19 V | 21.0 to 21.2 |
+The `signoff run` of `.ci/run` on a fresh clone at 1adae41 (2026-12-20) ended in SIGNOFF OPEN with only `trim_error` failing, on the pending list. It took 37.8 core-minutes of its 50 (6.3 minutes of wall time), and CI as a whole 61.8 core-minutes and 21.9 minutes. `.ci/run` prints each bench's share.
 
-The phase stays between 67.4° and 113.7°, inside the 20° to 160° of the row, and the nodes stay at least 0.41 V inside the rails. The `supply_current` row reads 18.80 to 19.15 µA at 3.3 V over every corner and temperature. The comparator rows read 1.56 to 3.11 ns for a decision with 1 mV, 1.04 to 1.96 ns for the reset and no decision against its input, and the stretch row `comparator_offset` reads 19.29 mV at 3σ (σ = 6.5 mV, mean -0.43 mV over 40 samples) against its 10 mV. The `temperature_noise` row reads 12.8 to 22.6 mK over its six points, the worst at ss and -40 °C. These come from the `signoff run signoff/ppf_frontend.toml` of `.ci/run` on a fresh clone on 2026-12-20, which ended in SIGNOFF OPEN with every failing row on the pending list and took 16.8 core-minutes (the noise bench and its two faults added about 7). With `test_buf`, its five benches and its fault, the run of `.ci/run` at f7cb19e took 28.2 core-minutes, and `.ci/run` now prints each bench's share.
+| Bench | Core-minutes | Runs |
+|---|---|---|
+| `noise` | 15.80 | 6 |
+| `mux_leak` | 3.34 | 3 |
+| `current` | 2.72 | 9 |
+| `buf_tran` | 2.47 | 9 |
+| `phase` | 2.06 | 9 |
+| `pad_phase` | 2.01 | 9 |
+| `buf_ac` | 1.79 | 9 |
+| `offset` | 1.36 | 40 |
+| `buf_dc` | 1.04 | 9 |
+| `buf_vos` | 0.55 | 40 |
+| `buf_off` | 0.30 | 9 |
+| `decision` | 0.30 | 9 |
+| `mux_ron` | 0.07 | 3 |
+
+The mux benches take 3.4 of their 4 core-minutes and `pad_phase` 2.0 of its 4. The noise bench on the front end takes about twice its former share of 8, so the trim bench of step 7 has the 12 core-minutes that remain and no more.
