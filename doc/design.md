@@ -476,13 +476,13 @@ A seeded behavioural model of the readout's loop (`src/snipsize/loop.py`, `snips
 
 | Readout | Rms error (ps) | Against the formula |
 |---|---|---|
-| formula | 1.050 | 1 |
-| tracked from a locked start | 1.062 | 1.012 |
-| comparator clocked freely at 16.37 f_drive | 63.9 | 61 |
-| unlocked start 35 ns off, small steps only | 20 010 | 19 070 |
-| unlocked start 35 ns off, 13 search decisions, then small steps | 1.052 | 1.002 |
+| formula | 1.085 | 1 |
+| tracked from a locked start | 1.098 | 1.012 |
+| comparator clocked freely at 16.37 f_drive | 63.4 | 58 |
+| unlocked start 35 ns off, small steps only | 19 500 | 17 960 |
+| unlocked start 35 ns off, 13 search decisions, then small steps | 1.085 | 0.999 |
 
-These come from `snipsize loop` on 2026-12-20, which read the worst point of the core's record then in `design/noise.toml` (σ_t = 50.2 ps, N = 3588). The front end's record now holds σ_t = 51.9 ps there, which we have not run through the model. The free-running clock reads 61 times the formula, more than the plan's 46 ps for 60 ps of jitter. In this model the ratio 16.37 repeats its instants exactly every 100 drive periods, on a grid of about 340 ps, and the drive edges that bound each half period carry no noise, so the count is never dithered across the grid.
+These come from `snipsize loop` on 2026-12-20, which reads the worst point of `design/noise.toml`, the front end at ss and -40 °C (σ_t = 51.9 ps, N = 3588, a step of 17.3 ps). On the core's record (σ_t = 50.2 ps) the ratios were 1.012, 61, 19 070 and 1.002. The free-running clock reads 58 times the formula, more than the plan's 46 ps for 60 ps of jitter. In this model the ratio 16.37 repeats its instants exactly every 100 drive periods, on a grid of about 340 ps, and the drive edges that bound each half period carry no noise, so the count is never dithered across the grid.
 
 The readout, which is next-release work, must therefore provide:
 
