@@ -84,14 +84,17 @@ vsel0 sel[0] 0 0
 """
 DRIVE_CLOCK = "vclk clk_drive 0 pulse(0 {vdd} {tdel} {tedge} {tedge} {tper/2-tedge} {tper})"
 
+# supplies with the drive clock, as a template that the decks below format once more
+CLOCKED = SUPPLIES.replace("{clock}", DRIVE_CLOCK.replace("{", "{{").replace("}", "}}"))
+DRIVE_PARAMS = ".param fdrv={fdrv} tper={{1/fdrv}} tdel=1n tedge=200p\n"
+
 HEAD = """\
 {title}
 {generated}
 
-.param fdrv={fdrv} tper={{1/fdrv}} tdel=1n tedge=200p
-.param ustart={ustart}
+""" + DRIVE_PARAMS + """.param ustart={ustart}
 
-""" + SUPPLIES.replace("{clock}", DRIVE_CLOCK.replace("{", "{{").replace("}", "}}"))
+""" + CLOCKED
 
 
 def supplies(clock=DRIVE_CLOCK):
@@ -236,17 +239,9 @@ LEAK_DECK = """\
 * mux_leak: the front end in sensing mode beside its own netlist with each channel a fixed capacitor, at the run's temperature and at 25 C
 {generated}
 
-.param fdrv={fdrv} tper={{1/fdrv}} tdel=1n tedge=200p
-.param ustart={ustart}
+""" + DRIVE_PARAMS + """.param ustart={ustart}
 
-vvdd vdd 0 {{vdd}}
-vvss vss 0 0
-vtest vdd_test 0 {{vdd}}
-vclk clk_drive 0 pulse(0 {{vdd}} {{tdel}} {{tedge}} {{tedge}} {{tper/2-tedge}} {{tper}})
-btemp temp_c 0 v=temper
-vsel1 sel[1] 0 0
-vsel0 sel[0] 0 0
-ven en 0 0
+""" + CLOCKED + """ven en 0 0
 * every comparator held in reset
 vclkcmp clk_cmp 0 0
 
@@ -339,17 +334,9 @@ PAD_DECK = """\
 * pad_phase: the pad's crossing with ppf_outp selected against the same node's with the mux deselected
 {generated}
 
-.param fdrv={fdrv} tper={{1/fdrv}} tdel=1n tedge=200p
-.param ustart={ustart} uloaded={uloaded}
+""" + DRIVE_PARAMS + """.param ustart={ustart} uloaded={uloaded}
 
-vvdd vdd 0 {{vdd}}
-vvss vss 0 0
-vtest vdd_test 0 {{vdd}}
-vclk clk_drive 0 pulse(0 {{vdd}} {{tdel}} {{tedge}} {{tedge}} {{tper/2-tedge}} {{tper}})
-btemp temp_c 0 v=temper
-vsel1 sel[1] 0 0
-vsel0 sel[0] 0 0
-* both comparators held in reset
+""" + CLOCKED + """* both comparators held in reset
 vclkcmp clk_cmp 0 0
 
 * test mode, ppf_outp on the pad
