@@ -1,6 +1,5 @@
 """The mux_leak bench: the deselected mux's change of the post-trim error, against the front end's own netlist with fixed channels."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -12,12 +11,12 @@ from snipsize import frontbench, kitfigures, phase, sim, sizes  # noqa: E402
 
 def main():
     try:
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd, temp_c = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-        corner = os.environ["SIGNOFF_CORNER"]
+        header, netlist, folder, vdd, temp_c, corner = sim.command_conditions()
     except KeyError as error:
         print(f"mux_leak: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    except ValueError as error:
+        print(f"mux_leak: {error}", file=sys.stderr)
         return 1
     try:
         design = sizes.load(ROOT / "design" / "sizes.toml")

@@ -1,6 +1,5 @@
 """The noise bench on ppf_frontend: sources sized from .noise, crossing jitter in a transient, and the noise of one conversion."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -12,11 +11,12 @@ from snipsize import noise, sim, sizes  # noqa: E402
 
 def main():
     try:
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd, temp_c = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+        header, netlist, folder, vdd, temp_c, _ = sim.command_conditions()
     except KeyError as error:
         print(f"noise: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    except ValueError as error:
+        print(f"noise: {error}", file=sys.stderr)
         return 1
     try:
         design = sizes.load(ROOT / "design" / "sizes.toml")

@@ -446,3 +446,15 @@ def test_pad_phase_against_the_prediction(design, figures, loads, tmp_path_facto
     predicted = frontbench.predicted_pad_deg(design, figures, "tt", 25.0, off_f, selected_f, delay)
     assert bufbench.within(predicted, bench["pad_phase_error_deg"], PAD_TOLERANCE), (predicted, bench)
 
+
+
+def test_command_conditions_name_what_is_missing_or_garbled(tmp_path):
+    environ = dict(SIGNOFF_HEADER="h", SIGNOFF_NETLIST="n", SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="3.3",
+                   SIGNOFF_TEMP="125", SIGNOFF_CORNER="ff")
+    header, netlist_path, folder, vdd, temp_c, corner = sim.command_conditions(environ)
+    assert (header.name, netlist_path.name, folder, vdd, temp_c, corner) == ("h", "n", tmp_path, 3.3, 125.0, "ff")
+    for name in environ:
+        with pytest.raises(KeyError, match=name):
+            sim.command_conditions({key: value for key, value in environ.items() if key != name})
+    with pytest.raises(ValueError):
+        sim.command_conditions(dict(environ, SIGNOFF_VDD="3.3V"))

@@ -71,6 +71,15 @@ def file_tag(path):
     return f"{path.stem}-{hashlib.sha256(path.read_bytes()).hexdigest()[:8]}"
 
 
+def command_conditions(environ=os.environ):
+    """Header, netlist, run folder, supply, temperature and corner that signoff gives a command bench.
+
+    A missing one raises KeyError with its name.
+    """
+    return (Path(environ["SIGNOFF_HEADER"]), Path(environ["SIGNOFF_NETLIST"]), Path(environ["SIGNOFF_DIR"]),
+            float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_TEMP"]), environ["SIGNOFF_CORNER"])
+
+
 def run(deck_text, netlists, folder, process="tt", vdd=3.3, temp=25.0, res="nom", cap="nom", timeout=600):
     """Run one deck with ngspice in its own folder and return the log text."""
     return run_composed(compose(deck_text, netlists, header(process, vdd, temp, res, cap)), folder, timeout)

@@ -611,17 +611,7 @@ def draw_all(canvas, rows, caps, gap, pins, halves, spines, straps, extent, y_at
                     wires.mcon(supply, pin.x, ring_y)
                     wires.via1(supply, pin.x, ring_y)
                     ties[id(segment)] = True
-    for (net, y), xs in landings.items():
-        vias = []
-        for x in sorted(set(xs)):
-            if vias and x - vias[-1][-1] < VIA_MERGE:
-                vias[-1].append(x)
-            else:
-                vias.append([x])
-        for group in vias:
-            wires.via2(net, group[0], y)
-            if len(group) > 1:
-                wires.hline(net, "m2", group[0] - 140, group[-1] + 140, y, 380)
+    wires.landings(landings, VIA_MERGE)
     for row in rows:
         for segment in row.segments:
             if id(segment) not in ties:

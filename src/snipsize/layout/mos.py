@@ -129,6 +129,21 @@ class Wires:
         self.pad(net, "m4", x, y, 330, 330)
         self.pad(net, "via3", x, y, 320, 320)
 
+    def landings(self, landings, merge):
+        """A via2 at each stub's landing on its track. Stubs of one net closer than merge share
+        the first via, joined on metal 2."""
+        for (net, y), xs in landings.items():
+            groups = []
+            for x in sorted(set(xs)):
+                if groups and x - groups[-1][-1] < merge:
+                    groups[-1].append(x)
+                else:
+                    groups.append([x])
+            for group in groups:
+                self.via2(net, group[0], y)
+                if len(group) > 1:
+                    self.hline(net, "m2", group[0] - 140, group[-1] + 140, y, 380)
+
     def mcon(self, net, x, y):
         self.pad(net, "li", x, y, 170, 170)
         self.pad(net, "m1", x, y, 230, 290)

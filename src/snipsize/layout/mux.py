@@ -339,17 +339,7 @@ def draw_mux(canvas, cell):
                     tied.add(index)
     if tied != {0, 1}:
         raise ValueError("a tap ring of test_mux4 has no supply stub to tie it")
-    for (net, y), xs in landings.items():
-        groups = []
-        for x in sorted(set(xs)):
-            if groups and x - groups[-1][-1] < VIA_MERGE:
-                groups[-1].append(x)
-            else:
-                groups.append([x])
-        for group in groups:
-            wires.via2(net, group[0], y)
-            if len(group) > 1:
-                wires.hline(net, "m2", group[0] - 140, group[-1] + 140, y, 380)
+    wires.landings(landings, VIA_MERGE)
 
     # tracks and spines
     for channel, nets in extent.items():
