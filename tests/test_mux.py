@@ -19,14 +19,6 @@ LOAD_TOLERANCE = 0.30
 NULL_LIMIT_C = 0.01
 
 
-@pytest.fixture(scope="module")
-def design():
-    return sizes.load(ROOT / "design" / "sizes.toml")
-
-
-@pytest.fixture(scope="module")
-def figures():
-    return kitfigures.load(ROOT / "design" / "kit.toml")
 
 
 @pytest.fixture(scope="module")

@@ -7,10 +7,6 @@ from snipsize import cli, netlist, ppf, sizes
 ROOT = Path(__file__).resolve().parents[1]
 
 
-@pytest.fixture(scope="module")
-def design():
-    return sizes.load(ROOT / "design" / "sizes.toml")
-
 
 @pytest.fixture(scope="module")
 def core(design):

@@ -20,14 +20,6 @@ TEMPERATURES = (-40.0, 25.0, 125.0)
 SENSITIVITY_STEP = 10.0
 
 
-@pytest.fixture(scope="module")
-def design():
-    return sizes.load(ROOT / "design" / "sizes.toml")
-
-
-@pytest.fixture(scope="module")
-def figures():
-    return kitfigures.load(ROOT / "design" / "kit.toml")
 
 
 def bench_figures(folder, design, temp):

@@ -7,14 +7,6 @@ from snipsize import kit, kitfigures, sizes, solve, spec
 ROOT = Path(__file__).resolve().parents[1]
 
 
-@pytest.fixture(scope="module")
-def figures():
-    return kitfigures.load(ROOT / "design" / "kit.toml")
-
-
-@pytest.fixture(scope="module")
-def design():
-    return sizes.load(ROOT / "design" / "sizes.toml")
 
 
 def test_committed_sizes_are_the_solvers(design, figures):
