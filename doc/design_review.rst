@@ -359,8 +359,9 @@ Review after step 3
        With the mux, the front end and the noise bench moved onto the front
        end, ``signoff run`` took 37.8 core-minutes at 1adae41 on a fresh
        clone (2026-12-20): the noise bench 15.8, the mux benches 3.4 of
-       their 4 and ``pad_phase`` 2.0 of its 4. That leaves 12.2 for the trim
-       bench of step 7, its whole share.
+       their 4 and ``pad_phase`` 2.0 of its 4. The next run, at 2dc36ab,
+       took 41.1 (mux benches 3.7, ``pad_phase`` 2.6), so 8.9 to 12.2
+       remain for the trim bench of step 7, whose share is 12.
 
 Review of the test buffer
 -------------------------
