@@ -845,4 +845,4 @@ The `signoff run` of `.ci/run` on a fresh clone at 1adae41 (2026-12-20) ended in
 | `decision` | 0.30 | 9 |
 | `mux_ron` | 0.07 | 3 |
 
-The mux benches take 3.4 of their 4 core-minutes and `pad_phase` 2.0 of its 4. The next run of `.ci/run`, at 2dc36ab on the same day with no change to any bench, took 41.1 core-minutes: 3.7 for the mux benches, 2.6 for `pad_phase` and 15.7 for the noise bench, so the figures move by about a tenth from run to run on this machine. The noise bench on the front end takes about twice its former share of 8, and what remains, 8.9 to 12.2 core-minutes, is at most the 12 that the trim bench of step 7 is planned to need.
+The mux benches take 3.4 of their 4 core-minutes and `pad_phase` 2.0 of its 4. The next run of `.ci/run`, at 2dc36ab on the same day with no change to any bench, took 41.1 core-minutes: 3.7 for the mux benches, 2.6 for `pad_phase` and 15.7 for the noise bench, so the figures move by about a tenth from run to run on this machine. The noise bench on the front end takes about twice its former share of 8, and what remains, 8.9 to 12.2 core-minutes, may fall short of the 12 that the trim bench of step 7 is planned to need.
