@@ -17,8 +17,7 @@ MODES = (("sense", "sensing mode"), ("test", "ppf_outp on the pad"))
 def mode_figures(folder, name, period, vdd, intended):
     time, values = phase.read_wrdata((folder / f"{name}.dat").read_text(), len(COLUMNS))
     waves = dict(zip(COLUMNS, values))
-    ran_at = sum(waves["temp"]) / len(waves["temp"])
-    phase.check_temperature(ran_at, intended)
+    ran_at = phase.run_temperature(waves["temp"], intended)
     start = phase.last_period_start(time, waves["clock"], vdd, period)
     decisions = phase.decisions(time, waves["cmp_clock"], waves["cmp_outp"], waves["cmp_outn"], vdd)
     if len(decisions) < 2:

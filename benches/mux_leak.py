@@ -23,7 +23,7 @@ def main():
         figures = kitfigures.load(ROOT / "design" / "kit.toml")
         deck = (ROOT / "benches" / "mux_leak.sp").read_text()
         frontbench.run_leak(deck, header, netlist, folder, design.f_drive_hz)
-        result = frontbench.leak_figures(folder, deck, vdd, 1 / design.f_drive_hz, temp_c,
+        result = frontbench.leak_figures(folder, vdd, 1 / design.f_drive_hz, temp_c,
                                          frontbench.derivation_at(design, figures, corner))
     except (OSError, ValueError, sim.SimError, phase.MeasureError, frontbench.BenchError) as error:
         print(f"mux_leak: {error}", file=sys.stderr)

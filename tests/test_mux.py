@@ -402,7 +402,7 @@ def null_leak(design, figures, schematic_netlist, tmp_path_factory):
     run = folder / "run"
     _, hot = frontbench.leak_phases((run / "hot.dat").read_text(), design.vdd, period, 125.0)
     _, trim = frontbench.leak_phases((run / "trim.dat").read_text(), design.vdd, period, frontbench.TRIM_C)
-    result = frontbench.leak_figures(run, alike, design.vdd, period, 125.0,
+    result = frontbench.leak_figures(run, design.vdd, period, 125.0,
                                      frontbench.derivation_at(design, figures, "tt"))
     return hot, trim, result
 

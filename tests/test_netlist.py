@@ -101,3 +101,12 @@ def test_mirror_net_swaps_the_halves_only(net, image):
     assert ppf.mirror_net(net) == image
     if image is not None:
         assert ppf.mirror_net(image) == net
+
+
+def test_subcircuits_in_order_and_an_unended_one_refused():
+    text = ".subckt b x y\nr1 x y 1k\n.ends\n* between\n.subckt a x\n.ends a\n"
+    blocks = netlist.subcircuits(text)
+    assert list(blocks) == ["b", "a"]
+    assert blocks["b"] == [".subckt b x y", "r1 x y 1k", ".ends"]
+    with pytest.raises(ValueError, match="b has no .ends"):
+        netlist.subcircuits(".subckt b x y\nr1 x y 1k\n")

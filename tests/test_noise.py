@@ -133,6 +133,9 @@ def test_comparator_nodes_of_the_schematic_and_the_flat_front_end():
     assert noise.comparator_nodes(FLAT) == {"CMP_CLK": "xdut.xcore_cmp_clk", "CMP_DP": "xdut.xcore_cmp_dp"}
     filled = noise.fill(noise.sizing_deck(DESIGN), noise.comparator_nodes(FLAT))
     assert "v(xdut.xcore_cmp_clk)" in filled and "v(xdut.xcore_cmp_dp)" in filled
+    # a blank line inside the subcircuit is no device
+    spaced = FLAT.replace("X1 ", "\nX1 ")
+    assert noise.comparator_nodes(spaced) == noise.comparator_nodes(FLAT)
 
 
 @pytest.mark.parametrize("text", [FLAT.replace("xcore_cmp_clk", "cmp_clk"), FLAT.replace(".ends\n", ""),

@@ -351,3 +351,11 @@ def test_post_fails_without_the_intended_temperature(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "zc_phase_deg" not in result.stdout
+
+
+def test_run_temperature_is_the_mean_within_its_tolerance():
+    assert phase.run_temperature([124.995, 125.005], 125.0) == pytest.approx(125.0)
+    with pytest.raises(phase.MeasureError):
+        phase.run_temperature([125.011, 125.011], 125.0)
+    with pytest.raises(phase.MeasureError):
+        phase.run_temperature([], 125.0)

@@ -221,7 +221,7 @@ def cmd_cosize(args):
     design, figures = sizes.load(args.sizes), kitfigures.load(args.kit)
     folder = sim.run_folder(Path("build/cosize"), sim.file_tag(args.sizes))
     widths = tuple(args.width) if args.width else cosize.WIDTHS_UM
-    rows = cosize.sweep(design, figures, folder, widths, workers=args.jobs)
+    rows = cosize.sweep(design, figures, folder, widths, workers=args.jobs or cosize.WORKERS)
     print(cosize.table(rows))
     print(f"ran in {folder}")
 
@@ -287,7 +287,7 @@ def main(argv=None):
     sweep.add_argument("--sizes", default=str(SIZES))
     sweep.add_argument("--kit", default=str(KIT))
     sweep.add_argument("--width", type=float, action="append", help="n width in um, the pfet twice it (repeatable)")
-    sweep.add_argument("--jobs", type=int, default=3, help="widths at once, one core each")
+    sweep.add_argument("--jobs", type=int, default=None, help="widths at once, one core each (3 unless given)")
     sweep.set_defaults(run=cmd_cosize)
 
     args = parser.parse_args(argv)

@@ -38,9 +38,7 @@ def run_point(design, figures, width_um, folder, root=Path(".")):
     temp = CORNER["temp"]
     result = {"width_um": width_um}
 
-    log = sim.run(frontbench.RON_DECK.format(generated=generated, current=frontbench.RON_CURRENT,
-                                             step=f"{frontbench.RON_STEP_V:g}"),
-                  cells, folder / "ron", CORNER["process"], RON_VDD, temp, CORNER["rescap"], CORNER["rescap"])
+    log = sim.run(frontbench.ron_deck(generated), cells, folder / "ron", CORNER["process"], RON_VDD, temp, CORNER["rescap"], CORNER["rescap"])
     result["ron_max_kohm"] = max(frontbench.on_resistances(log))
 
     combined = folder / "cells.spice"
@@ -52,7 +50,7 @@ def run_point(design, figures, width_um, folder, root=Path(".")):
         header = run / "header.spice"
         header.write_text(sim.header(process, vdd, temp, rescap, rescap) + "\n")
         frontbench.run_leak(deck, header, combined, run / "run", design.f_drive_hz, timeout=3600)
-        leak = frontbench.leak_figures(run / "run", deck, vdd, period, temp,
+        leak = frontbench.leak_figures(run / "run", vdd, period, temp,
                                        frontbench.derivation_at(design, figures, corner))
         result[f"mux_error_{corner}_c"] = leak["mux_error_c"]
         result[f"mux_load_{corner}_ff"] = leak["mux_load_pad_low_ff"]

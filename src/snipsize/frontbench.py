@@ -235,6 +235,10 @@ print ron_max_kohm
 """
 
 
+def ron_deck(generated):
+    return RON_DECK.format(generated=generated, current=RON_CURRENT, step=_number(RON_STEP_V))
+
+
 LEAK_DECK = """\
 * mux_leak: the front end in sensing mode beside its own netlist with each channel a fixed capacitor, at the run's temperature and at 25 C
 {generated}
@@ -289,13 +293,7 @@ LOAD_FILE = "channel_load.spice"
 # instances see the same sources, so the filter, the comparator and the wiring cancel.
 LOAD_DECK = """\
 * mux_leak load: the channels' capacitance on each filter node at 25 C
-vvdd vdd 0 {{vdd}}
-vvss vss 0 0
-vtest vdd_test 0 {{vdd}}
-vclk clk_drive 0 0
-vclkcmp clk_cmp 0 0
-vsel1 sel[1] 0 0
-vsel0 sel[0] 0 0
+{supplies}vclkcmp clk_cmp 0 0
 ven en 0 0
 vddio vddio 0 {{vdd}}
 .include {reference_file}
@@ -394,7 +392,7 @@ def decks(sizes, generated):
     return {
         "phase": phase_deck(sizes, generated, TITLES["phase"], PHASE_CONTROL),
         "current": phase_deck(sizes, generated, TITLES["current"], CURRENT_CONTROL, CURRENT_PERIODS),
-        "mux_ron": RON_DECK.format(generated=generated, current=RON_CURRENT, step=_number(RON_STEP_V)),
+        "mux_ron": ron_deck(generated),
         "mux_leak": leak_deck(sizes, generated),
         "pad_phase": pad_deck(sizes, generated),
     }
@@ -495,7 +493,8 @@ def load_deck(frequency, trim_c=TRIM_C):
         lets += [f"let channel_{side}_ff = (imag(i(vnode_bare_{side})) - imag(i(vnode_front_{side})))"
                  f"/(2*pi*{frequency:.6g})*1e15",
                  f"print channel_{side}_ff"]
-    return LOAD_DECK.format(reference_file=REFERENCE_FILE, instances="\n".join(instances), standin=STANDIN,
+    return LOAD_DECK.format(supplies=supplies("vclk clk_drive 0 0"), reference_file=REFERENCE_FILE,
+                            instances="\n".join(instances), standin=STANDIN,
                             trim_c=_number(trim_c), frequency=f"{frequency:.6g}", lets="\n".join(lets))
 
 
@@ -535,8 +534,7 @@ def leak_phases(text, vdd, period, intended):
     from . import phase
     time, values = phase.read_wrdata(text, len(LEAK_COLUMNS))
     waves = dict(zip(LEAK_COLUMNS, values))
-    ran_at = sum(waves["temp"]) / len(waves["temp"])
-    phase.check_temperature(ran_at, intended)
+    ran_at = phase.run_temperature(waves["temp"], intended)
     found = {}
     for instance in LEAK_INSTANCES:
         result = phase.measure(time, waves["clock"], waves[instance], vdd, period)
@@ -546,7 +544,7 @@ def leak_phases(text, vdd, period, intended):
     return ran_at, found
 
 
-def leak_figures(folder, deck, vdd, period, intended, derivation):
+def leak_figures(folder, vdd, period, intended, derivation):
     """Every figure of one mux_leak run.
 
     derivation maps a temperature to the sensitivity (deg/K) and the phase's slope with a
@@ -573,14 +571,20 @@ def leak_figures(folder, deck, vdd, period, intended, derivation):
     return figures
 
 
+def _derivation_scales(design, figures, corner, temp_c):
+    """The derivation's resistor and capacitor scales and the resistor's TC at a corner and temperature."""
+    from . import solve
+    r_scale, c_scale = solve.corner_scale(figures, corner)
+    r_scale *= figures.segment_ratio(design.res_length_um, temp_c)
+    return r_scale, c_scale, figures.segment_alpha(design.res_length_um, temp_c)
+
+
 def derivation_at(design, figures, corner, step_f=1e-15):
     """Sensitivity (deg/K) and the phase's slope with a load on both filter nodes (deg/F), by temperature."""
     from . import solve
 
     def at(temp_c):
-        r_scale, c_scale = solve.corner_scale(figures, corner)
-        r_scale *= figures.segment_ratio(design.res_length_um, temp_c)
-        tc = figures.segment_alpha(design.res_length_um, temp_c)
+        r_scale, c_scale, tc = _derivation_scales(design, figures, corner, temp_c)
         phases = []
         for extra in (-step_f, step_f):
             loads = solve.loads_of(design, "planned")
@@ -629,8 +633,7 @@ def pad_result(text, vdd, period, intended):
     columns = ("clock", "temp", "pad", "idle", "selected")
     time, values = phase.read_wrdata(text, len(columns))
     waves = dict(zip(columns, values))
-    ran_at = sum(waves["temp"]) / len(waves["temp"])
-    phase.check_temperature(ran_at, intended)
+    ran_at = phase.run_temperature(waves["temp"], intended)
     figures = pad_figures(time, waves["clock"], waves["pad"], waves["idle"], waves["selected"], vdd, period)
     return {"temp_c": ran_at, **figures}
 
@@ -704,9 +707,7 @@ def predicted_pad_deg(design, figures, corner, temp_c, off_f, selected_f, delay_
     """
     from . import solve
     _finite(off_f, selected_f, delay_s)
-    r_scale, c_scale = solve.corner_scale(figures, corner)
-    r_scale *= figures.segment_ratio(design.res_length_um, temp_c)
-    tc = figures.segment_alpha(design.res_length_um, temp_c)
+    r_scale, c_scale, tc = _derivation_scales(design, figures, corner, temp_c)
     point = solve.drawn_point(design)
 
     def crossing(load):
@@ -739,19 +740,11 @@ def reference_netlist(text):
     of parameter cref from each channel node it touched to vss, and so is every subcircuit
     that calls a copied one, which passes cref down.
     """
-    blocks, order, current = {}, [], None
-    for line in text.splitlines():
-        fields = line.split()
-        if fields and fields[0].lower() == ".subckt":
-            current = fields[1]
-            blocks[current] = [line]
-            order.append(current)
-        elif current is not None:
-            blocks[current].append(line)
-            if fields and fields[0].lower() == ".ends":
-                current = None
-    if current is not None:
-        raise BenchError(f"subcircuit {current} has no .ends")
+    try:
+        blocks = netlist.subcircuits(text)
+    except ValueError as error:
+        raise BenchError(str(error)) from error
+    order = list(blocks)
 
     changed = {}
     for name in order:

@@ -47,6 +47,26 @@ def subckt(cell, source="design/sizes.toml", title="", titles=None):
     return "\n".join(lines) + "\n"
 
 
+def subcircuits(text):
+    """Each subcircuit's lines from .subckt to .ends, by name, in the order of the text.
+
+    Raises ValueError for a subcircuit without its .ends.
+    """
+    blocks, current = {}, None
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            current = fields[1] if len(fields) > 1 else ""
+            blocks[current] = [line]
+        elif current is not None:
+            blocks[current].append(line)
+            if fields and fields[0].lower() == ".ends":
+                current = None
+    if current is not None:
+        raise ValueError(f"subcircuit {current} has no .ends")
+    return blocks
+
+
 def steady_state_start(sizes):
     """Node voltages, as fractions of VDD about VDD/2, at the end of the low half period."""
     x = math.exp(-1 / (2 * sizes.f_drive_hz * sizes.tau_s))

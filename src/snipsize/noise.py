@@ -238,10 +238,8 @@ wrdata phase_high.dat v(clk_drive) diff v(temp_c)
 """.format(d=DUT)
 PHASE_TITLE = ("* noise_phase: zero-crossing phase of ppf_frontend in sensing mode at two temperatures either side "
                "of the run's own, comparator in reset")
-# Clocked by the readout stand-in, the extracted front end stopped on a step too small at the
-# first decision at tt and 120, 125 and 130 C (at 100 ps and at 400 ps), with the trouble in
-# the buffer's inner node xbuf_d1. The comparator is held in reset as in the jitter run; its
-# kickback after a crossing is common to the two temperatures.
+# The comparator is held in reset, as in the jitter run. At tt and -40 C the sensitivity read
+# 0.025794 deg/K so and 0.025834 with it clocked at each crossing, on an earlier drawing.
 PHASE_READOUT = "\n* the comparator held in reset, as in the jitter run\nvclkcmp clk_cmp 0 0\n" + netlist.LOADS.format(
     load=netlist.READOUT_LOAD)
 
@@ -310,16 +308,13 @@ COMPARATOR_NODES = {"CMP_CLK": "cmp_clk", "CMP_DP": "cmp_dp"}
 
 
 def _front_end_lines(text):
-    lines, inside = [], False
-    for line in text.splitlines():
-        fields = line.split()
-        if fields and fields[0].lower() == ".subckt":
-            inside = len(fields) > 1 and fields[1] == "ppf_frontend"
-        elif inside and fields and fields[0].lower() == ".ends":
-            return lines
-        elif inside:
-            lines.append(fields)
-    raise NoiseError("the netlist holds no complete subcircuit ppf_frontend")
+    try:
+        block = netlist.subcircuits(text).get("ppf_frontend")
+    except ValueError as error:
+        raise NoiseError(str(error)) from error
+    if block is None:
+        raise NoiseError("the netlist holds no complete subcircuit ppf_frontend")
+    return [line.split() for line in block[1:-1] if line.split()]
 
 
 def comparator_nodes(netlist_text):

@@ -159,6 +159,16 @@ def check_temperature(measured, intended, tolerance=0.01):
         raise MeasureError(f"the run is void: it ran at {measured:g} C, not at {intended:g} C")
 
 
+def run_temperature(temps, intended, tolerance=0.01):
+    """Mean of a run's temp_c column, which must lie within tolerance of the intended temperature."""
+    temps = list(temps)
+    if not temps:
+        raise MeasureError("the run wrote no temperature")
+    measured = sum(temps) / len(temps)
+    check_temperature(measured, intended, tolerance)
+    return measured
+
+
 def node_range(time, outp, outn, period):
     """Lowest and highest filter node voltage over the last drive period."""
     start = time[-1] - period
