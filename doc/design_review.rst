@@ -456,7 +456,7 @@ past the rails, or the step 6 integration.
 Findings of the test mux and the front end
 ------------------------------------------
 
-These came from our own runs while step 6 was built, not from a review.
+These came from our own runs during and after step 6, not from a review.
 
 .. list-table::
    :header-rows: 1
@@ -520,4 +520,10 @@ These came from our own runs while step 6 was built, not from a review.
      - The switch was taken out again. The buffer is as signed off in
        step 5.
      - ``mux_leak`` at tt in ``signoff run``.
-
+   * - F6
+     - The pad-phase table held only with ``clk_cmp`` low, and
+       ``mux_off_error`` only for a calibration, not built, that carries the
+       routes' drive coupling as coupling.
+     - medium
+     - Both conditions stated in the design document.
+     - No test.

@@ -621,13 +621,13 @@ The gate width sets three rows against each other. A wider gate lowers the on-re
 
 Every front-end transient starts each filter node from the analytic steady state at the end of the low half period and runs two drive periods, and the figures are taken in the second. The current bench averages over the first period alone. The pad stand-in and 10 pF of probe hang on `amux` as in the buffer's benches. In sensing mode the phase and current benches hold the pad at 0 V through 1 Ω. Left floating on the stand-in's diodes behind an off buffer, `amux` made ngspice take about ten Newton iterations a step at 25 °C and below. The current bench lifts that resistor to 1 TΩ for its test-mode run.
 
-**mux_leak.** A deselected channel hangs its junctions, its gate overlap and its leakage on a filter node. The calibration carries the nominal load, so only what changes with temperature differently from a fixed capacitor is an error. The bench is a command (`benches/mux_leak.py`) that runs on the netlist under test, extracted or schematic. It writes a reference from that netlist with every channel device (drain and source on `mux_out` and a channel input) taken out and a capacitor from each channel input to `vss` put in its place, so the reference keeps every wire and every coupling of the front end. A first version used `ppf_core` with fixed capacitors as the reference. It read 0.56 °C at ff and 125 °C on the extracted front end, because the front end's routes add about 1.4 fF from each filter node to its in-phase drive. Matched by a ground capacitor at 25 °C, that coupling alone leaves -0.23 °C at ff (-0.32 at tt, -0.35 at ss) by the derivation.
+**mux_leak.** A deselected channel hangs its junctions, its gate overlap and its leakage on a filter node. The calibration, which is not built yet, must carry the front end's fixed loads in its curve, and the routes' coupling from each filter node to its in-phase drive as coupling and not as a ground load. Only what then changes with temperature differently from a fixed capacitor is an error. The bench is a command (`benches/mux_leak.py`) that runs on the netlist under test, extracted or schematic. It writes a reference from that netlist with every channel device (drain and source on `mux_out` and a channel input) taken out and a capacitor from each channel input to `vss` put in its place, so the reference keeps every wire and every coupling of the front end. A first version used `ppf_core` with fixed capacitors as the reference. It read 0.56 °C at ff and 125 °C on the extracted front end, because the front end's routes add about 1.4 fF from each filter node to its in-phase drive. Matched by a ground capacitor at 25 °C, that coupling alone leaves -0.23 °C at ff and 125 °C (-0.32 at tt, -0.35 at ss) by the derivation, over the row's 0.1 °C.
 
 The capacitor is set from an AC run at 25 °C before the transient. The front end and its reference without capacitors sit in one deck with both filter nodes held at VDD/2 by sources, and the difference of the sources' imaginary currents at the drive frequency is the channels' own capacitance. At ff on the extracted netlist it reads 6.34 fF per node at 4/8 µm, against 3.76 fF on the schematic, whose devices carry no junction areas. The load that matches the transient at 25 °C comes out at 6.36 fF, so the reference starts within 0.02 fF of the front end. Three instances then run side by side in one transient, the front end with its pad held at 0 V, the front end with its pad at 3.3 V and the reference. The deck runs once at the corner's 125 °C and once at 25 °C (`option temp`), and each instance's phase is the mean of its rising and falling crossing in the second period. The trim at 25 °C is taken as a shift of the load: the phase difference to the reference there is turned into an equivalent load with the derivation's slope dφ/dC, and the error at 125 °C is what remains of the difference there after that load, divided by the sensitivity. Until the calibration code of step 7 exists, the slope and the sensitivity come from the derivation at the corner, with the measured resistor curve. A reference more than 2 fF off the front end's load at 25 °C is refused, because the linear step would then reach too far.
 
 The pad cannot reach the channels while `en` is low. `mux_out` is held at `vss` by the shunt and the buffer's output stage is off, so the two front ends read the same to four digits. Two identical front ends, both with the pad at 0 V, read below 0.01 °C apart at tt and 125 °C on the schematic (`test_two_alike_front_ends_read_below_the_floor`).
 
-**pad_phase.** Two front ends run in one deck, one in test mode with `ppf_outp` selected and driving the pad, one in sensing mode. The selected instance starts its node from the analytic steady state with the selected channel's load added. Single-ended crossings of VDD/2 are timed only after the first 10° of each half period, because the node can dip through VDD/2 just after an edge (review finding V5). The figure is the pad's crossing against the deselected node's, the mean of the rising and falling crossings, in which a fixed offset of the buffer cancels. The bench also prints the two parts, the selected node against the deselected one (the load) and the pad against the selected node (the buffer).
+**pad_phase.** Two front ends run in one deck, one in test mode with `ppf_outp` selected and driving the pad, one in sensing mode. Both instances hold `clk_cmp` low. The selected instance starts its node from the analytic steady state with the selected channel's load added. Single-ended crossings of VDD/2 are timed only after the first 10° of each half period, because the node can dip through VDD/2 just after an edge (review finding V5). The figure is the pad's crossing against the deselected node's, the mean of the rising and falling crossings, in which a fixed offset of the buffer cancels. The bench also prints the two parts, the selected node against the deselected one (the load) and the pad against the selected node (the buffer).
 
 The tool predicts the figure (`frontbench.predicted_pad_deg`). The selected node crosses as the derivation's filter does with the selected channel's load, from an AC run of `test_mux4` and `test_buf` at 1.65 V, and the buffer adds its delay 1/ω_u from the hand figures. `test_pad_phase_against_the_prediction` holds the prediction against the bench at tt and 25 °C on the schematic within 30 %, so a factor of two fails.
 
@@ -668,7 +668,7 @@ Every row of the mux and the front end holds at every corner on the extracted ne
 | ss, 3.0 V, high R and C | 2.185 | 0.0460 | 6.98 | 0.0635 |
 | ff, 3.6 V, low R and C | 1.662 | 0.0460 | 6.34 | 0.0441 |
 
-The leak error is +0.046 °C at ss and -0.046 °C at ff, and at each corner the pad at 0 V and at 3.3 V read the same to the fifth digit.
+The leak error is +0.046 °C at ss and -0.046 °C at ff for a calibration that carries the loads and the coupling as `mux_leak` above asks, and at each corner the pad at 0 V and at 3.3 V read the same to the fifth digit.
 
 The phase bench of the front end in sensing mode, and the current bench in both modes at 3.3 V:
 
@@ -689,6 +689,8 @@ The phase and node columns are at the corner's own supply, the currents at 3.3 V
 ### Pad phase for correction
 
 A user who reads `ppf_outp` at the pad must subtract this figure from the pad's crossing to get the node's own crossing. It is the mean of the rising and falling crossings after the first 10° of each half period. The load part is the selected node against the deselected one, and the buffer part is the pad against the selected node.
+
+The table holds with `clk_cmp` held low. A comparator clocked at each crossing kicks `ppf_outp` at its crossing of VDD/2, and the pad's crossing then misses the table by several degrees, so `clk_cmp` must be stopped while the pad is read.
 
 | Corner | T (°C) | `pad_phase_error_deg` | Rising (°) | Falling (°) | Load (°) | Buffer (°) |
 |---|---|---|---|---|---|---|
